@@ -1,0 +1,54 @@
+# ipmarg flows. `make` = venv + characterize the bitcell + check + datasheet; `make test` = the CI test suite.
+SHELL := /bin/bash
+PY_SYS ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+IPMARG := $(VENV)/bin/ipmarg
+BUILD := build
+CELL ?= bit6t
+STAMP := $(VENV)/.installed
+export PYTHONPYCACHEPREFIX := $(CURDIR)/$(BUILD)/pycache
+
+.PHONY: all venv characterize spec check datasheet test test-fast size peer bench-cell clean \
+        drc lvs pex signoff sweep mc mc-long bench-sweep bench-mc
+
+all: characterize spec-report datasheet
+
+$(STAMP): pyproject.toml
+	$(PY_SYS) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $(STAMP)
+
+venv: $(STAMP)
+
+# The main job: the full corner matrix of the cell benches (5 corners x 3 temperatures x 3 supplies).
+characterize: $(STAMP)
+	$(IPMARG) cell cells/bit6t.yaml --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 0.9,1.2,1.32 --out $(BUILD)
+
+# Spec check; exit 1 = a row fails, 4 = rows not yet measured (incomplete).
+spec check: $(STAMP)
+	$(IPMARG) check --results $(BUILD)
+
+# Same report, but `make` goes on to the datasheet when rows are only incomplete.
+spec-report: $(STAMP)
+	$(IPMARG) check --results $(BUILD) || [ $$? -eq 4 ]
+
+datasheet: $(STAMP)
+	$(IPMARG) datasheet --results $(BUILD)
+
+size: $(STAMP)
+	$(IPMARG) size cells/bit6t.yaml --out $(BUILD)
+
+peer: $(STAMP)
+	$(IPMARG) peer --out $(BUILD)
+
+# `make bench-cell`: the full 5x3x3 matrix batched against one deck per point, in one run.
+bench-cell: $(STAMP)
+	$(PY) -m ipmarg.bench_speed cell
+
+test: $(STAMP)
+	$(PY) -m pytest -q -ra tests
+
+clean:
+	rm -rf $(BUILD)

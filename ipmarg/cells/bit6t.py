@@ -1,0 +1,112 @@
+"""The 6T bitcell: parameters (from cells/bit6t.yaml), SPICE subcircuit, and (in bit6t_layout.py) layout.
+
+Devices: PUL/PUR sg13_lv_pmos, PDL/PDR and PGL/PGR sg13_lv_nmos. Storage nodes Q (left, on BL) and QB (right,
+on BLB). NMOS bodies on VSS, PMOS bodies (NWell) on VDDC.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .. import pdk
+from ..config import as_float, load_yaml, need
+from ..errors import IpmargError
+
+CELL_NAME = "bit6t"
+PORTS = ("BL", "BLB", "WL", "VDDC", "VSS")          # the signed-off cell
+PROBE_PORTS = PORTS + ("Q", "QB")                    # bench view: storage nodes brought out for forcing
+W_MAX_UM, L_MAX_UM = 5.0, 2.0
+
+
+@dataclass(frozen=True)
+class Device:
+    w_um: float
+    l_um: float
+
+    @property
+    def aspect(self) -> float:
+        return self.w_um / self.l_um
+
+
+@dataclass(frozen=True)
+class Bit6tParams:
+    name: str
+    pull_down: Device
+    pass_gate: Device
+    pull_up: Device
+    retention_vddc_v: float
+    source: str = ""
+
+    @property
+    def cell_ratio(self) -> float:
+        """beta = (W/L)_PD / (W/L)_PG: read stability."""
+        return self.pull_down.aspect / self.pass_gate.aspect
+
+    @property
+    def pullup_ratio(self) -> float:
+        """gamma = (W/L)_PU / (W/L)_PG: writability (smaller is easier to write)."""
+        return self.pull_up.aspect / self.pass_gate.aspect
+
+    def with_devices(self, **devs) -> "Bit6tParams":
+        return replace(self, **devs)
+
+    def describe(self) -> str:
+        d = lambda x: f"{x.w_um:.3g}/{x.l_um:.3g}"
+        return (f"{self.name}: PD {d(self.pull_down)}  PG {d(self.pass_gate)}  PU {d(self.pull_up)} um  "
+                f"cell ratio {self.cell_ratio:.2f}  pull-up ratio {self.pullup_ratio:.2f}")
+
+
+def _device(data: dict, key: str, where: str) -> Device:
+    dev = need(data, key, where)
+    if not isinstance(dev, dict):
+        raise IpmargError(f"{where}: '{key}' must hold w_um and l_um")
+    w = as_float(need(dev, "w_um", f"{where}.{key}"), f"{where}.{key}.w_um")
+    l = as_float(need(dev, "l_um", f"{where}.{key}"), f"{where}.{key}.l_um")
+    if not pdk.WMIN_UM - 1e-9 <= w <= W_MAX_UM:
+        raise IpmargError(f"impossible size: {key} W={w:g} um outside {pdk.WMIN_UM}..{W_MAX_UM} um (kit minimum W 0.15 um)")
+    if not pdk.LMIN_UM - 1e-9 <= l <= L_MAX_UM:
+        raise IpmargError(f"impossible size: {key} L={l:g} um outside {pdk.LMIN_UM}..{L_MAX_UM} um (kit minimum L 0.13 um)")
+    return Device(round(w, 4), round(l, 4))
+
+
+def load(path) -> Bit6tParams:
+    data = load_yaml(path)
+    where = str(path)
+    devs = need(data, "devices", where)
+    if not isinstance(devs, dict):
+        raise IpmargError(f"{where}: 'devices' must be a mapping")
+    vret = as_float(need(data, "retention_vddc_v", where), f"{where}.retention_vddc_v")
+    if not 0.05 <= vret <= pdk.VDD_MAX:
+        raise IpmargError(f"{where}: retention_vddc_v {vret:g} V outside 0.05..{pdk.VDD_MAX} V")
+    return Bit6tParams(
+        name=str(data.get("cell", CELL_NAME)),
+        pull_down=_device(devs, "pull_down", where + ".devices"),
+        pass_gate=_device(devs, "pass_gate", where + ".devices"),
+        pull_up=_device(devs, "pull_up", where + ".devices"),
+        retention_vddc_v=vret,
+        source=str(path),
+    )
+
+
+def _m(dev: Device) -> str:
+    return f"w={dev.w_um:.4g}u l={dev.l_um:.4g}u"
+
+
+def device_lines(p: Bit6tParams) -> list[str]:
+    """The six kit devices, in LVS order: X<name> D G S B model w l."""
+    return [
+        f"XPUL Q QB VDDC VDDC sg13_lv_pmos {_m(p.pull_up)}",
+        f"XPDL Q QB VSS VSS sg13_lv_nmos {_m(p.pull_down)}",
+        f"XPGL BL WL Q VSS sg13_lv_nmos {_m(p.pass_gate)}",
+        f"XPUR QB Q VDDC VDDC sg13_lv_pmos {_m(p.pull_up)}",
+        f"XPDR QB Q VSS VSS sg13_lv_nmos {_m(p.pull_down)}",
+        f"XPGR BLB WL QB VSS sg13_lv_nmos {_m(p.pass_gate)}",
+    ]
+
+
+def subckt(p: Bit6tParams, name: str | None = None, probe: bool = False) -> str:
+    """SPICE subcircuit of the cell. probe=True brings Q and QB out as ports (bench view only)."""
+    name = name or p.name
+    ports = PROBE_PORTS if probe else PORTS
+    head = f"* {p.describe()}\n.subckt {name} {' '.join(ports)}\n"
+    return head + "\n".join(device_lines(p)) + f"\n.ends {name}\n"

@@ -1,0 +1,111 @@
+"""ipmarg command line: a thin layer over the modules. Every error is one line on stderr and a non-zero exit."""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+
+from .errors import IpmargError
+
+ALL_CORNERS = "tt,ss,ff,sf,fs"
+
+
+def _common(p, corners=ALL_CORNERS, temps="-40,27,125", vdds="0.9,1.2,1.32"):
+    p.add_argument("--corners", default=corners, help=f"comma list of tt,ss,ff,sf,fs (default {corners})")
+    p.add_argument("--temp", default=temps, help=f"comma list in C, -55..150 (default {temps})")
+    p.add_argument("--vdd", default=vdds, help=f"comma list of supplies in V (default {vdds})")
+    p.add_argument("--out", default="build", help="output folder (default build/)")
+    p.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: all cores)")
+
+
+def parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="ipmarg", description=__doc__)
+    sub = ap.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("cell", help="hold/read butterflies, N-curve, write margin, Iread, DRV, leakage")
+    p.add_argument("cell_yaml", help="cell sizing file, e.g. cells/bit6t.yaml")
+    _common(p)
+    p.add_argument("--post-layout", action="store_true", help="simulate the extracted layout instead of the schematic")
+    p.add_argument("--no-plots", action="store_true")
+    p.set_defaults(module="ipmarg.commands.cell")
+
+    p = sub.add_parser("size", help="sweep cell ratio and pull-up ratio within an area budget")
+    p.add_argument("cell_yaml", nargs="?", default="cells/bit6t.yaml")
+    p.add_argument("--out", default="build")
+    p.add_argument("--jobs", type=int, default=None)
+    p.add_argument("--spec", default="spec/sg13g2_6t.yaml")
+    p.set_defaults(module="ipmarg.commands.size")
+
+    p = sub.add_parser("check", help="hold every row of the specification against the latest results")
+    p.add_argument("--spec", default="spec/sg13g2_6t.yaml")
+    p.add_argument("--results", default="build", help="folder holding the results (default build/)")
+    p.add_argument("--post-layout", action="store_true", help="hold cell-level rows against post-layout results")
+    p.add_argument("--short", action="store_true", help="the CI short form: only the corners/temperatures run")
+    p.set_defaults(module="ipmarg.commands.check")
+
+    p = sub.add_parser("peer", help="the same cell benches on the kit's SRAM bitcell sizes (read-only peer)")
+    _common(p)
+    p.set_defaults(module="ipmarg.commands.peer")
+
+    p = sub.add_parser("sweep", help="assist bias sweeps: margin sensitivity and margin/delay paths")
+    p.add_argument("--assist", required=True, help="negbl,vddc_droop,wl_boost,vddc_raise (comma list)")
+    p.add_argument("--bias", default="0:0.3:0.05", help="start:stop:step in V (default 0:0.3:0.05)")
+    p.add_argument("--cell", default="cells/bit6t.yaml")
+    _common(p, vdds="0.9")
+    p.set_defaults(module="ipmarg.commands.sweep")
+
+    p = sub.add_parser("mc", help="mismatch Monte Carlo with Gaussian tail fit and yield")
+    p.add_argument("--runs", type=int, default=40)
+    p.add_argument("--seed", type=int, default=11)
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--temp", type=float, default=27.0)
+    p.add_argument("--vdd", type=float, default=0.9)
+    p.add_argument("--assist", default=None, help="NAME=BIAS, e.g. vddc_raise=0.1")
+    p.add_argument("--bits", type=float, default=10 * 2**20, help="array size for yield (default 10 Mb)")
+    p.add_argument("--cell", default="cells/bit6t.yaml")
+    p.add_argument("--out", default="build")
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(module="ipmarg.commands.mc")
+
+    p = sub.add_parser("tile", help="build the array with the netlister and the klayout.db tiler")
+    p.add_argument("--rows", type=int, default=16)
+    p.add_argument("--cols", type=int, default=16)
+    p.add_argument("--assist", default="negbl,vddc_droop,sleep")
+    p.add_argument("--out", default="build")
+    p.set_defaults(module="ipmarg.commands.tile")
+
+    p = sub.add_parser("pattern", help="transistor-level write/sleep/wake/read pattern test")
+    p.add_argument("--array", default="8x8")
+    p.add_argument("--cycles", type=int, default=24)
+    p.add_argument("--seq", default="write,sleep,wake,read")
+    p.add_argument("--out", default="build")
+    p.set_defaults(module="ipmarg.commands.pattern")
+
+    p = sub.add_parser("datasheet", help="write the datasheet from the spec and the results")
+    p.add_argument("--spec", default="spec/sg13g2_6t.yaml")
+    p.add_argument("--results", default="build")
+    p.add_argument("--out", default="docs/datasheet.md")
+    p.set_defaults(module="ipmarg.commands.datasheet")
+    return ap
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        try:
+            mod = importlib.import_module(args.module)
+        except ModuleNotFoundError as exc:
+            if exc.name == args.module:
+                raise IpmargError(f"'ipmarg {args.command}' is not built yet") from None
+            raise
+        return int(mod.run(args) or 0)
+    except IpmargError as exc:
+        print(f"ipmarg {args.command}: error: {exc}", file=sys.stderr)
+        return exc.exit_code
+    except KeyboardInterrupt:
+        print(f"ipmarg {args.command}: interrupted", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

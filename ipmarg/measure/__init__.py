@@ -1,0 +1,1 @@
+"""One module per measurement: butterfly SNM, N-curve, write margin, Iread, DRV, leakage."""

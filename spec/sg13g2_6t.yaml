@@ -1,0 +1,147 @@
+# ipmarg specification for the SG13G2 6T cell and its assists.
+# Every row of the brief's table (shared/BRIEF.md, "Specification"), in the brief's order, with the brief's figure
+# printed beside the limit in force. Limits were confirmed or revised once, at milestone 1, from the hand analysis
+# in docs/hand_analysis.md (section numbers in `reason`). The table is fixed after that.
+#
+# measure: which result rows hold the figure (see ipmarg/results.py for the row schema):
+#   figure, and filters vdd_v, corners, temps, assist, bias_v; `worst` is min for a lower limit, max for an upper.
+# level: cell  -> a cell-level row, also held after extraction by `ipmarg check --post-layout`.
+# conditions: corners/temperatures of the full form; the CI short form runs tt/27, ss/125 and ff/-40 (and the
+# row's own worst corner where it differs: sf/-40 for write margin, fs/125 for read SNM).
+title: ipmarg SG13G2 6T SRAM cell and assists
+temperature_note: all at 27 C unless noted; worst corner over tt, ss, ff, sf, fs and -40..125 C
+design_array_bits: 1048576     # the array size the mismatch room (eta * sigma) is derived for, 1 Mb
+rows:
+  - id: hold_snm_tt
+    figure: Hold SNM at 1.2 V, TT
+    brief: ">= 300 mV"
+    min: 300
+    unit: mV
+    level: cell
+    bench: ipmarg cell (benches/cell_char.cir.j2, hold butterfly, Seevinck)
+    measure: {figure: hold_snm_mv, vdd_v: 1.2, corners: [tt], temps: [27]}
+    reason: "confirmed (hand analysis 3.1): leaves 5.4 sigma of mismatch room above a 0 mV floor"
+
+  - id: hold_snm_worst
+    figure: Hold SNM at 1.2 V, worst corner
+    brief: ">= 200 mV"
+    min: 200
+    unit: mV
+    level: cell
+    bench: ipmarg cell (hold butterfly)
+    measure: {figure: hold_snm_mv, vdd_v: 1.2, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    reason: "confirmed (hand analysis 3.1)"
+
+  - id: read_snm
+    figure: Read SNM at 0.9 V, no assist, worst corner
+    brief: ">= 80 mV"
+    min: 150
+    unit: mV
+    level: cell
+    bench: ipmarg cell (read butterfly, BL = BLB = WL = VDD)
+    measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    reason: >-
+      revised 80 -> 150 mV (hand analysis 3.2): 80 mV does not leave the mismatch room of a 1 Mb array
+      (eta * sigma = 5.6 x 19 mV = 107 mV, plus a 40 mV floor for supply and bitline noise), and it cannot tell a
+      cell-ratio-1 pull-down (worst 135 mV) from the sized cell (worst 172 mV); 150 mV does both.
+
+  - id: read_snm_vddc_raise
+    figure: Read SNM at 0.9 V, with VDDc raise, worst corner
+    brief: ">= 120 mV"
+    min: 190
+    unit: mV
+    level: cell
+    bench: ipmarg sweep --assist vddc_raise (VDDc = VDD + 0.10 V, BL/WL at VDD)
+    measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: vddc_raise, bias_v: 0.1}
+    reason: >-
+      revised 120 -> 190 mV (hand analysis 3.3): the brief asks the assist for 40 mV over the no-assist row;
+      with that row at 150 mV the assisted row keeps the same 40 mV step at the spec bias of +100 mV VDDc.
+
+  - id: write_margin_negbl
+    figure: Write margin at 0.9 V, with negative BL, worst corner
+    brief: ">= 250 mV"
+    min: 250
+    unit: mV
+    level: cell
+    bench: ipmarg sweep --assist negbl (ideal BL level -150 mV); periphery write driver (real cap_cmim boost) replaces it
+    measure: {figure: wl_write_margin_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: negbl, bias_v: 0.15}
+    reason: "confirmed (hand analysis 3.4): covers 5.6 sigma of write-margin mismatch (eta * sigma = 5.6 x 28 mV = 157 mV) plus 90 mV floor"
+
+  - id: negbl_level
+    figure: Negative-BL level
+    brief: "between -100 and -250 mV"
+    min: -250
+    max: -100
+    unit: mV
+    bench: periphery write driver bench (cap_cmim boost on the 16-row bitline)
+    measure: {figure: negbl_level_mv, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    reason: "confirmed (hand analysis 3.5): above -100 mV the write row fails at sf/-40; below -250 mV half-selected-column pass gates start to conduct"
+
+  - id: iread_ss
+    figure: Iread at 0.9 V, SS
+    brief: ">= 10 uA"
+    min: 10
+    unit: uA
+    level: cell
+    bench: ipmarg cell (Q = 0, WL = VDD, BL held at VDD)
+    measure: {figure: iread_ua, vdd_v: 0.9, corners: [ss], temps: [-40, 27, 125]}
+    reason: "confirmed (hand analysis 3.6): 10 uA develops 100 mV on a 16-row bitline in 1.2 ns with room for -5.6 sigma cells"
+
+  - id: drv_mc
+    figure: DRV, mean + 3 sigma
+    brief: "<= 0.6 V"
+    max: 600
+    unit: mV
+    bench: ipmarg mc (DRV per sample, tt 27 C, mismatch)
+    measure: {figure: drv_mean3sigma_mv}
+    reason: "confirmed (hand analysis 3.7)"
+
+  - id: retention_leakage
+    figure: Retention leakage against 1.2 V leakage
+    brief: "<= 1/2"
+    max: 0.5
+    unit: "1"
+    level: cell
+    bench: ipmarg cell (cell current at VDDc = retention level vs at 1.2 V, WL = 0); header bench for the array
+    measure: {figure: retention_leakage_ratio, corners: [tt, ss, ff, sf, fs], temps: [27]}
+    reason: >-
+      confirmed at 27 C as the brief's table states (hand analysis 3.8); at 125 C the ratio rises to ~0.6 because
+      the off-current of these devices has little DIBL (the datasheet prints the 125 C figure as information)
+
+  - id: wake_time
+    figure: Wake from retention to a correct first read (16x16)
+    brief: "<= 20 ns"
+    max: 20
+    unit: ns
+    bench: ipmarg pattern (transistor-level 16x16 or trimmed array, sleep -> wake -> read)
+    measure: {figure: wake_to_read_ns, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    reason: "confirmed (hand analysis 3.9): header restores VDDc of 16x16 cells in ~2 ns"
+
+  - id: bl_swing
+    figure: BL swing at sense enable, all corners
+    brief: "100 to 300 mV"
+    min: 100
+    max: 300
+    unit: mV
+    bench: periphery replica-bitline bench (self-timed sense enable)
+    measure: {figure: bl_swing_at_se_mv, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    reason: "confirmed (hand analysis 3.10)"
+
+  - id: cell_area
+    figure: Cell area
+    brief: "<= 6 um2"
+    max: 6.0
+    unit: um2
+    level: cell
+    bench: bitcell layout (klayout.db), prBoundary extent
+    measure: {figure: cell_area_um2}
+    reason: "confirmed (hand analysis 3.11)"
+
+  - id: periphery_share
+    figure: Assist periphery, share of 16x16 tile
+    brief: "<= 15 %"
+    max: 15
+    unit: "%"
+    bench: periphery layouts against the 16x16 tile extent
+    measure: {figure: periphery_area_share_pct}
+    reason: "confirmed (hand analysis 3.12)"

@@ -1,0 +1,41 @@
+# ipmarg architecture and conventions
+
+## Layout of the repository
+| path | what |
+|---|---|
+| `ipmarg/pdk.py` | `$PDK_ROOT` (read once), corners `tt ss ff sf fs`, `.lib` lines, `tool_env()` for every EDA tool, `stage_spiceinit()` |
+| `ipmarg/spice.py` | `render(template, **ctx)` for `ipmarg/benches/*.cir.j2`; `Job(label, deck, outputs, extra_files)`; `run_job`, `run_jobs` (parallel ngspice processes, progress line per job); `read_wrdata` |
+| `ipmarg/cells/<cell>.py` | one leaf cell a file: parameters (dataclass, sizes from `cells/<cell>.yaml`), `subckt()` SPICE text, `layout()` klayout.db |
+| `ipmarg/measure/*.py` | one module per measurement (snm, ncurve, write_margin, iread, drv, leakage, ...) — pure numpy on arrays |
+| `ipmarg/characterize.py` | the `cell` matrix: one ngspice process per (corner, temperature) |
+| `ipmarg/commands/<cmd>.py` | `run(args) -> int` for each CLI command; the parser is in `ipmarg/cli.py` |
+| `ipmarg/results.py` | the one result-row schema and `save(out, command, rows)` → `<out>/<command>/results.csv` |
+| `spec/sg13g2_6t.yaml` | the specification: each row's figure name, filters and limits |
+| `signoff/` | Magic / netgen Tcl scripts for extraction and LVS |
+| `mk/*.mk` | make targets of each flow, included by the Makefile |
+| `tests/test_NN_*.py` | numbered by hierarchy: 00 spec/unit, 01 DRC, 02 LVS, 03 benches, 04 periphery, 05 tile |
+
+## Rules every module follows
+- Errors the user can cause raise `ipmarg.errors.IpmargError("one line")`; the CLI prints it and exits non-zero.
+- Results are written atomically (`ipmarg.atomic`), under `--out` (default `build/`), never committed.
+- ngspice decks are jinja2 templates in `ipmarg/benches/`, readable plain SPICE with a `.control` block, batched:
+  one process per corner (or per corner and temperature), sweeps inside it, `wrdata` with `wr_vecnames` and
+  `wr_singlescale`. Ideal sources/switches live only in benches, never inside a cell's `.subckt`.
+- Every tool gets `pdk.tool_env()` (sets PDK=ihp-sg13g2 and OMP_WAIT_POLICY=passive: ngspice links libgomp and
+  parallel processes otherwise spin-wait, 50x slower).
+- The bitcell's bench ("probe") view has ports `BL BLB WL VDDC VSS Q QB`; the signed-off cell `BL BLB WL VDDC VSS`.
+  A post-layout probe view (extracted netlist with Q/QB brought out) plugs into the same benches via
+  `characterize.CellView(name, netlist, view="post")`.
+
+## Result rows (ipmarg/results.py)
+`figure, value, unit, corner, temp_c, vdd_v, detail, view, bench, assist, bias_v`. Figure names carry their unit.
+Spec rows select rows by figure and filters. Names in use:
+
+| figure | from |
+|---|---|
+| hold_snm_mv, read_snm_mv (+ _q0/_q1), read_svnm_mv, read_sinm_ua, read_wtv_mv, read_wti_ua, wl_write_margin_mv, iread_ua, leakage_na, active_leakage_na, retention_leakage_na, retention_leakage_ratio, drv_mv | `ipmarg cell` |
+| same names with assist=<name>, bias_v=<V>; read_snm_droop_mv, half_select_snm_mv, read_delay_ns, write_delay_ns, sensitivity rows | `ipmarg sweep` |
+| drv_mean3sigma_mv, mc_* | `ipmarg mc` |
+| cell_area_um2 | layout (signoff) |
+| negbl_level_mv, wl_write_margin_mv (assist=negbl_boost), bl_swing_at_se_mv, periphery_area_share_pct, ... | periphery benches |
+| wake_to_read_ns | pattern test |
