@@ -1,1 +1,25 @@
-"""Leaf cells: one cell a file, each with its parameters, its SPICE subcircuit and its klayout.db layout."""
+"""Leaf cells: one cell a file, each with its parameters, its SPICE subcircuit and its klayout.db layout.
+
+Every cell module exposes:
+  CELL_NAME                       the subcircuit / layout top-cell name
+  default_params()                its parameters (from cells/<name>.yaml where it has one)
+  subckt(params) -> str           the signed-off SPICE subcircuit (the LVS reference; kit devices only)
+  layout(params) -> (klayout.db.Layout, klayout.db.Cell)   the drawn layout (added with the layout work)
+Sign-off (`make drc|lvs|pex CELL=<name>`) finds cells through REGISTRY.
+"""
+from __future__ import annotations
+
+import importlib
+
+from ..errors import IpmargError
+
+REGISTRY = {
+    "bit6t": "ipmarg.cells.bit6t",
+}
+
+
+def get(name: str):
+    """The module of cell `name`."""
+    if name not in REGISTRY:
+        raise IpmargError(f"unknown cell '{name}': choose from {', '.join(sorted(REGISTRY))}")
+    return importlib.import_module(REGISTRY[name])

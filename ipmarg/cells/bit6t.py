@@ -110,3 +110,10 @@ def subckt(p: Bit6tParams, name: str | None = None, probe: bool = False) -> str:
     ports = PROBE_PORTS if probe else PORTS
     head = f"* {p.describe()}\n.subckt {name} {' '.join(ports)}\n"
     return head + "\n".join(device_lines(p)) + f"\n.ends {name}\n"
+
+
+DEFAULT_YAML = Path(__file__).resolve().parents[2] / "cells" / "bit6t.yaml"
+
+
+def default_params() -> Bit6tParams:
+    return load(DEFAULT_YAML)
