@@ -52,3 +52,6 @@ test: $(STAMP)
 
 clean:
 	rm -rf $(BUILD)
+
+# flows of each part of the kit (sign-off, sweeps, Monte Carlo, periphery)
+-include mk/*.mk

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import importlib
+import re
 import sys
 
 from .errors import IpmargError
@@ -52,6 +53,8 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--bias", default="0:0.3:0.05", help="start:stop:step in V (default 0:0.3:0.05)")
     p.add_argument("--cell", default="cells/bit6t.yaml")
     _common(p, vdds="0.9")
+    p.add_argument("--spec", default="spec/sg13g2_6t.yaml", help="specification for the functional window")
+    p.add_argument("--no-plots", action="store_true")
     p.set_defaults(module="ipmarg.commands.sweep")
 
     p = sub.add_parser("mc", help="mismatch Monte Carlo with Gaussian tail fit and yield")
@@ -81,6 +84,13 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--out", default="build")
     p.set_defaults(module="ipmarg.commands.pattern")
 
+    p = sub.add_parser("periph", help="periphery leaf-cell benches (WL driver, precharge, write driver, ...)")
+    p.add_argument("--cell", default="all", help="cell name(s), comma list, or all (ipmarg/periph_benches.py)")
+    _common(p, vdds="0.9,1.2")
+    p.add_argument("--post-layout", action="store_true", help="bench the extracted layouts (make pex CELL=...)")
+    p.add_argument("--keep", default=None, help="keep each ngspice run folder under this folder")
+    p.set_defaults(module="ipmarg.commands.periph")
+
     p = sub.add_parser("datasheet", help="write the datasheet from the spec and the results")
     p.add_argument("--spec", default="spec/sg13g2_6t.yaml")
     p.add_argument("--results", default="build")
@@ -89,7 +99,22 @@ def parser() -> argparse.ArgumentParser:
     return ap
 
 
+def _join_negative_values(argv: list[str]) -> list[str]:
+    """`--temp -40,27,125` as the brief types it: argparse would take '-40,27,125' for an option."""
+    out, i = [], 0
+    while i < len(argv):
+        a = argv[i]
+        if a.startswith("--") and "=" not in a and i + 1 < len(argv) and re.match(r"^-[\d.]", argv[i + 1]):
+            out.append(f"{a}={argv[i + 1]}")
+            i += 2
+        else:
+            out.append(a)
+            i += 1
+    return out
+
+
 def main(argv=None) -> int:
+    argv = _join_negative_values(list(sys.argv[1:] if argv is None else argv))
     args = parser().parse_args(argv)
     try:
         try:

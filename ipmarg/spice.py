@@ -70,6 +70,9 @@ def read_wrdata(path: Path) -> dict:
 
 
 def _first_failure(text: str) -> str:
+    for line in text.splitlines():  # a convergence message says most
+        if re.search(r"converge|iteration limit|timestep too small", line, re.I):
+            return line.strip()
     for line in text.splitlines():
         if _FAIL_PATTERNS.search(line):
             return line.strip()

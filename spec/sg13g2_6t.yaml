@@ -14,7 +14,7 @@ design_array_bits: 1048576     # the array size the mismatch room (eta * sigma) 
 rows:
   - id: hold_snm_tt
     figure: Hold SNM at 1.2 V, TT
-    brief: ">= 300 mV"
+    brief: "≥ 300 mV"
     min: 300
     unit: mV
     level: cell
@@ -24,22 +24,22 @@ rows:
 
   - id: hold_snm_worst
     figure: Hold SNM at 1.2 V, worst corner
-    brief: ">= 200 mV"
+    brief: "≥ 200 mV"
     min: 200
     unit: mV
     level: cell
     bench: ipmarg cell (hold butterfly)
-    measure: {figure: hold_snm_mv, vdd_v: 1.2, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    measure: {figure: hold_snm_mv, vdd_v: 1.2, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], short_extra: [[ff, 125]]}
     reason: "confirmed (hand analysis 3.1)"
 
   - id: read_snm
     figure: Read SNM at 0.9 V, no assist, worst corner
-    brief: ">= 80 mV"
+    brief: "≥ 80 mV"
     min: 150
     unit: mV
     level: cell
     bench: ipmarg cell (read butterfly, BL = BLB = WL = VDD)
-    measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], short_extra: [[fs, 125]]}
     reason: >-
       revised 80 -> 150 mV (hand analysis 3.2): 80 mV does not leave the mismatch room of a 1 Mb array
       (eta * sigma = 5.6 x 19 mV = 107 mV, plus a 40 mV floor for supply and bitline noise), and it cannot tell a
@@ -47,24 +47,24 @@ rows:
 
   - id: read_snm_vddc_raise
     figure: Read SNM at 0.9 V, with VDDc raise, worst corner
-    brief: ">= 120 mV"
+    brief: "≥ 120 mV"
     min: 190
     unit: mV
     level: cell
     bench: ipmarg sweep --assist vddc_raise (VDDc = VDD + 0.10 V, BL/WL at VDD)
-    measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: vddc_raise, bias_v: 0.1}
+    measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: vddc_raise, bias_v: 0.1, short_extra: [[fs, 125]]}
     reason: >-
       revised 120 -> 190 mV (hand analysis 3.3): the brief asks the assist for 40 mV over the no-assist row;
       with that row at 150 mV the assisted row keeps the same 40 mV step at the spec bias of +100 mV VDDc.
 
   - id: write_margin_negbl
     figure: Write margin at 0.9 V, with negative BL, worst corner
-    brief: ">= 250 mV"
+    brief: "≥ 250 mV"
     min: 250
     unit: mV
     level: cell
     bench: ipmarg sweep --assist negbl (ideal BL level -150 mV); periphery write driver (real cap_cmim boost) replaces it
-    measure: {figure: wl_write_margin_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: negbl, bias_v: 0.15}
+    measure: {figure: wl_write_margin_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: negbl, bias_v: 0.15, short_extra: [[sf, -40]]}
     reason: "confirmed (hand analysis 3.4): covers 5.6 sigma of write-margin mismatch (eta * sigma = 5.6 x 28 mV = 157 mV) plus 90 mV floor"
 
   - id: negbl_level
@@ -79,17 +79,17 @@ rows:
 
   - id: iread_ss
     figure: Iread at 0.9 V, SS
-    brief: ">= 10 uA"
+    brief: "≥ 10 µA"
     min: 10
     unit: uA
     level: cell
     bench: ipmarg cell (Q = 0, WL = VDD, BL held at VDD)
-    measure: {figure: iread_ua, vdd_v: 0.9, corners: [ss], temps: [-40, 27, 125]}
+    measure: {figure: iread_ua, vdd_v: 0.9, corners: [ss], temps: [-40, 27, 125], short_extra: [[ss, -40]]}
     reason: "confirmed (hand analysis 3.6): 10 uA develops 100 mV on a 16-row bitline in 1.2 ns with room for -5.6 sigma cells"
 
   - id: drv_mc
-    figure: DRV, mean + 3 sigma
-    brief: "<= 0.6 V"
+    figure: DRV, mean + 3σ
+    brief: "≤ 0.6 V"
     max: 600
     unit: mV
     bench: ipmarg mc (DRV per sample, tt 27 C, mismatch)
@@ -98,19 +98,19 @@ rows:
 
   - id: retention_leakage
     figure: Retention leakage against 1.2 V leakage
-    brief: "<= 1/2"
+    brief: "≤ 1/2"
     max: 0.5
     unit: "1"
     level: cell
     bench: ipmarg cell (cell current at VDDc = retention level vs at 1.2 V, WL = 0); header bench for the array
-    measure: {figure: retention_leakage_ratio, corners: [tt, ss, ff, sf, fs], temps: [27]}
+    measure: {figure: retention_leakage_ratio, corners: [tt, ss, ff, sf, fs], temps: [27], short_extra: [[ff, 27]]}
     reason: >-
       confirmed at 27 C as the brief's table states (hand analysis 3.8); at 125 C the ratio rises to ~0.6 because
       the off-current of these devices has little DIBL (the datasheet prints the 125 C figure as information)
 
   - id: wake_time
     figure: Wake from retention to a correct first read (16x16)
-    brief: "<= 20 ns"
+    brief: "≤ 20 ns"
     max: 20
     unit: ns
     bench: ipmarg pattern (transistor-level 16x16 or trimmed array, sleep -> wake -> read)
@@ -129,7 +129,7 @@ rows:
 
   - id: cell_area
     figure: Cell area
-    brief: "<= 6 um2"
+    brief: "≤ 6 µm²"
     max: 6.0
     unit: um2
     level: cell
@@ -139,7 +139,7 @@ rows:
 
   - id: periphery_share
     figure: Assist periphery, share of 16x16 tile
-    brief: "<= 15 %"
+    brief: "≤ 15 %"
     max: 15
     unit: "%"
     bench: periphery layouts against the 16x16 tile extent

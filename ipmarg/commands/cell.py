@@ -15,6 +15,8 @@ def run(args) -> int:
     corners = [pdk.check_corner(c) for c in parse_list(args.corners, str, "corner list")]
     temps = [pdk.check_temp(t) for t in parse_list(args.temp, float, "temperature list")]
     vdds = [pdk.check_vdd(v) for v in parse_list(args.vdd, float, "supply list")]
+    pdk.pdk_root()
+    spice.ngspice_binary()  # fail before any output if the simulator is missing
     cell = None
     command = "cell"
     if args.post_layout:

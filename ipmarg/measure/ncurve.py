@@ -26,8 +26,12 @@ class NCurve:
 
 def _zero_crossings(v, i):
     s = np.sign(i)
+    for k in range(1, len(s)):  # an exact zero on a grid point takes the sign before it
+        if s[k] == 0:
+            s[k] = s[k - 1]
     idx = np.nonzero(s[:-1] * s[1:] < 0)[0]
-    return [float(v[k] - i[k] * (v[k + 1] - v[k]) / (i[k + 1] - i[k])) for k in idx]
+    return [float(v[k] - i[k] * (v[k + 1] - v[k]) / (i[k + 1] - i[k])) if i[k + 1] != i[k] else float(v[k])
+            for k in idx]
 
 
 def ncurve_figures(v, i_in) -> NCurve:

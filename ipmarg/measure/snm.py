@@ -85,9 +85,13 @@ def butterfly_snm(q_forced, qb_of_q, qb_forced, q_of_qb, n_grid: int = 4001) -> 
     a = np.interp(u, ua, va)
     b = np.interp(u, ub, vb)
     d = b - a
+    if np.max(np.abs(d)) < 1e-9:  # the two curves coincide: no lobe at all
+        return SnmResult(0.0, 0.0, None, None)
     cross = _crossings(u, d)
     rising = [c for c, r in cross if r]
     falling = [c for c, r in cross if not r]
+    if not rising and not falling:  # the only stable point sits at an end of the curves
+        falling = [float(u[-1])] if np.sum(d) > 0 else [float(u[0])]
     if rising:
         m = rising[len(rising) // 2]
         left, right = u <= m, u >= m
@@ -96,12 +100,12 @@ def butterfly_snm(q_forced, qb_of_q, qb_forced, q_of_qb, n_grid: int = 4001) -> 
     elif falling:  # monostable: the vanished lobe gets minus its smallest curve separation (its ghost)
         c = falling[len(falling) // 2]
         if c > 0:  # only Q1 survives; its lobe is left of the stable point
-            left = np.flatnonzero(u < c)
+            left = np.flatnonzero(u <= c)
             inner = left[1:-1] if left.size > 2 else left
             i0 = inner[np.argmin(d[inner])]
             i1 = left[np.argmax(d[left])]
         else:
-            right = np.flatnonzero(u > c)
+            right = np.flatnonzero(u >= c)
             inner = right[1:-1] if right.size > 2 else right
             i1 = inner[np.argmax(d[inner])]
             i0 = right[np.argmax(-d[right])]

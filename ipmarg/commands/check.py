@@ -1,0 +1,49 @@
+"""ipmarg check: one line per specification row; exit 0 all pass, 1 any FAIL, 4 incomplete (rows not yet measured)."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from .. import results, spec as specmod
+
+EXIT_FAIL, EXIT_INCOMPLETE = 1, 4
+
+
+def run(args) -> int:
+    sp = specmod.load(args.spec)
+    df = results.load_all(Path(args.results))
+    view = "post" if args.post_layout else "pre"
+    rows = [r for r in sp.rows if (r.level == "cell" or not args.post_layout)]
+    verdicts = [specmod.evaluate(r, df, view, args.short) for r in rows]
+    pre = {}
+    if args.post_layout:
+        pre = {v.row.id: specmod.evaluate(v.row, df, "pre", args.short) for v in verdicts}
+    head = (f"{'figure':52s} {'brief':>24s} {'limit in force':>16s} {'measured':>19s}"
+            + (f" {'pre-layout':>12s}" if args.post_layout else "") + f"  {'worst condition':34s} {'margin':>9s}  verdict")
+    form = "short form (tt/27, ss/125, ff/-40 + each row's worst corner)" if args.short else "full corner matrix"
+    print(f"ipmarg check: {sp.path}  results: {args.results}  view: {view}-layout  {form}")
+    if args.post_layout:
+        print(f"post-layout: the {len(rows)} cell-level rows; every other row: ipmarg check")
+    print(head)
+    print("-" * len(head))
+    for v in verdicts:
+        r = v.row
+        limit = r.limit_text + (" *" if r.revised else "")
+        margin = "" if math.isnan(v.margin) else (f"{v.margin:+.3g}" if r.unit == "1" else f"{v.margin:+.1f}")
+        extra = f" {pre[r.id].value_text or '-':>12s}" if args.post_layout else ""
+        status = v.status + (f" ({v.coverage}, missing {', '.join(f'{c}/{t:g}' for c, t in v.missing)})" if v.missing else "")
+        print(f"{r.figure[:52]:52s} {r.brief:>24s} {limit:>16s} {v.value_text or '-':>19s}{extra}  "
+              f"{v.worst_condition[:34]:34s} {margin:>9s}  {status}")
+    n = {s: sum(v.status == s for v in verdicts) for s in ("PASS", "FAIL", "NOT YET MEASURED", "INCOMPLETE")}
+    print("-" * len(head))
+    print("* limit revised at milestone 1 from hand analysis; reason in spec file and docs/hand_analysis.md")
+    todo = [v.row.id for v in verdicts if v.status in ("NOT YET MEASURED", "INCOMPLETE")]
+    summary = f"{n['PASS']} pass, {n['FAIL']} fail, {n['NOT YET MEASURED']} not yet measured, {n['INCOMPLETE']} incomplete"
+    if n["FAIL"]:
+        print(f"check: FAIL — {summary}: " + ", ".join(v.row.id for v in verdicts if v.status == "FAIL"))
+        return EXIT_FAIL
+    if todo:
+        print(f"check: incomplete — {summary}; not measured: {', '.join(todo)}")
+        return EXIT_INCOMPLETE
+    print(f"check: PASS — {summary}")
+    return 0

@@ -1,0 +1,131 @@
+"""ipmarg sweep --assist negbl,vddc_droop,wl_boost,vddc_raise --bias 0:0.3:0.05: every assist as a bias sweep.
+
+Writes under <out>/sweep/: results.csv (every measured row and the sensitivity rows), sensitivity.csv/json,
+margin_delay_read.csv/json, margin_delay_write.csv/json (+ _worst), paper_trends.md/csv, window.json and
+plots/ (margin_delay_read.png, margin_delay_write.png, sensitivity.png).
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import time
+from pathlib import Path
+
+import pandas as pd
+
+from .. import atomic, bitline, pdk, results, spice
+from ..assist import bench, defs, fit, paths, trends
+from ..cells import bit6t
+from ..characterize import CellView
+from ..config import parse_list, parse_range
+from ..errors import IpmargError
+
+
+def parse_assists(text: str) -> list[defs.Assist]:
+    names = parse_list(text.replace("|", ","), str, "assist list")
+    seen = list(dict.fromkeys(names))
+    return [defs.get(n) for n in seen]
+
+
+def parse_biases(text: str) -> list[float]:
+    """The bias grid, with 0 always included so every margin/delay path starts at the unassisted cell."""
+    biases = parse_range(text, "bias range")
+    return sorted({0.0, *[round(b, 9) for b in biases]})
+
+
+def _finite(frame: pd.DataFrame) -> list[dict]:
+    recs = frame.to_dict(orient="records")
+    return [{k: (None if isinstance(v, float) and not math.isfinite(v) else v) for k, v in r.items()} for r in recs]
+
+
+def _write_table(folder: Path, name: str, frame: pd.DataFrame) -> None:
+    atomic.write_csv(folder / f"{name}.csv", frame)
+    atomic.write_json(folder / f"{name}.json", _finite(frame))
+
+
+def run_sweep(params: bit6t.Bit6tParams, assists, biases, corners, temps, vdds, workers=None,
+              cell: CellView | None = None) -> list[dict]:
+    """Simulate every (assist, corner, supply) in its own ngspice process; returns the measured rows."""
+    cell = cell or CellView.schematic(params)
+    pg = params.pass_gate
+    jobs, meta = [], []
+    for a, corner, vdd in itertools.product(assists, corners, vdds):
+        job, groups = bench.build_job(cell, a, corner, temps, vdd, biases, pg.w_um, pg.l_um)
+        jobs.append(job)
+        meta.append((a, corner, vdd, groups))
+    rows: list[dict] = []
+    n = len(jobs)
+    done = [0]
+    index = {id(j): i for i, j in enumerate(jobs)}
+
+    def on_done(job, res, dt):
+        done[0] += 1
+        a, corner, vdd, groups = meta[index[id(job)]]
+        new = bench.analyse(res, a, corner, groups, vdd, cell.view)
+        rows.extend(new)
+        fig = "read_snm_mv" if a.kind == "read" else "wl_write_margin_mv"
+        vals = [r["value"] for r in new if r["figure"] == fig]
+        spice.progress(f"[{done[0]:>2}/{n}] {a.name:<13} {corner} VDD {vdd:g} V: {len(temps)} temps x {len(biases)} "
+                       f"biases  {fig} {min(vals):6.1f} .. {max(vals):6.1f} mV  ({dt:5.1f} s)")
+
+    spice.run_jobs(jobs, workers, on_done=on_done)
+    order = {(a.name, c, v): i for i, (a, c, v, _) in enumerate(meta)}
+    rows.sort(key=lambda r: (order[(r["assist"], r["corner"], r["vdd_v"])], r["temp_c"], r["bias_v"], r["figure"]))
+    return rows
+
+
+def write_outputs(folder: Path, rows: list[dict], sens: list[dict], params: bit6t.Bit6tParams, spec: Path,
+                  vdds: list[float], plots: bool = True) -> dict:
+    """Tables, trends and plots beside results.csv; returns the functional window used."""
+    loads = bitline.measure_lumped_cap(params.pass_gate.w_um, params.pass_gate.l_um, "tt", 27.0, vdds[0])
+    tau_wl_ns = 1e9 * math.log(2) * bitline.R_WL_DRIVER * loads["wordline_f"]
+    window = paths.functional_window(spec, loads["bitline_f"], tau_wl_ns)
+    atomic.write_json(folder / "window.json", dict(
+        read_margin_mv=window.read_margin_mv, write_margin_mv=window.write_margin_mv,
+        delay_budget_ns=window.delay_budget_ns, iread_min_ua=window.iread_min_ua, c_bl_ff=window.c_bl_ff,
+        c_wl_ff=1e15 * loads["wordline_f"], tau_wl_ns=tau_wl_ns, loads=bitline.describe(), spec=str(spec)))
+    if sens:
+        _write_table(folder, "sensitivity", pd.DataFrame(sens))
+    tables = paths.path_tables(rows)
+    for kind, table in tables.items():
+        _write_table(folder, f"margin_delay_{kind}", table)
+        _write_table(folder, f"margin_delay_{kind}_worst", paths.worst_envelope(table))
+    found = trends.evaluate(sens)
+    if found:
+        atomic.write_csv(folder / "paper_trends.csv", pd.DataFrame(found))
+        atomic.write_text(folder / "paper_trends.md", trends.markdown(found))
+    if plots and tables:
+        paths.plot_paths(tables, window, folder / "plots", vdds[0])
+        paths.plot_sensitivity(rows, folder / "plots")
+    return window
+
+
+def run(args) -> int:
+    params = bit6t.load(args.cell)
+    assists = parse_assists(args.assist)
+    biases = parse_biases(args.bias)
+    corners = [pdk.check_corner(c) for c in parse_list(args.corners, str, "corner list")]
+    temps = [pdk.check_temp(t) for t in parse_list(args.temp, float, "temperature list")]
+    vdds = [pdk.check_vdd(v) for v in parse_list(args.vdd, float, "supply list")]
+    for a, v, b in itertools.product(assists, vdds, biases):
+        defs.check_bias(a, v, b)  # refuse the whole run before anything is simulated
+    spec = Path(getattr(args, "spec", None) or paths.SPEC_DEFAULT)
+    if not spec.is_file():
+        raise IpmargError(f"spec file not found: {spec} (needed for the functional window)")
+    pdk.pdk_root()
+    spice.progress(params.describe())
+    spice.progress(f"assists {','.join(a.name for a in assists)}; biases {','.join(f'{b:g}' for b in biases)} V; "
+                   f"{len(corners)} corners x {len(temps)} temps x {len(vdds)} supplies; {bitline.describe()}")
+    t0 = time.monotonic()
+    rows = run_sweep(params, assists, biases, corners, temps, vdds, workers=args.jobs)
+    sim_s = time.monotonic() - t0
+    sens = fit.sensitivity_rows(rows)
+    folder = results.save(Path(args.out), "sweep", rows + sens, meta=dict(
+        cell_yaml=str(args.cell), assists=[a.name for a in assists], biases=biases, corners=corners, temps=temps,
+        vdds=vdds, view="pre", cell=params.describe(), loads=bitline.describe(), seconds=round(sim_s, 1)))
+    window = write_outputs(folder, rows, sens, params, spec, vdds, plots=not getattr(args, "no_plots", False))
+    spice.progress(f"functional window: read SNM >= {window.read_margin_mv:g} mV, write margin >= "
+                   f"{window.write_margin_mv:g} mV, delay <= {window.delay_budget_ns:.3f} ns")
+    spice.progress(f"wrote {len(rows)} rows and {len(sens)} sensitivity rows to {folder}/results.csv "
+                   f"(simulation {sim_s:.1f} s, total {time.monotonic() - t0:.1f} s)")
+    return 0

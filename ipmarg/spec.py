@@ -1,0 +1,185 @@
+"""The specification (spec/sg13g2_6t.yaml) read into typed rows, and each row held against result rows."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import pdk
+from .config import load_yaml, need
+from .errors import IpmargError
+
+SHORT_CONDITIONS = ((("tt", 27.0), ("ss", 125.0), ("ff", -40.0)))
+
+
+@dataclass(frozen=True)
+class Measure:
+    figure: str
+    vdd_v: float | None = None
+    corners: tuple = ()
+    temps: tuple = ()
+    assist: str = "none"
+    bias_v: float = 0.0
+    short_extra: tuple = ()  # (corner, temp) pairs the short form adds: the row's own worst corner
+
+
+@dataclass(frozen=True)
+class SpecRow:
+    id: str
+    figure: str
+    brief: str
+    unit: str
+    lo: float | None
+    hi: float | None
+    level: str
+    bench: str
+    reason: str
+    measure: Measure
+
+    @property
+    def limit_text(self) -> str:
+        u = "" if self.unit == "1" else f" {self.unit}"
+        if self.lo is not None and self.hi is not None:
+            return f"{self.lo:g} to {self.hi:g}{u}"
+        return (f">= {self.lo:g}{u}" if self.lo is not None else f"<= {self.hi:g}{u}")
+
+    @property
+    def revised(self) -> bool:
+        return self.reason.lower().startswith("revised")
+
+    def conditions(self, short: bool) -> list[tuple]:
+        m = self.measure
+        if not m.corners:
+            return []
+        full = [(c, float(t)) for c in m.corners for t in (m.temps or [27.0])]
+        if not short:
+            return full
+        want = [ct for ct in SHORT_CONDITIONS if ct in full] + [ct for ct in m.short_extra if ct in full]
+        if not want:
+            want = full[:1]
+        return list(dict.fromkeys(want))
+
+
+@dataclass(frozen=True)
+class Spec:
+    title: str
+    rows: tuple
+    design_array_bits: float
+    path: str = ""
+
+
+def load(path) -> Spec:
+    data = load_yaml(path)
+    rows = []
+    seen = set()
+    for i, r in enumerate(need(data, "rows", str(path))):
+        where = f"{path} row {i + 1}"
+        rid = str(need(r, "id", where))
+        if rid in seen:
+            raise IpmargError(f"{where}: duplicate id '{rid}'")
+        seen.add(rid)
+        m = need(r, "measure", where)
+        for c in m.get("corners", []) or []:
+            pdk.check_corner(c)
+        lo, hi = r.get("min"), r.get("max")
+        if lo is None and hi is None:
+            raise IpmargError(f"{where}: a row needs min and/or max")
+        rows.append(SpecRow(
+            id=rid, figure=str(need(r, "figure", where)), brief=str(need(r, "brief", where)),
+            unit=str(r.get("unit", "")), lo=None if lo is None else float(lo), hi=None if hi is None else float(hi),
+            level=str(r.get("level", "block")), bench=str(r.get("bench", "")), reason=str(need(r, "reason", where)),
+            measure=Measure(
+                figure=str(need(m, "figure", where + " measure")),
+                vdd_v=None if m.get("vdd_v") is None else float(m["vdd_v"]),
+                corners=tuple(m.get("corners", []) or []), temps=tuple(float(t) for t in (m.get("temps", []) or [])),
+                assist=str(m.get("assist", "none")), bias_v=float(m.get("bias_v", 0.0)),
+                short_extra=tuple((str(c), float(t)) for c, t in (m.get("short_extra", []) or [])),
+            ),
+        ))
+    return Spec(str(data.get("title", "")), tuple(rows), float(data.get("design_array_bits", 2**20)), str(path))
+
+
+@dataclass
+class Verdict:
+    row: SpecRow
+    status: str  # PASS, FAIL, NOT YET MEASURED, INCOMPLETE
+    value_text: str = ""
+    worst_condition: str = ""
+    margin: float = math.nan
+    view: str = ""
+    coverage: str = ""
+    pre_value_text: str = ""
+    missing: list = field(default_factory=list)
+    worst_value: float = math.nan
+
+
+def select(df: pd.DataFrame, row: SpecRow, view: str | None) -> pd.DataFrame:
+    m = row.measure
+    sel = df[df["figure"] == m.figure]
+    sel = sel[sel["assist"].astype(str) == m.assist]
+    if m.assist != "none":
+        sel = sel[np.isclose(sel["bias_v"].astype(float), m.bias_v, atol=1e-6)]
+    if m.vdd_v is not None:
+        sel = sel[np.isclose(sel["vdd_v"].astype(float), m.vdd_v, atol=1e-6)]
+    if m.corners:
+        sel = sel[sel["corner"].isin(m.corners)]
+    if m.temps:
+        sel = sel[sel["temp_c"].astype(float).isin(m.temps)]
+    if view is not None and len(sel):
+        pick = sel[sel["view"] == view]
+        sel = pick
+    return sel
+
+
+def _fmt(v: float, unit: str) -> str:
+    if not math.isfinite(v):
+        return str(v)
+    a = abs(v)
+    s = f"{v:.3g}" if (a < 10 and a != 0) else f"{v:.1f}" if a < 1000 else f"{v:.0f}"
+    return s if unit == "1" else f"{s} {unit}"
+
+
+def evaluate(row: SpecRow, df: pd.DataFrame, view: str, short: bool) -> Verdict:
+    sel = select(df, row, view)
+    if sel.empty and view == "post" and row.level != "cell":
+        sel = select(df, row, "pre")
+    if sel.empty and view == "pre" and row.measure.figure == "cell_area_um2":
+        sel = select(df, row, "post")  # area exists only as drawn
+    if sel.empty:
+        return Verdict(row, "NOT YET MEASURED", view=view)
+    want = row.conditions(short)
+    have = {(c, float(t)) for c, t in zip(sel["corner"], sel["temp_c"])}
+    missing = [ct for ct in want if ct not in have]
+    if want:
+        sel = sel[[(c, float(t)) in set(want) for c, t in zip(sel["corner"], sel["temp_c"])]]
+    vals = sel["value"].astype(float).to_numpy()
+    cond = lambda i: (f"{sel['corner'].iloc[i]} {sel['temp_c'].iloc[i]:g}C"
+                      + ("" if pd.isna(sel["vdd_v"].iloc[i]) else f" {sel['vdd_v'].iloc[i]:g}V")
+                      + (f" {sel['detail'].iloc[i]}" if isinstance(sel["detail"].iloc[i], str) and sel["detail"].iloc[i] else "")) \
+        if isinstance(sel["corner"].iloc[i], str) else str(sel["detail"].iloc[i])
+    if len(vals) == 0:
+        return Verdict(row, "INCOMPLETE", view=view, missing=missing, coverage=f"0/{len(want)}")
+    margins, worst_i = [], None
+    if row.lo is not None:
+        i = int(np.nanargmin(vals)) if np.isfinite(vals).any() else 0
+        margins.append((vals[i] - row.lo, i))
+    if row.hi is not None:
+        i = int(np.nanargmax(vals)) if np.isfinite(vals).any() else 0
+        margins.append((row.hi - vals[i], i))
+    margin, worst_i = min(margins, key=lambda x: x[0] if math.isfinite(x[0]) else -math.inf)
+    if not np.isfinite(vals).all():
+        margin = -math.inf
+        worst_i = int(np.flatnonzero(~np.isfinite(vals))[0])
+    if row.lo is not None and row.hi is not None:
+        value_text = f"{_fmt(np.nanmin(vals), row.unit)} .. {_fmt(np.nanmax(vals), row.unit)}"
+    else:
+        value_text = _fmt(vals[worst_i], row.unit)
+    status = "PASS" if margin >= 0 else "FAIL"
+    if status == "PASS" and missing:
+        status = "INCOMPLETE"
+    coverage = f"{len(want) - len(missing)}/{len(want)} conditions" if want else f"{len(vals)} values"
+    return Verdict(row, status, value_text, cond(worst_i), float(margin), view, coverage, missing=missing,
+                   worst_value=float(vals[worst_i]))
