@@ -15,7 +15,7 @@ from .cells import bit6t
 from .measure import butterfly, drv, iread, leakage, ncurve, write_margin
 
 R_ON, R_OFF = "1e-3", "1e15"
-DRV_GRID = dict(vmax=0.70, vstep=0.003, dmin=0.03, dstep=0.01)
+DRV_GRID = dict(vmax=0.45, vstep=0.003, dmin=0.03, dstep=0.01)  # DRV above 0.45 V reads as inf (fails)
 ACTIVE_LEAK_VDD = pdk.VDD_NOMINAL
 
 
@@ -46,7 +46,10 @@ def _tfile(prefix, t):
 
 
 def build_job(cell: CellView, corner: str, temp_c: float, vdds: list[float], vret: float,
-              mismatch: bool = False, label_extra: str = "") -> tuple[spice.Job, dict]:
+              mismatch: bool = False, label_extra: str = "", with_retention: bool = True,
+              write_bl_low: float = 0.0) -> tuple[spice.Job, dict]:
+    """One ngspice deck for one (corner, temperature): all supplies; retention leakage and DRV unless
+    with_retention=False (the sizing sweep skips them); write_bl_low < 0 applies a negative bitline."""
     supplies, outputs = [], []
     for j, v in enumerate(vdds):
         files = {k: f"{k}_{j}.txt" for k in ("hold_a", "hold_b", "read_a", "read_b", "write_q", "write_qb",
@@ -57,13 +60,16 @@ def build_job(cell: CellView, corner: str, temp_c: float, vdds: list[float], vre
     for tag, vddc, vbl in (("act", ACTIVE_LEAK_VDD, ACTIVE_LEAK_VDD), ("ret", vret, 0.0)):
         r = dict(vddc=vddc, vbl=vbl, file_q0=f"{tag}_q0.txt", file_q1=f"{tag}_q1.txt")
         retention.append(r)
-        outputs += [r["file_q0"], r["file_q1"]]
+        if with_retention:
+            outputs += [r["file_q0"], r["file_q1"]]
     t = dict(temp_c=temp_c, supplies=supplies, retention=retention, drv_a="drv_a.txt", drv_b="drv_b.txt")
-    outputs += ["drv_a.txt", "drv_b.txt"]
+    if with_retention:
+        outputs += ["drv_a.txt", "drv_b.txt"]
     deck = spice.render(
         "cell_char.cir.j2", cell_name=cell.name, corner=corner, view=cell.view,
         mos_lib=pdk.mos_lib_line(corner, mismatch), cell_include="cell.sp",
-        vdds=vdds, temps=[t], r_on=R_ON, r_off=R_OFF, drv=DRV_GRID,
+        vdds=vdds, temps=[t], r_on=R_ON, r_off=R_OFF, drv=DRV_GRID, with_retention=with_retention,
+        write_bl_low=write_bl_low,
     )
     label = f"cell_{cell.view}_{corner}_{_tfile('', temp_c)[1:-4]}C{label_extra}"
     return spice.Job(label, deck, outputs, extra_files={"cell.sp": cell.netlist}), t
@@ -109,6 +115,8 @@ def analyse(result: dict, corner: str, temp_c: float, vdds: list[float], vret: f
         if curves is not None:
             curves[(corner, temp_c, v)] = dict(hold=(g("hold_a"), g("hold_b"), hold), read=(g("read_a"), g("read_b"), read),
                                                ncurve=(g("read_a")["v-sweep"], -g("read_a")["i(vfq)"], nq))
+    if "drv_a.txt" not in result:
+        return rows
     act = np.mean([leakage.delivered_current(result[f"act_q{s}.txt"])[0] for s in (0, 1)])
     ret = np.mean([leakage.delivered_current(result[f"ret_q{s}.txt"])[0] for s in (0, 1)])
     ret_ok = leakage.state_held(result["ret_q0.txt"], False) and leakage.state_held(result["ret_q1.txt"], True)

@@ -57,3 +57,29 @@ def cell_plots(curves: dict, out_dir: Path) -> list[Path]:
             written.append(p)
             plt.close(f)
     return written
+
+
+def sizing_plot(df, lim: dict, path: Path) -> None:
+    """Read SNM vs write margin per candidate; the feasible quadrant shaded, the chosen sizing ringed."""
+    fig, axes = plt.subplots(1, 2, figsize=(10, 4))
+    ax = axes[0]
+    for pul, g in df.groupby("pu_l_um"):
+        ax.scatter(g.read_snm_mv, g.wl_write_margin_negbl_mv, s=18 + 40 * (g.pg_w_um - 0.1), label=f"PU L {pul:g} um")
+    ch = df[df.chosen]
+    ax.scatter(ch.read_snm_mv, ch.wl_write_margin_negbl_mv, s=160, facecolors="none", edgecolors="k", label="chosen")
+    ax.axvline(lim["read"], color="r", lw=0.8)
+    ax.axhline(lim["write"], color="r", lw=0.8)
+    ax.axvspan(lim["read"], ax.get_xlim()[1], ymin=0, ymax=1, color="g", alpha=0.05)
+    ax.set_xlabel("read SNM at 0.9 V, fs 125 C [mV]")
+    ax.set_ylabel("WL write margin, negative BL, sf -40 C [mV]")
+    ax.legend(fontsize=7)
+    ax = axes[1]
+    for pg, g in df.groupby("pg_w_um"):
+        ax.plot(g.groupby("cell_ratio").read_snm_mv.max(), marker="o", label=f"PG W {pg:g} um")
+    ax.axhline(lim["read"], color="r", lw=0.8)
+    ax.set_xlabel("cell ratio (W/L)PD / (W/L)PG")
+    ax.set_ylabel("worst read SNM at 0.9 V [mV]")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    atomic.save_figure(path, fig)
+    plt.close(fig)

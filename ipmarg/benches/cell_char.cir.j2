@@ -58,17 +58,17 @@ alter rfqb = {{ r_on }}
 dc vfqb 0 {{ v.vdd | num }} {{ v.step | num }}
 wrdata {{ v.files.read_b }} v(q) i(vfqb)
 alter rfqb = {{ r_off }}
-* WL-sweep write margin, state Q=1 written to 0 through BL = 0
+* WL-sweep write margin, state Q=1 written to 0 through BL = {{ write_bl_low | num }} V
 alter vsetq dc={{ v.vdd | num }}
 alter vsetqb dc=0
-alter vbl dc=0
+alter vbl dc={{ write_bl_low | num }}
 dc vwl -0.3 {{ v.wl_max | num }} {{ v.wl_step | num }}
 wrdata {{ v.files.write_q }} v(q) v(qb)
 alter vbl dc={{ v.vdd | num }}
-* WL-sweep write margin, state QB=1 written to 0 through BLB = 0
+* WL-sweep write margin, state QB=1 written to 0 through BLB = {{ write_bl_low | num }} V
 alter vsetq dc=0
 alter vsetqb dc={{ v.vdd | num }}
-alter vblb dc=0
+alter vblb dc={{ write_bl_low | num }}
 dc vwl -0.3 {{ v.wl_max | num }} {{ v.wl_step | num }}
 wrdata {{ v.files.write_qb }} v(q) v(qb)
 alter vblb dc={{ v.vdd | num }}
@@ -85,6 +85,7 @@ alter vsetqb dc=0
 dc vwl -0.3 0 0.05
 wrdata {{ v.files.leak_q1 }} v(q) v(qb) i(vvddc) i(vbl) i(vblb)
 {% endfor %}
+{% if with_retention %}
 * ---- {{ corner }} {{ t.temp_c | num }} C: leakage in active standby (VDDc = BL = BLB = 1.2 V) and in
 * retention (sleep: VDDc lowered, precharge off, BL = BLB = 0 V), WL = 0
 alter vwl dc=0
@@ -112,6 +113,7 @@ alter rfqb = {{ r_on }}
 dc vfqb 0 {{ drv.vmax | num }} {{ drv.vstep | num }} vvddc {{ drv.dmin | num }} {{ drv.vmax | num }} {{ drv.dstep | num }}
 wrdata {{ t.drv_b }} v(q) v(vddc)
 alter rfqb = {{ r_off }}
+{% endif %}
 {% endfor %}
 quit
 .endc

@@ -20,8 +20,8 @@ def _blocks(sweep: dict, ycol: str):
         yield float(vd[s]), x[s:e], y[s:e]
 
 
-def hold_snm_vs_vddc(sweep_a: dict, sweep_b: dict) -> tuple[np.ndarray, np.ndarray]:
-    """(VDDc grid, signed min-lobe hold SNM) from the two nested sweeps."""
+def hold_snm_vs_vddc(sweep_a: dict, sweep_b: dict, lobe: str | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """(VDDc grid, signed hold SNM) from the two nested sweeps: the weaker lobe, or lobe 'Q0'/'Q1' if given."""
     vdd, snm = [], []
     for (va, xa, ya), (vb, xb, yb) in zip(_blocks(sweep_a, "v(qb)"), _blocks(sweep_b, "v(q)")):
         ka, kb = xa <= va + 1e-9, xb <= vb + 1e-9
@@ -30,7 +30,7 @@ def hold_snm_vs_vddc(sweep_a: dict, sweep_b: dict) -> tuple[np.ndarray, np.ndarr
         try:
             r = butterfly_snm(xa[ka], ya[ka], xb[kb], yb[kb], n_grid=1001)
             vdd.append(va)
-            snm.append(r.snm)
+            snm.append(r.snm if lobe is None else (r.snm_q0 if lobe == "Q0" else r.snm_q1))
         except Exception:  # degenerate curves at the lowest VDDc: counts as not holding
             vdd.append(va)
             snm.append(-1e-3)
