@@ -63,11 +63,21 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--corner", default="tt")
     p.add_argument("--temp", type=float, default=27.0)
     p.add_argument("--vdd", type=float, default=0.9)
-    p.add_argument("--assist", default=None, help="NAME=BIAS, e.g. vddc_raise=0.1")
+    p.add_argument("--assist", default=None, help="NAME=BIAS, e.g. vddc_raise=0.1, or NAME=start:stop:step")
     p.add_argument("--bits", type=float, default=10 * 2**20, help="array size for yield (default 10 Mb)")
     p.add_argument("--cell", default="cells/bit6t.yaml")
     p.add_argument("--out", default="build")
     p.add_argument("--jobs", type=int, default=None)
+    p.add_argument("--hold-vdd", type=float, default=1.2, help="supply of the hold SNM (default 1.2 V, the spec's)")
+    p.add_argument("--figures", default=None,
+                   help="comma list of hold_snm,read_snm,wl_write_margin,iread,drv (default all; with --assist the "
+                        "figures the assist acts on)")
+    p.add_argument("--limit", action="append", default=None, metavar="FIGURE=VALUE",
+                   help="failure limit of a figure in its unit (defaults: margins 0 mV, iread 10 uA, drv retention VDDc)")
+    p.add_argument("--tail", default=None, help="figures to run the importance-sampling tail estimator for")
+    p.add_argument("--is-max", type=int, default=2000, help="importance samples at most (default 2000)")
+    p.add_argument("--is-rel", type=float, default=0.2, help="target relative 95%% half width of the IS Pf (default 0.2)")
+    p.add_argument("--no-plots", action="store_true")
     p.set_defaults(module="ipmarg.commands.mc")
 
     p = sub.add_parser("tile", help="build the array with the netlister and the klayout.db tiler")

@@ -43,14 +43,15 @@ def _write_table(folder: Path, name: str, frame: pd.DataFrame) -> None:
     atomic.write_json(folder / f"{name}.json", _finite(frame))
 
 
-def run_sweep(params: bit6t.Bit6tParams, assists, biases, corners, temps, vdds, workers=None,
+def run_sweep(params: bit6t.Bit6tParams, assists, biases, conditions, vdds, workers=None,
               cell: CellView | None = None) -> list[dict]:
-    """Simulate every (assist, corner, supply) in its own ngspice process; returns the measured rows."""
+    """Simulate every (assist, corner, supply) in its own ngspice process, all its temperatures and biases inside;
+    conditions: [(corner, [temps])]. Returns the measured rows."""
     cell = cell or CellView.schematic(params)
     pg = params.pass_gate
     jobs, meta = [], []
-    for a, corner, vdd in itertools.product(assists, corners, vdds):
-        job, groups = bench.build_job(cell, a, corner, temps, vdd, biases, pg.w_um, pg.l_um)
+    for a, (corner, temps), vdd in itertools.product(assists, conditions, vdds):
+        job, groups = bench.build_job(cell, a, corner, list(temps), vdd, biases, pg.w_um, pg.l_um)
         jobs.append(job)
         meta.append((a, corner, vdd, groups))
     rows: list[dict] = []
@@ -65,7 +66,7 @@ def run_sweep(params: bit6t.Bit6tParams, assists, biases, corners, temps, vdds, 
         rows.extend(new)
         fig = "read_snm_mv" if a.kind == "read" else "wl_write_margin_mv"
         vals = [r["value"] for r in new if r["figure"] == fig]
-        spice.progress(f"[{done[0]:>2}/{n}] {a.name:<13} {corner} VDD {vdd:g} V: {len(temps)} temps x {len(biases)} "
+        spice.progress(f"[{done[0]:>2}/{n}] {a.name:<13} {corner} VDD {vdd:g} V: {len(groups)} temps x {len(biases)} "
                        f"biases  {fig} {min(vals):6.1f} .. {max(vals):6.1f} mV  ({dt:5.1f} s)")
 
     spice.run_jobs(jobs, workers, on_done=on_done)
@@ -117,7 +118,7 @@ def run(args) -> int:
     spice.progress(f"assists {','.join(a.name for a in assists)}; biases {','.join(f'{b:g}' for b in biases)} V; "
                    f"{len(corners)} corners x {len(temps)} temps x {len(vdds)} supplies; {bitline.describe()}")
     t0 = time.monotonic()
-    rows = run_sweep(params, assists, biases, corners, temps, vdds, workers=args.jobs)
+    rows = run_sweep(params, assists, biases, [(c, temps) for c in corners], vdds, workers=args.jobs)
     sim_s = time.monotonic() - t0
     sens = fit.sensitivity_rows(rows)
     folder = results.save(Path(args.out), "sweep", rows + sens, meta=dict(
