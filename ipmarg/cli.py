@@ -55,6 +55,7 @@ def parser() -> argparse.ArgumentParser:
     _common(p, vdds="0.9")
     p.add_argument("--spec", default="spec/sg13g2_6t.yaml", help="specification for the functional window")
     p.add_argument("--no-plots", action="store_true")
+    p.add_argument("--post-layout", action="store_true", help="sweep the extracted layout instead of the schematic")
     p.set_defaults(module="ipmarg.commands.sweep")
 
     p = sub.add_parser("mc", help="mismatch Monte Carlo with Gaussian tail fit and yield")

@@ -156,10 +156,16 @@ def evaluate(row: SpecRow, df: pd.DataFrame, view: str, short: bool) -> Verdict:
     if want:
         sel = sel[[(c, float(t)) in set(want) for c, t in zip(sel["corner"], sel["temp_c"])]]
     vals = sel["value"].astype(float).to_numpy()
-    cond = lambda i: (f"{sel['corner'].iloc[i]} {sel['temp_c'].iloc[i]:g}C"
-                      + ("" if pd.isna(sel["vdd_v"].iloc[i]) else f" {sel['vdd_v'].iloc[i]:g}V")
-                      + (f" {sel['detail'].iloc[i]}" if isinstance(sel["detail"].iloc[i], str) and sel["detail"].iloc[i] else "")) \
-        if isinstance(sel["corner"].iloc[i], str) else str(sel["detail"].iloc[i])
+    def cond(i):
+        c, t, v, d = (sel[k].iloc[i] for k in ("corner", "temp_c", "vdd_v", "detail"))
+        parts = [str(c)] if isinstance(c, str) and c not in ("", "all") else []
+        if pd.notna(t):
+            parts.append(f"{t:g}C")
+        if pd.notna(v):
+            parts.append(f"{v:g}V")
+        if isinstance(d, str) and d:
+            parts.append(d)
+        return " ".join(parts)
     if len(vals) == 0:
         return Verdict(row, "INCOMPLETE", view=view, missing=missing, coverage=f"0/{len(want)}")
     margins, worst_i = [], None

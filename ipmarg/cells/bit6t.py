@@ -117,3 +117,32 @@ DEFAULT_YAML = Path(__file__).resolve().parents[2] / "cells" / "bit6t.yaml"
 
 def default_params() -> Bit6tParams:
     return load(DEFAULT_YAML)
+
+
+# ---- layout (drawn in bit6t_layout.py from the same parameters; see there for the topology)
+
+def layout(p: Bit6tParams | None = None, name: str | None = None):
+    """(klayout.db.Layout, top Cell) of the bitcell drawn from p under logic rules; pitch on prBoundary."""
+    from . import bit6t_layout
+    p = p or default_params()
+    ly, top, _ = bit6t_layout.draw(p, name or p.name)
+    return ly, top
+
+
+def layout_geometry(p: Bit6tParams | None = None):
+    """The derived geometry (pitch, device rows) of the layout, without drawing it."""
+    from . import bit6t_layout
+    return bit6t_layout.geometry(p or default_params())
+
+
+# ---- sign-off hooks (ipmarg.signoff): the 2x2 mirrored tile is DRC-checked with the cell; the prBoundary area is
+# the spec's cell-area figure; `make pex CELL=bit6t` reruns the cell benches on the extracted view and holds
+# every cell-level spec row post-layout.
+DRC_TILE = (2, 2)
+AREA_FIGURE = "cell_area_um2"
+POST_LAYOUT_COMMANDS = [
+    ["cell", "cells/bit6t.yaml", "--post-layout", "--out", "{out}"],
+    ["sweep", "--assist", "vddc_raise,negbl", "--bias", "0:0.15:0.05", "--vdd", "0.9", "--post-layout",
+     "--no-plots", "--out", "{out}"],
+    ["check", "--post-layout", "--results", "{out}"],
+]

@@ -117,13 +117,18 @@ def run(args) -> int:
     spice.progress(params.describe())
     spice.progress(f"assists {','.join(a.name for a in assists)}; biases {','.join(f'{b:g}' for b in biases)} V; "
                    f"{len(corners)} corners x {len(temps)} temps x {len(vdds)} supplies; {bitline.describe()}")
+    cell, command = None, "sweep"
+    if getattr(args, "post_layout", False):
+        from ..signoff import pex
+        cell, command = pex.probe_view(params, Path(args.out)), "sweep_post"
     t0 = time.monotonic()
-    rows = run_sweep(params, assists, biases, [(c, temps) for c in corners], vdds, workers=args.jobs)
+    rows = run_sweep(params, assists, biases, [(c, temps) for c in corners], vdds, workers=args.jobs, cell=cell)
     sim_s = time.monotonic() - t0
     sens = fit.sensitivity_rows(rows)
-    folder = results.save(Path(args.out), "sweep", rows + sens, meta=dict(
+    folder = results.save(Path(args.out), command, rows + sens, meta=dict(
         cell_yaml=str(args.cell), assists=[a.name for a in assists], biases=biases, corners=corners, temps=temps,
-        vdds=vdds, view="pre", cell=params.describe(), loads=bitline.describe(), seconds=round(sim_s, 1)))
+        vdds=vdds, view="post" if cell else "pre", cell=params.describe(), loads=bitline.describe(),
+        seconds=round(sim_s, 1)))
     window = write_outputs(folder, rows, sens, params, spec, vdds, plots=not getattr(args, "no_plots", False))
     spice.progress(f"functional window: read SNM >= {window.read_margin_mv:g} mV, write margin >= "
                    f"{window.write_margin_mv:g} mV, delay <= {window.delay_budget_ns:.3f} ns")

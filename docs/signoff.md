@@ -1,0 +1,116 @@
+# Sign-off: bitcell layout, DRC, LVS, PEX
+
+Everything on this page is produced by the repository: the layout is drawn by `ipmarg/cells/bit6t_layout.py`
+(klayout.db) from the same `cells/bit6t.yaml` sizes as the schematic, and checked by `ipmarg/signoff/` with the
+kit's own decks. Generated GDS, extraction files and reports go to `build/signoff/<cell>/` and are never committed.
+
+| command | what it runs | verdict |
+|---|---|---|
+| `make drc CELL=bit6t` | KLayout, the kit's full deck (`run_drc.py`: main tables **and** the extra deck, `--no_density`) on one GDS holding the lone cell and a 2×2 tile mirrored in X and Y | one line; per-rule table on stderr and exit 1 on any marker |
+| `make lvs CELL=bit6t` | Magic extraction with the kit magicrc (`signoff/extract.tcl`, `ext2spice lvs`), netgen with the kit setup (`signoff/lvs.tcl`) against `bit6t.subckt(default_params())` | one line; exit 1 unless the final result is "Circuits match uniquely.", no property error, both pin lists equal and the extracted ports are exactly the schematic's, and no black box other than kit devices |
+| `make pex CELL=bit6t` | Magic extraction with coupling + ground C and R (`extresist`), area row, then `ipmarg cell cells/bit6t.yaml --post-layout` and `ipmarg check --post-layout` | one line; exit 1 if extraction or any post-layout command fails |
+| `make signoff CELL=bit6t` | the three above | |
+| `python -m ipmarg.signoff fault NAME` | plants one bitcell fault and runs the check that must catch it | exit 0 only if caught |
+| `python -m ipmarg.signoff png --cell bit6t` | redraws `docs/bit6t_layout.png` and `docs/bit6t_tile_2x2.png` | |
+
+netgen exits 0 whatever it finds and prints "Circuits match uniquely." even when it then reports "Property errors
+were found." (seen with the `pd_width` fault below): the verdict reads the report lines and the JSON, never the exit
+code or the final line alone.
+
+The flow is generic over `CELL=<name>` (any cell of `ipmarg.cells.REGISTRY` with `default_params`, `subckt`,
+`layout`). Optional module attributes: `DRC_TILE = (rows, cols)` adds the mirrored tile to the DRC run;
+`AREA_FIGURE` names the area result row (default `layout_area_um2`); `POST_LAYOUT_COMMANDS` lists ipmarg command
+lines `make pex` runs after extraction. cap_cmim devices are compared by area and perimeter (kit setup, 1 %):
+`tests/test_02_lvs_bit6t.py::test_lvs_handles_cap_cmim` draws a 5 × 5 µm MIM and checks both a match and a 10 %
+size error.
+
+## The bitcell layout
+
+![bit6t layout](bit6t_layout.png)
+
+* Pitch **4.21 × 1.19 µm = 5.01 µm²** (prBoundary; spec row `cell_area` ≤ 6 µm², measured by `make drc|pex`).
+  Logic rules only: no SRAM marker (25/0), no waived rule, no nSD/Substrate over a device.
+* Thin, point-symmetric cell: diffusions vertical, all gates horizontal; NMOS outside (NL, NR), PMOS in the central
+  NWell (PL, PR). PG 0.20/0.13, PD 0.70/0.13, PU 0.15/0.18 µm, exactly the schematic's sizes (LVS checks them).
+* Tiles mirrored in X and Y (`layout_util.tile`): every edge shape is shared and drawn whole across the boundary,
+  so the lone cell is DRC-clean too. Edges: BL/BLB contacts, VSS contact (NL top, NR bottom), VDD contacts and
+  rails; the WL Metal3 row, BL/BLB/VDDC/VSS Metal2 columns reach the edges on their tracks.
+* Taps inside the cell: a P+ substrate tie on the corners (0, 0) and (W, H) beside the pass gates (shared by four
+  cells), an N+ NWell tie on each supply edge (under PL / above PR, shared by two). The lone cell's bodies are tied
+  (NMOS bulk VSS, PMOS bulk VDDC in the extraction), and an array needs no tap row (LU.b asks a tie within 20 µm).
+* Tracks: Metal2 columns VSS (x = 0 and W, shared), BL (x = 0.82), VDDC (x = 1.85 and 2.36), BLB (x = 3.39);
+  Metal3 row WL (y = H/2). Pins on the pin datatypes with their text; Q and QB carry Metal1 text only (they
+  become ports for the bench extraction only).
+* Cross-coupling without a shared contact (not in the logic rules): each inverter gate ends in a poly pad with a
+  contact beside the other inverter's PMOS, tied to Q/QB by Metal1.
+
+What sets the size (µm, rule names of the kit deck):
+
+* Width 4.21 = 2 × (0.27 + 0.70 + 0.73 + 0.405). 0.27: the PD gate end cap (Gat.c 0.18) plus half the poly space
+  to the X-mirrored neighbour (Gat.b); 0.70 the PD; 0.73 from NL to PL: the PG end cap (0.18), poly space (0.18),
+  the Q gate pad (0.30) and poly-to-Activ (0.07) — 0.11 more than the 0.62 the wells alone need (NW.d + NW.c);
+  0.405: half the PL–PR pitch (contact land 0.30 + Act.b 0.21).
+* Height 1.19: PR's VDD land, gate and QB contact take 0.62 (a 0.15 µm device needs a wider "dog-bone" land at its
+  contacts; Gat.d keeps that step 0.07 from the gate, so its contacts sit 0.14, not Cnt.f 0.11, from the gate);
+  the Q gate line runs under PL above the NWell tie (0.22–0.35) and PL's land clears it by Gat.d. The NMOS column
+  alone needs 1.08.
+* The in-cell taps cost about 0.5 µm² (the 0.11 µm of height); a tap-row architecture would reach about
+  4.2–4.5 µm² at the price of tap rows in every tile and a lone cell that cannot pass LVS alone.
+
+## Results (reproduce with the commands shown)
+
+`make drc CELL=bit6t` (20 s on a quiet 8-core machine, 60 s on 2 loaded cores):
+
+    DRC bit6t: PASS  0 errors (cell 4.21 x 1.19 um + 2x2 mirrored tile; kit deck main + extra rules, no density) [19 s]
+
+`make lvs CELL=bit6t` (0.3 s):
+
+    LVS bit6t: PASS  circuits match uniquely; pins VDDC VSS WL BL BLB matched; no property errors, no black box [0.3 s]
+
+`make pex CELL=bit6t`: 6 devices, 29 R, 43 C extracted; the bench view shorts the 8 resistors under 1 Ω (see
+below) and runs the full 5 corners × 3 temperatures × 3 supplies matrix on it (21 s with 3 jobs). Worst case over
+that matrix, schematic (`make characterize`) against extraction (`build/cell_post/results.csv`):
+
+| figure | pre-layout | post-layout | change |
+|---|---|---|---|
+| hold SNM 1.2 V, tt 27 °C | 459.1 mV | 459.1 mV | −0.09 mV |
+| hold SNM 1.2 V, worst (ff 125 °C) | 385.9 mV | 385.6 mV | −0.23 mV |
+| read SNM 0.9 V, worst (fs 125 °C) | 171.7 mV | 171.3 mV | −0.40 mV |
+| WL write margin 0.9 V, no assist, worst (sf −40 °C) | 153.2 mV | 153.2 mV | −0.001 mV |
+| Iread 0.9 V, SS (worst −40 °C) | 16.67 µA | 16.67 µA | −0.002 µA |
+| retention / 1.2 V leakage, 27 °C worst (ff) | 0.472 | 0.472 | < 0.001 |
+| DRV per corner (no mismatch), worst (fs 125 °C) | 130.1 mV | 130.1 mV | < 0.001 mV |
+| cell area | — | 5.01 µm² | |
+
+The cell benches are DC, so only the extracted resistance (15–35 Ω per contact/strap, ~1 kΩ of well path to the
+bulk terminals) acts, and it moves no figure by more than 2 mV over the whole matrix. The capacitance (43 C; total
+per cell: WL 2.08 fF, BL and BLB 0.83 fF each, Q and QB 0.95 fF each) matters for the tile and periphery benches,
+which take the extracted netlist as it is.
+
+`ipmarg check --post-layout` (run by `make pex`) holds the cell-level rows: hold SNM tt and worst, read SNM,
+Iread SS, retention leakage and cell area pass post-layout. The two assisted cell-level rows (read SNM with VDDc
+raise, write margin with negative BL) come from `ipmarg sweep`, which has no `--post-layout` yet: until it has,
+`check --post-layout` reports them "not yet measured" and `make pex` exits non-zero with that reason.
+
+### Sub-ohm resistors in the bench view
+
+Magic's `extresist` leaves resistors of 0.05–0.19 Ω (via stacks, straps). Next to the benches' 1 mΩ forcing
+resistors and femtoampere currents at low VDDc, ngspice then accepted wrong DC points in the nested DRV sweep
+(ss, −40 °C: DRV 60 → 185 mV, with the cell actually holding at 0.15 V in a plain `op`). The bench view therefore
+shorts extracted resistors under 1 Ω (`pex.merge_small_resistors`, never between two ports); that changes no figure
+by more than 50 µV (1 Ω × 50 µA) and puts DRV back at 60 mV. The raw extraction stays in
+`build/signoff/bit6t/pex/bit6t.pex.spice`.
+
+## Planted faults (each a test that passes only if the check catches it)
+
+| fault | how it is planted | check | what it reports |
+|---|---|---|---|
+| `wl_vddc_short` | a Via2 where the WL row crosses a VDDC column (DRC-clean) | LVS | "Top level cell failed pin matching"; extracted ports VSS BL BLB WL (VDDC merged into WL) |
+| `poly_space` | PG end cap 0.02 µm longer: 0.16 µm from the Q gate pad | DRC | Gat.b 1 |
+| `pd_width` | both pull-downs drawn 0.65 µm (schematic 0.70 µm) | LVS | "Circuits match uniquely." then "Property errors were found": w 6.5e-07 vs 7e-07 (delta 7.4 %, cutoff 1 %) |
+
+Tests: `tests/test_01_drc_bit6t.py` (area/pins, geometry hash golden in `tests/cases/bit6t_layout.sha256`, DRC of
+cell + tile, `poly_space`), `tests/test_02_lvs_bit6t.py` (LVS, `wl_vddc_short`, `pd_width`, cap_cmim),
+`tests/test_06_pex_bit6t.py` (extraction, bench ports, resistor merge, post-layout rows against the spec and against
+the schematic). Together about 3 min with `IPMARG_JOBS=2` on 2 cores of a loaded machine (two DRC runs of
+~60–75 s dominate; the rest is the 15-job post-layout matrix).
