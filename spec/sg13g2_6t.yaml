@@ -20,7 +20,7 @@ rows:
     level: cell
     bench: ipmarg cell (benches/cell_char.cir.j2, hold butterfly, Seevinck)
     measure: {figure: hold_snm_mv, vdd_v: 1.2, corners: [tt], temps: [27]}
-    reason: "confirmed (hand analysis 3.1): leaves 5.4 sigma of mismatch room above a 0 mV floor"
+    reason: "confirmed (hand analysis 3.1): 1 Mb room eta*sigma = 5.74 x 8.8 mV = 51 mV, far below 300 mV"
 
   - id: hold_snm_worst
     figure: Hold SNM at 1.2 V, worst corner
@@ -41,9 +41,9 @@ rows:
     bench: ipmarg cell (read butterfly, BL = BLB = WL = VDD)
     measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], short_extra: [[fs, 125]]}
     reason: >-
-      revised 80 -> 150 mV (hand analysis 3.2): 80 mV does not leave the mismatch room of a 1 Mb array
-      (eta * sigma = 5.6 x 19 mV = 107 mV, plus a 40 mV floor for supply and bitline noise), and it cannot tell a
-      cell-ratio-1 pull-down (worst 135 mV) from the sized cell (worst 172 mV); 150 mV does both.
+      revised 80 -> 150 mV (hand analysis 3.2): 80 mV leaves no floor above the mismatch room of a 1 Mb array
+      (eta * sigma = 5.74 x 10.8 mV = 62 mV; floor for supply and coupling noise 0.1 VDD = 90 mV; 62 + 90 = 152),
+      and it cannot tell a cell-ratio-1 pull-down (worst 129 mV) from the sized cell (worst 172 mV); 150 mV does both.
 
   - id: read_snm_vddc_raise
     figure: Read SNM at 0.9 V, with VDDc raise, worst corner
@@ -65,7 +65,7 @@ rows:
     level: cell
     bench: ipmarg sweep --assist negbl (ideal BL level -150 mV); periphery write driver (real cap_cmim boost) replaces it
     measure: {figure: wl_write_margin_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: negbl, bias_v: 0.15, short_extra: [[sf, -40]]}
-    reason: "confirmed (hand analysis 3.4): covers 5.6 sigma of write-margin mismatch (eta * sigma = 5.6 x 28 mV = 157 mV) plus 90 mV floor"
+    reason: "confirmed (hand analysis 3.4): 1 Mb room eta*sigma = 5.74 x 21.5 mV = 123 mV plus a 0.1 VDD = 90 mV floor is 213 mV, under 250 mV"
 
   - id: negbl_level
     figure: Negative-BL level
@@ -75,7 +75,7 @@ rows:
     unit: mV
     bench: periphery write driver bench (cap_cmim boost on the 16-row bitline)
     measure: {figure: negbl_level_mv, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
-    reason: "confirmed (hand analysis 3.5): above -100 mV the write row fails at sf/-40; below -250 mV half-selected-column pass gates start to conduct"
+    reason: "confirmed (hand analysis 3.5): above -100 mV the write row fails at sf/-40; below -250 mV the unselected pass gates of the written column conduct at ff/125"
 
   - id: iread_ss
     figure: Iread at 0.9 V, SS
@@ -85,7 +85,7 @@ rows:
     level: cell
     bench: ipmarg cell (Q = 0, WL = VDD, BL held at VDD)
     measure: {figure: iread_ua, vdd_v: 0.9, corners: [ss], temps: [-40, 27, 125], short_extra: [[ss, -40]]}
-    reason: "confirmed (hand analysis 3.6): 10 uA develops 100 mV on a 16-row bitline in 1.2 ns with room for -5.6 sigma cells"
+    reason: "confirmed (hand analysis 3.6): sigma(Iread) = 1.9 uA; the -5.74 sigma cell of a 10 uA nominal still develops 100 mV on the 16-row bitline in < 0.5 ns"
 
   - id: drv_mc
     figure: DRV, mean + 3σ
@@ -94,7 +94,7 @@ rows:
     unit: mV
     bench: ipmarg mc (DRV per sample, tt 27 C, mismatch)
     measure: {figure: drv_mean3sigma_mv}
-    reason: "confirmed (hand analysis 3.7)"
+    reason: "confirmed (hand analysis 3.7): first-order mean + 3 sigma about 0.17 V (tt) to 0.25 V (fs 125 C)"
 
   - id: retention_leakage
     figure: Retention leakage against 1.2 V leakage
@@ -115,7 +115,7 @@ rows:
     unit: ns
     bench: ipmarg pattern (transistor-level 16x16 or trimmed array, sleep -> wake -> read)
     measure: {figure: wake_to_read_ns, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
-    reason: "confirmed (hand analysis 3.9): header restores VDDc of 16x16 cells in ~2 ns"
+    reason: "confirmed (hand analysis 3.9): the header recharges ~0.4 pF of VDDc by 0.65 V in well under 1 ns; a first read adds < 1 ns"
 
   - id: bl_swing
     figure: BL swing at sense enable, all corners
@@ -125,7 +125,7 @@ rows:
     unit: mV
     bench: periphery replica-bitline bench (self-timed sense enable)
     measure: {figure: bl_swing_at_se_mv, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
-    reason: "confirmed (hand analysis 3.10)"
+    reason: "confirmed (hand analysis 3.10): 100 mV covers ~6 sigma of a latch sense-amplifier offset; 300 mV bounds precharge energy"
 
   - id: cell_area
     figure: Cell area
@@ -135,7 +135,7 @@ rows:
     level: cell
     bench: bitcell layout (klayout.db), prBoundary extent
     measure: {figure: cell_area_um2}
-    reason: "confirmed (hand analysis 3.11)"
+    reason: "confirmed (hand analysis 3.11): logic-rule pitch budget 4.2-5.2 um2"
 
   - id: periphery_share
     figure: Assist periphery, share of 16x16 tile
@@ -144,4 +144,4 @@ rows:
     unit: "%"
     bench: periphery layouts against the 16x16 tile extent
     measure: {figure: periphery_area_share_pct}
-    reason: "confirmed (hand analysis 3.12)"
+    reason: "confirmed (hand analysis 3.12): 15 % of a 16x16 tile of 5.01 um2 cells is ~226 um2 of periphery"

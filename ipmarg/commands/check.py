@@ -19,7 +19,7 @@ def run(args) -> int:
     if args.post_layout:
         pre = {v.row.id: specmod.evaluate(v.row, df, "pre", args.short) for v in verdicts}
     head = (f"{'figure':52s} {'brief':>24s} {'limit in force':>16s} {'measured':>19s}"
-            + (f" {'pre-layout':>12s}" if args.post_layout else "") + f"  {'worst condition':34s} {'margin':>9s}  verdict")
+            + (f" {'pre-layout':>12s}" if args.post_layout else "") + f"  {'worst condition':44s} {'margin':>9s}  verdict")
     form = "short form (tt/27, ss/125, ff/-40 + each row's worst corner)" if args.short else "full corner matrix"
     print(f"ipmarg check: {sp.path}  results: {args.results}  view: {view}-layout  {form}")
     if args.post_layout:
@@ -33,7 +33,7 @@ def run(args) -> int:
         extra = f" {pre[r.id].value_text or '-':>12s}" if args.post_layout else ""
         status = v.status + (f" ({v.coverage}, missing {', '.join(f'{c}/{t:g}' for c, t in v.missing)})" if v.missing else "")
         print(f"{r.figure[:52]:52s} {r.brief:>24s} {limit:>16s} {v.value_text or '-':>19s}{extra}  "
-              f"{v.worst_condition[:34]:34s} {margin:>9s}  {status}")
+              f"{v.worst_condition[:44]:44s} {margin:>9s}  {status}")
     n = {s: sum(v.status == s for v in verdicts) for s in ("PASS", "FAIL", "NOT YET MEASURED", "INCOMPLETE")}
     print("-" * len(head))
     print("* limit revised at milestone 1 from hand analysis; reason in spec file and docs/hand_analysis.md")

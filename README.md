@@ -1,0 +1,53 @@
+# ipmarg — 6T SRAM cell and assists on IHP SG13G2
+
+ipmarg sizes, lays out, measures and writes the datasheet for our own 6T SRAM cell and its assist circuits on
+IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), for arrays that sleep at retention voltage and
+must wake fast.
+
+## The two commands
+
+```sh
+make          # venv from pyproject.toml, characterize cells/bit6t.yaml over the corner matrix, check the spec, write docs/datasheet.md
+make test     # the test suite CI runs (.ci/run calls exactly this)
+```
+
+Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and ngspice, klayout, magic and netgen on
+PATH. `make` creates `.venv/` with `python3 -m venv` and installs the project (`pip install -e '.[test]'`); the
+venv's Python is the only one the project uses.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `ipmarg cell cells/bit6t.yaml --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 0.9,1.2,1.32` | hold and read butterflies (Seevinck rotated-axis SNM, both lobes, each half-cell its own curve), read N-curve (SVNM, SINM, WTV, WTI), WL-sweep write margin (both states), Iread, DRV, leakage at each supply and at the retention VDDc; one ngspice process per (corner, temperature), all in parallel; `build/cell/results.csv` + butterfly/N-curve PNGs. `--post-layout` simulates the extracted layout instead. |
+| `ipmarg check` (`make spec`) | one line per row of `spec/sg13g2_6t.yaml`: figure, brief's limit, limit in force, measured worst value and its condition, margin, verdict. Exit 0 all pass, 1 a row fails, 4 rows not yet measured (listed by name). `--short`: the CI form (tt/27, ss/125, ff/−40 and each row's own worst corner). `--post-layout`: the cell-level rows on the extracted cell. |
+| `ipmarg size` (`make size`) | sweeps cell ratio (pull-down W), pull-up ratio (pull-up L) and pass-gate W; holds each candidate against read SNM, write margin with negative BL, Iread, hold SNM and area; table + plot in `build/size/`. |
+| `ipmarg peer` (`make peer`) | the same benches on the kit's SRAM bitcell sizes, read at run time from the kit's CDL (nothing copied); `docs/peer_comparison.md`. |
+| `ipmarg sweep --assist negbl,vddc_droop,wl_boost,vddc_raise --bias 0:0.3:0.05` | each assist as a bias sweep: margins with the assist applied, margin sensitivity (Mann Eq. 1, own least-squares fit), read/write delay, margin/delay paths. See `docs/assist_study.md`. |
+| `ipmarg mc --runs 40 --seed 11` (`make mc-long`: 500) | mismatch Monte Carlo with the kit's mismatch libraries, Gaussian fit, η, Pf, yield (Mann Eq. 4–6), importance-sampled tail. See `docs/monte_carlo.md`. |
+| `ipmarg periph --cell all` | benches of the periphery leaf cells (WL driver, precharge, negative-BL write driver on cap_cmim, VDDc header with retention clamp, replica bitline with self-timed sense enable, sense amplifier). See `docs/periphery.md`. |
+| `make drc lvs pex CELL=bit6t` | sign-off with the kit's decks: KLayout DRC (full deck incl. extra rules), Magic extraction + netgen LVS, extraction with parasitics and the post-layout check. See `docs/signoff.md`. |
+| `ipmarg datasheet` | `docs/datasheet.md` from the spec and the latest results (post-layout beside pre-layout). |
+| `ipmarg tile`, `ipmarg pattern` | the 16×16 tiler and the transistor-level pattern test: not built yet (the CLI says so and exits non-zero). |
+
+Valid ranges: corners `tt ss ff sf fs` (MOS corners of `cornerMOSlv.lib`; `_mismatch` variants for Monte Carlo);
+temperatures −55…150 °C; supplies 0…1.452 V (1.32 V + 10 %); device W 0.15…5 µm, L 0.13…2 µm. Anything else
+is refused with one error line and a non-zero exit; earlier results are left untouched (every result file is
+written to a temp file and renamed).
+
+## Libraries
+
+numpy, scipy, pandas, matplotlib, jinja2, klayout (klayout.db for layout), pytest and pyyaml are used. gdstk and
+spicelib are installed as the brief asks, but: GDS is written through klayout.db (the kit's DRC and PCells are
+KLayout's), and ngspice output is read from its `wrdata` text files (plain numpy), which is smaller than a raw-file
+parser for the batched decks we run.
+
+## Speed
+
+`make bench-cell` times the full 5×3×3 cell matrix batched (one ngspice process per corner and temperature, in
+parallel) against one deck per point run one after the other, in one run.
+
+## Layout of the repository
+
+See `docs/architecture.md`. Specification: `spec/sg13g2_6t.yaml`; hand analysis behind its limits:
+`docs/hand_analysis.md`; sizing: `docs/sizing.md`.
