@@ -32,9 +32,10 @@ def cell_area_um2(p: bit6t.Bit6tParams) -> tuple[float, str]:
     """Area of the drawn cell when the layout generator exists; else the pitch model of docs/hand_analysis.md."""
     if hasattr(bit6t, "layout"):
         try:
-            _, cell = bit6t.layout(p)
-            box = cell.dbbox()
-            return box.width() * box.height(), "layout"
+            from .layout_util import pitch_um
+            ly, cell = bit6t.layout(p)
+            w, h = pitch_um(cell, ly)  # the prBoundary pitch, not the bounding box of shapes drawn across it
+            return w * h, "layout"
         except Exception:  # a candidate the generator cannot draw: fall back to the model
             pass
     # pitch model (logic rules): width = 2 x (Activ of the wider NMOS stack + spacing) + PMOS column;
