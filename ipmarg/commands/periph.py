@@ -9,26 +9,44 @@ from __future__ import annotations
 import time
 from pathlib import Path
 
-from .. import pdk, periph_benches, results, spice
+from .. import pdk, periph_benches, periphery_area, results, spice
 from ..config import parse_list
 from ..errors import IpmargError
-from ..periph.column import BenchContext, CellNetlist, schematic_views
+from ..periph.column import SHORT_PAIRS, BenchContext, CellNetlist, schematic_views
 
 
-def post_views(cell_names, out: Path):
-    """Views with every periphery cell (and the bitcell probe view) taken from its extracted layout."""
+def extracted(name: str, out: Path, params=None, tag: str = "pex_periph") -> CellNetlist:
+    """Cell `name` drawn from params (default: its YAML) and extracted with R and C by the sign-off flow's Magic
+    step (ipmarg.signoff.pex), under <out>/signoff/<name>/<tag>/."""
+    from ..cells import get
+    from ..signoff import flow, pex
+    mod = get(name)
+    p = params if params is not None else mod.default_params()
+    ly, top = mod.layout(p)
+    d = flow.run_dir(out, name, tag)
+    spice_path = pex.extract_cell(ly, top, d, with_res=True)
+    # resistors of milliohms (Magic's contact splits) are merged as for the bitcell: nothing else is changed
+    text, merged = pex.merge_small_resistors(spice_path.read_text(), top.name)
+    n = pex.stats(text)
+    spice.progress(f"{name}: extracted {n['X']} devices, {n['R']} R, {n['C']} C, {merged} R under "
+                   f"{pex.R_MERGE_OHM:g} ohm merged ({spice_path})")
+    return CellNetlist(top.name, text, "post")
+
+
+def post_views(cell_names, out: Path, overrides: dict | None = None):
+    """Views with every periphery cell (and the bitcell probe view where the bitcell issue provides it) taken
+    from the extracted layout. overrides: cell name -> params (e.g. a planted-fault variant)."""
     from ..signoff import pex
     views = schematic_views(cell_names)
     views.view = "post"
     for n in cell_names:
-        name, text = pex.extracted_subckt(n, out)
-        views.cells[n] = CellNetlist(name, text, "post")
+        views.cells[n] = extracted(n, out, (overrides or {}).get(n))
     try:
         from ..cells import bit6t
         probe = pex.probe_view(bit6t.default_params(), out)
         views.bitcell = CellNetlist(probe.name, probe.netlist, "post")
-    except IpmargError as exc:  # the bitcell's own post-layout view is the bitcell issue's; say which is used
-        spice.progress(f"bitcell: schematic probe view in the post-layout column ({exc})")
+    except (IpmargError, AttributeError, ImportError) as exc:
+        spice.progress(f"bitcell: schematic probe view in the post-layout benches ({exc})")
     return views
 
 
@@ -37,22 +55,38 @@ def run(args) -> int:
     benches = {n: periph_benches.get(n) for n in names}
     corners = [pdk.check_corner(c) for c in parse_list(args.corners, str, "corner list")]
     temps = [pdk.check_temp(t) for t in parse_list(args.temp, float, "temperature list")]
-    vdds = [pdk.check_vdd(v) for v in parse_list(args.vdd, float, "supply list")]
+    pairs = None
+    if getattr(args, "short", False):
+        pairs = SHORT_PAIRS
+        corners = list(pairs)
+        temps = sorted({t for ts in pairs.values() for t in ts})
+    vdd_arg = getattr(args, "vdd", None)
     pdk.pdk_root()
     out = Path(args.out)
     status = 0
     for n, fn in benches.items():
         needs = periph_benches.NEEDS.get(n, (n,))
         views = post_views(needs, out) if args.post_layout else schematic_views(needs)
+        vdds = [pdk.check_vdd(v) for v in parse_list(vdd_arg or periph_benches.default_vdds(n), float, "supply list")]
         ctx = BenchContext(corners, temps, vdds, views, out, workers=args.jobs,
-                           keep_dir=Path(args.keep) if args.keep else None)
+                           keep_dir=Path(args.keep) if args.keep else None, pairs=pairs)
         t0 = time.monotonic()
-        spice.progress(f"periph {n} ({views.view}-layout): {len(corners)} corners x {len(temps)} temperatures x "
-                       f"{len(vdds)} supplies")
+        form = (f"short form {', '.join(f'{c}/{t:g}' for c, ts in pairs.items() for t in ts)}" if pairs else
+                f"{len(corners)} corners x {len(temps)} temperatures")
+        spice.progress(f"periph {n} ({views.view}-layout): {form} x {len(vdds)} supplies")
         rows = fn(ctx)
         command = f"periph_{n}" + ("_post" if args.post_layout else "")
         folder = results.save(out, command, rows, meta=dict(
             cell=n, view=views.view, corners=corners, temps=temps, vdds=vdds,
             seconds=round(time.monotonic() - t0, 1)))
         spice.progress(f"periph {n}: wrote {len(rows)} rows to {folder}/results.csv in {time.monotonic() - t0:.1f} s")
+        judge = periph_benches.verdict(n)
+        if judge is not None:
+            ok, why = judge(rows)
+            print(f"periph {n} ({views.view}-layout): {'PASS' if ok else 'FAIL'}  {why}", flush=True)
+            status = status or (0 if ok else 1)
+    # the drawn extents of every periphery cell and their share of the 16x16 tile (spec row periphery_share)
+    share, folder = periphery_area.save(out)
+    spice.progress(share.table())
+    spice.progress(f"periphery area: wrote {folder}/results.csv")
     return status

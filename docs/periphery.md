@@ -1,0 +1,195 @@
+# Periphery leaf cells
+
+One leaf cell a file under `ipmarg/cells/` (parameters in `cells/<cell>.yaml`, SPICE subcircuit, klayout.db layout
+in `<cell>_layout.py`), one bench a cell under `ipmarg/periph/` (template `ipmarg/benches/periph_<cell>*.cir.j2`),
+all run by `ipmarg periph --cell <cell>|all [--post-layout] [--short]`. Only kit devices are inside a cell
+(`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`); ideal sources and the state-setting switches live in the benches.
+Every cell is signed off with `make drc lvs pex CELL=<cell>`; `make pex` runs the cell's post-layout bench over the
+full matrix (5 corners × −40/27/125 °C) and fails when the bench's verdict fails. `make periph` runs every
+periphery bench before and after extraction and then `ipmarg check`.
+
+Common bench facts (`ipmarg/periph/column.py`):
+
+* **Array load = real cells.** A column is 16 instances of the bitcell's probe view joined by bitline segments;
+  a row is 16 instances on a word line. Segment capacitance per µm is `ipmarg/bitline.py`'s wire model (kit Magic
+  coefficients) over the drawn bitcell pitch (4.21 × 1.19 µm), resistance from the kit's sheet resistance. In the
+  post-layout benches the cells are the extracted bitcell, which already carries its wire capacitance, so the
+  segments keep only their resistance (counting it twice had cost the boost about 60 mV at tt/27).
+* **Corners.** One ngspice process per MOS corner with every temperature and supply inside
+  (`alterparam`/`reset`, temperature set after each reset). The write driver runs each MOS corner at both
+  `cap_cmim` extremes (`cap_bcs` 0.9×, `cap_wcs` 1.1×: the MIM is a separate process step, so a window must hold
+  for either).
+* **Short form** (`--short`, the CI tests): tt/27, ss/−40, ss/125, ff/−40, ff/125, sf/−40 — the spec's extreme
+  corners plus where each figure is worst in the full matrix.
+
+| cell | pitch | size (µm) | area (µm²) | layout |
+|---|---|---|---|---|
+| `wl_driver` | row (1.19 µm), rows mirrored in Y | 5.36 × 1.19 | 6.38 | ![](periph_wl_driver.png) |
+| `precharge` | column (4.21 µm), BL/BLB on the bitcell's Metal2 tracks | 4.21 × 3.96 | 16.67 | ![](periph_precharge.png) |
+| `write_driver` | column (4.21 µm), cap over its devices | 4.21 × 7.23 | 30.44 | ![](periph_write_driver.png) |
+
+`make periph-png` redraws the pictures.
+
+## Word-line driver (`wl_driver`)
+
+One inverter per row from the decoder's active-low `WLB` to `WL` (Metal3 at half the row height, as the bitcell's
+word line): PU 1.6/0.13, PD 0.8/0.13 µm, gates horizontal so the widths run along the row. The substrate and NWell
+ties straddle the bottom edge and are shared with the mirrored row below, as the bitcell's ties are.
+
+Bench (`periph_wl_driver.cir.j2`): WLB edges of 50 ps; the driver's far end is the 16th cell of the row.
+Figures at the far end: `wl_rise_ps`, `wl_fall_ps` (10–90 %), `wl_delay_ps` (WLB 50 % → WL 50 %, slower edge),
+`wl_high_mv` (settled level). Budget (`cells/wl_driver.yaml`): edges ≤ 500 ps at every condition, WL ≥ 98 % VDD.
+
+| full matrix | rise (ps) | fall (ps) | delay (ps) | WL high |
+|---|---|---|---|---|
+| schematic, 0.9 V | 165–308 | 185–333 | 118–214 | ≥ 899.6 mV |
+| schematic, 1.2 V | 97–166 | 99–161 | 68–106 | ≥ 1198.7 mV |
+| extracted, 0.9 V | 240–449 | 269–486 | 160–297 | ≥ 898.1 mV |
+| extracted, 1.2 V | 142–242 | 146–239 | 92–144 | ≥ 1196.7 mV |
+
+Worst everywhere at ss/−40 °C. The extracted word line carries 2.1 fF a cell (its Metal3, the pass-gate gates and
+the coupling to BL/BLB), about 1.5× the schematic estimate; the edges at ss/−40/0.9 V use 97 % of the budget.
+No WL boost or underdrive is applied in this cell (WL swings rail to rail).
+
+## Precharge and equalize (`precharge`)
+
+PMOS only: PRE_L/PRE_R (0.8/0.13) pull BL/BLB to VDD and EQ (0.3/0.13) ties them while PCB is low; two
+cross-coupled keepers (0.3/0.13, gate on the other bitline) hold the unselected bitline at VDD while the write
+driver pulls the selected one to ground and below — without them the floating high bitline was pulled to 0.08 V
+through the written cell's still-low node before the cell flipped.
+
+Bench (`periph_precharge.cir.j2`): the column with an idle write driver starts from the worst state a write
+leaves (written bitline at −250 mV, the most negative level the spec allows, the other at VDD); PCB falls and
+`precharge_restore_ps` is the time until both far-end bitlines stay within 20 mV of VDD and of each other.
+Budget (`cells/precharge.yaml`): 1000 ps, the precharge phase of the cycle.
+
+| full matrix | restore (ps), 0.9 V | restore (ps), 1.2 V | \|BL−BLB\| at the budget |
+|---|---|---|---|
+| schematic | 218–413 | 133–228 | ≤ 0.1 mV |
+| extracted | 368–703 | 223–383 | ≤ 0.1 mV |
+
+## Write driver with capacitive negative-BL boost (`write_driver`)
+
+Schematic (`ipmarg/cells/write_driver.py`): dual-rail data from the column's data latch. DB high selects BL, D high
+selects BLB (SELL/SELR 2.0/0.13); the selected bitline is pulled through the write-enable device (WEN 2.0/0.13) into
+**NBL**, which the clamp (2.0/0.13) holds at VSS. At **BOOST** one inverter (KIP 0.45, KIN 2.0) pulls **KICK** from
+VDD to 0: KICK is the clamp's gate (it lets go) and the bottom plate (Metal5, MINUS) of the `cap_cmim`, whose top
+plate (MIM → Vmim → TopMetal1, PLUS) is NBL, so NBL — and through SELL/WEN the bitline — goes below ground. A
+separate, earlier clamp release measured no better than this one shared inverter (−125 vs −123 mV worst, within
+2 %), so the cell has six transistors and the capacitor. NBL and KICK are ports; mirrored neighbour columns share
+their TopMetal1 and Metal5 plates at the common edge.
+
+### Sizing the capacitor
+
+Charge sharing, `shared/refs` has no formula for it (Mann 2010 treats the negative BL as a bias,
+`shared/refs/mann2010_assist_margin_6t_sram.txt` line 121); the kick divides the KICK swing between Cb and the rest
+of NBL's load:
+
+  ΔV_NBL ≈ −VDD · Cb / (Cb + C_rest),  C_rest = C_BL + C_NBL
+
+C_BL (16 rows): wire 16 × 0.454 fF = 7.3 fF (schematic; the extracted cell carries 0.83 fF a cell, 13 fF) plus 16
+pass-gate drains ≈ 2.9 fF (kit model, `bitline.measure_lumped_cap`) plus the written cell's Q node ≈ 1 fF.
+C_NBL: the precharge and write-driver junctions on BL, X and NBL ≈ 5 fF and the channels of the two conducting
+2.0 µm devices (SELL, WEN: ≈ 2.6 fF each) — together C_rest ≈ 27 fF (schematic). The bitline level must stay in
+−100…−250 mV over every corner, both cap corners and the post-layout load, while its spread is about 1.5×
+(−172…−231 mV schematic, −125…−187 mV extracted): target ΔV_NBL ≈ −0.23 V at 0.9 V →
+Cb ≈ 0.23/(0.9 − 0.23) × 27 fF ≈ 9.5 fF → MIM 1.80 × 3.90 µm = 7.02 µm², 10.99 fF nominal (cmim_core:
+1.5 fF/µm² + 40 aF/µm perimeter), 9.9 fF at `cap_bcs`, 12.1 fF at `cap_wcs`.
+
+Measured (NBL node minimum after the kick, `negbl_nbl_node_mv`): −215…−230 mV (bcs) and −233…−252 mV (wcs)
+schematic, −185…−192 / −200…−212 mV extracted; the C_rest these imply, Cb·(VDD/|ΔV| − 1), is 29–35 fF schematic
+and 36–42 fF extracted, against the 27 fF estimate above (the test `test_boost_level_follows_charge_sharing`
+holds it in 15–50 fF). The bitline at the far-end cell follows NBL through SELL and WEN while the written cell and
+the leaking unselected cells draw charge from it, so it peaks 20–55 mV short of NBL; the 2.0 µm select devices
+(first 0.6, then 1.0 µm) were widened for that: with 1.0 µm the far-end level spread to −87…−158 mV extracted and
+no capacitor could keep both ends of the window.
+
+### Bench and method (`periph_write_driver.cir.j2`, `periph_write_driver_wm.cir.j2`)
+
+A WL sweep is a DC measurement and the boost is a transient, so the figure is made in two steps:
+
+1. **Transient** (per MOS corner × cap corner, every temperature inside): the 16-row column of real cells with the
+   precharge cell and the write driver at row 0; the far-end cell (row 15) is written with its word line at
+   VDD − 250 mV (the limit of the write-margin row), BOOST kicks 0.8 ns after WE. The 15 unselected cells hold the
+   data that leaks into the boosted bitline (Q = 1 on the BL side). Each run writes once on the BL side (D = 0)
+   and once on the BLB side (D = 1). **`negbl_level_mv`** = the lowest voltage of the written bitline at the
+   far-end cell between the kick and the word line's fall. Also reported: `negbl_nbl_node_mv`, `write_bl_fall_ps`
+   (WE → far-end bitline at 10 % VDD) and `negbl_write_at_limit_ok` (1 if the cell was written in this transient).
+2. **DC**: the WL-sweep write margin of the cell (`ipmarg/measure/write_margin.py`, WM = VDD − VWL at flip) with the
+   written bitline held at the level measured in step 1 for the same corner, cap corner, temperature, supply and
+   side; the smaller side is **`wl_write_margin_mv`** with `assist = negbl_boost`, `bias_v = 0` (the level is a
+   measurement, given in `detail`, not an applied bias). The same sweep with the bitline at 0 V is given in `detail`
+   ("no boost").
+
+The boost is a low-voltage assist: the spec rows are at 0.9 V, and the bench runs at 0.9 V unless `--vdd` says
+otherwise (at 1.2 V the same capacitor would kick the bitline about 1.33× further, outside the window; BOOST stays
+low there).
+
+### Results (full matrix, 0.9 V; `ipmarg periph --cell write_driver [--post-layout]`)
+
+Negative-BL level at the far-end cell (mV, the less negative of BL/BLB), window −250…−100 mV:
+
+| | bcs −40 | bcs 27 | bcs 125 | wcs −40 | wcs 27 | wcs 125 |
+|---|---|---|---|---|---|---|
+| schematic tt | −196 | −188 | −172 | −218 | −210 | −193 |
+| schematic ss | −208 | −200 | −184 | **−231** | −223 | −206 |
+| schematic ff | −182 | −174 | −184 | −203 | −195 | −201 |
+| schematic sf | −202 | −194 | −177 | −225 | −216 | −198 |
+| schematic fs | −191 | −187 | −189 | −213 | −209 | −208 |
+| extracted tt | −154 | −147 | −133 | −173 | −166 | −151 |
+| extracted ss | −165 | −159 | −145 | −185 | −178 | −164 |
+| extracted ff | −141 | −134 | **−125** | −160 | −152 | −143 |
+| extracted sf | −160 | −153 | −138 | −179 | −172 | −157 |
+| extracted fs | −149 | −143 | −137 | −168 | −162 | −156 |
+
+Write margin at 0.9 V with the measured boost (mV, limit 250): schematic 355 (sf/−40, bcs) … 555; extracted
+**311** (sf/−40, bcs) … 493. Without the boost the same sweep gives 153 mV at sf/−40 (the hand analysis' 153 mV).
+
+`negbl_write_at_limit_ok`: the transient write at WL = VDD − 250 mV succeeds at every condition in the schematic
+and at 28 of 30 extracted (corner, cap) pairs; it fails at ss/−40 and sf/−40 with `cap_bcs`, where the cell sits
+near its trip point and the boost, charge-limited, has decayed before the weak pull-up finishes the flip. The DC
+margin there is 311–331 mV: the DC method holds the measured peak level for as long as the cell needs, the
+transient does not. This figure is reported, not a pass mark.
+
+### Planted fault: boost capacitor opened
+
+`write_driver.default_params().with_fault()` draws the layout without the Vmim: the MIM's top plate floats and NBL
+reaches the capacitor no more. Extracted and benched (`tests/test_04_periph_write_driver.py`, at the conditions
+`ipmarg check --short` holds): the level is −24 mV at tt/27 and −31 mV at sf/−40 (what is left is the plates'
+parasitic coupling), the write margin 183 mV at sf/−40 (253 mV at tt/27, where the unassisted cell already has
+231 mV) — `negbl_level` fails at every condition and `write_margin_negbl` at its worst corner, both FAIL in
+`ipmarg.spec.evaluate`, and LVS fails (the cap_cmim's PLUS is a floating net).
+
+### Spec rows
+
+* `negbl_level`: rows `negbl_level_mv`, `bench = periph_write_driver`, `vdd_v = 0.9`, detail names the side (BL/BLB)
+  and the cap corner. Checked over both cap corners.
+* `write_margin_negbl`: select `{figure: wl_write_margin_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs],
+  temps: [-40, 27, 125], assist: negbl_boost, bias_v: 0.0}`.
+
+## Area: the periphery's share of a 16×16 tile (`ipmarg/periphery_area.py`)
+
+`periphery_share(rows=16, cols=16)` reads every periphery cell's prBoundary from its layout through the registry and
+the bitcell's, and `ipmarg periph` writes `periph_area_um2` (detail = cell) and `periphery_area_share_pct` (both
+views) under `<out>/periph_area/`. Floorplan assumed (first estimate; the tile issue makes it final): 16 WL drivers
+(one a row), 16 precharge, 16 write drivers and 16 sense amplifiers (one a column, no column mux), one replica column
+and one VDDc header a tile; no decoder, I/O or routing channel.
+
+| cell | count | w × h (µm) | one (µm²) | total (µm²) |
+|---|---|---|---|---|
+| wl_driver | 16 | 5.36 × 1.19 | 6.38 | 102.1 |
+| precharge | 16 | 4.21 × 3.96 | 16.67 | 266.7 |
+| write_driver | 16 | 4.21 × 7.23 | 30.44 | 487.0 |
+| sense_amp | 16 | 4.21 × 6.60 | 27.79 | 444.6 |
+| replica_column | 1 | 4.21 × 24.94 | 105.00 | 105.0 |
+| vddc_header | 1 | 4.21 × 4.15 | 17.47 | 17.5 |
+| periphery | | | | 1422.9 |
+| array | 256 | 4.21 × 1.19 | 5.01 | 1282.5 |
+
+**Share 52.6 % against ≤ 15 %: the row fails.** The capacitor alone needs 7 µm² of MIM a column plus its 0.6 µm
+Metal5 enclosure (MIM.c) — 16 × ≈ 15 µm² = 245 µm² of plate, more than the 226 µm² the row allows for all of the
+periphery — and every written column needs its own share of it (C_BL per column), so sharing one capacitor among
+columns that are written together saves only the enclosures. What would bring the share down: the boost plates
+over the array (Metal5/TopMetal1 above the array's Metal1–Metal3, the tile issue), a column mux (4:1 writes and
+senses 4 columns, 4 write drivers and sense amplifiers a tile), and compacting the precharge cell (two bands of
+devices where one would do, ≈ 8 µm²).
