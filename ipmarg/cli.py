@@ -97,9 +97,10 @@ def parser() -> argparse.ArgumentParser:
 
     p = sub.add_parser("periph", help="periphery leaf-cell benches (WL driver, precharge, write driver, ...)")
     p.add_argument("--cell", default="all", help="cell name(s), comma list, or all (ipmarg/periph_benches.py)")
-    _common(p, vdds="0.9,1.2")
+    _common(p, vdds=None)
     p.add_argument("--post-layout", action="store_true", help="bench the extracted layouts (make pex CELL=...)")
     p.add_argument("--keep", default=None, help="keep each ngspice run folder under this folder")
+    p.add_argument("--short", action="store_true", help="CI short form: tt/27, ss/-40,125, ff/-40,125, sf/-40")
     p.set_defaults(module="ipmarg.commands.periph")
 
     p = sub.add_parser("datasheet", help="write the datasheet from the spec and the results")
