@@ -20,7 +20,7 @@ rows:
     level: cell
     bench: ipmarg cell (benches/cell_char.cir.j2, hold butterfly, Seevinck)
     measure: {figure: hold_snm_mv, vdd_v: 1.2, corners: [tt], temps: [27]}
-    reason: "confirmed (hand analysis 3.1): 1 Mb room eta*sigma = 5.74 x 8.8 mV = 51 mV, far below 300 mV"
+    reason: "confirmed (hand analysis 3.1): 1 Mb room eta*sigma = 5.74 x 9.0 mV (Monte Carlo) = 52 mV, far below 300 mV"
 
   - id: hold_snm_worst
     figure: Hold SNM at 1.2 V, worst corner
@@ -35,27 +35,29 @@ rows:
   - id: read_snm
     figure: Read SNM at 0.9 V, no assist, worst corner
     brief: "≥ 80 mV"
-    min: 150
+    min: 155
     unit: mV
     level: cell
     bench: ipmarg cell (read butterfly, BL = BLB = WL = VDD)
     measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], short_extra: [[fs, 125]]}
     reason: >-
-      revised 80 -> 150 mV (hand analysis 3.2): 80 mV leaves no floor above the mismatch room of a 1 Mb array
-      (eta * sigma = 5.74 x 10.8 mV = 62 mV; floor for supply and coupling noise 0.1 VDD = 90 mV; 62 + 90 = 152),
-      and it cannot tell a cell-ratio-1 pull-down (worst 129 mV) from the sized cell (worst 172 mV); 150 mV does both.
+      revised 80 -> 155 mV (hand analysis 3.2): 80 mV leaves no floor above the mismatch room of a 1 Mb array
+      at the limiting corner (eta * sigma = 5.74 x 11.4 mV = 65 mV, sigma from Monte Carlo at fs 125 C; floor for
+      supply and coupling noise 0.1 VDD = 90 mV; 65 + 90 = 155), and it cannot tell a cell-ratio-1 pull-down
+      (worst 129 mV) from the sized cell (worst 172 mV); 155 mV does both.
 
   - id: read_snm_vddc_raise
     figure: Read SNM at 0.9 V, with VDDc raise, worst corner
     brief: "≥ 120 mV"
-    min: 190
+    min: 195
     unit: mV
     level: cell
     bench: ipmarg sweep --assist vddc_raise (VDDc = VDD + 0.10 V, BL/WL at VDD)
     measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: vddc_raise, bias_v: 0.1, short_extra: [[fs, 125]]}
     reason: >-
-      revised 120 -> 190 mV (hand analysis 3.3): the brief asks the assist for 40 mV over the no-assist row;
-      with that row at 150 mV the assisted row keeps the same 40 mV step at the spec bias of +100 mV VDDc.
+      revised 120 -> 195 mV (hand analysis 3.3): the brief asks the assist for 40 mV over the no-assist row;
+      with that row at 155 mV the assisted row keeps the same 40 mV step at the spec bias of +100 mV VDDc
+      (Monte Carlo sigma under the assist 11.2 mV, the same room).
 
   - id: write_margin_negbl
     figure: Write margin at 0.9 V, with negative BL, worst corner
@@ -63,9 +65,9 @@ rows:
     min: 250
     unit: mV
     level: cell
-    bench: ipmarg sweep --assist negbl (ideal BL level -150 mV); periphery write driver (real cap_cmim boost) replaces it
-    measure: {figure: wl_write_margin_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: negbl, bias_v: 0.15, short_extra: [[sf, -40]]}
-    reason: "confirmed (hand analysis 3.4): 1 Mb room eta*sigma = 5.74 x 21.5 mV = 123 mV plus a 0.1 VDD = 90 mV floor is 213 mV, under 250 mV"
+    bench: ipmarg periph --cell write_driver (the real cap_cmim boost; its measured BL level applied in the WL-sweep; ideal-source version in ipmarg sweep --assist negbl)
+    measure: {figure: wl_write_margin_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: negbl_boost, bias_v: 0.0, short_extra: [[sf, -40]]}
+    reason: "confirmed (hand analysis 3.4): 1 Mb room eta*sigma = 5.74 x 21.5 mV (Monte Carlo, sf -40 C, BL -150 mV) = 123 mV plus a 0.1 VDD = 90 mV floor is 213 mV, under 250 mV"
 
   - id: negbl_level
     figure: Negative-BL level
@@ -73,8 +75,9 @@ rows:
     min: -250
     max: -100
     unit: mV
-    bench: periphery write driver bench (cap_cmim boost on the 16-row bitline)
-    measure: {figure: negbl_level_mv, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    level: cell
+    bench: ipmarg periph --cell write_driver (cap_cmim boost on the 16-row bitline, far-end cell)
+    measure: {figure: negbl_level_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], short_extra: [[ss, -40], [ff, 125]]}
     reason: "confirmed (hand analysis 3.5): above -100 mV the write row fails at sf/-40; below -250 mV the unselected pass gates of the written column conduct at ff/125"
 
   - id: iread_ss
@@ -85,7 +88,7 @@ rows:
     level: cell
     bench: ipmarg cell (Q = 0, WL = VDD, BL held at VDD)
     measure: {figure: iread_ua, vdd_v: 0.9, corners: [ss], temps: [-40, 27, 125], short_extra: [[ss, -40]]}
-    reason: "confirmed (hand analysis 3.6): sigma(Iread) = 1.9 uA; the -5.74 sigma cell of a 10 uA nominal still develops 100 mV on the 16-row bitline in < 0.5 ns"
+    reason: "confirmed as a nominal floor (hand analysis 3.6): sigma(Iread) = 2.0 uA at ss -40 C; the -5.74 sigma cell (5.4 uA) must still be sensed, which the BL-swing row and the sense-amplifier offset cover"
 
   - id: drv_mc
     figure: DRV, mean + 3σ
@@ -94,7 +97,7 @@ rows:
     unit: mV
     bench: ipmarg mc (DRV per sample, tt 27 C, mismatch)
     measure: {figure: drv_mean3sigma_mv}
-    reason: "confirmed (hand analysis 3.7): first-order mean + 3 sigma about 0.17 V (tt) to 0.25 V (fs 125 C)"
+    reason: "confirmed (hand analysis 3.7): first-order mean + 3 sigma 0.17 V (tt) to 0.25 V (fs 125 C); Monte Carlo 0.116 V (tt) and 0.202 V (fs 125 C)"
 
   - id: retention_leakage
     figure: Retention leakage against 1.2 V leakage

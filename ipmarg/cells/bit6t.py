@@ -144,5 +144,7 @@ POST_LAYOUT_COMMANDS = [
     ["cell", "cells/bit6t.yaml", "--post-layout", "--out", "{out}"],
     ["sweep", "--assist", "vddc_raise,negbl", "--bias", "0:0.15:0.05", "--vdd", "0.9", "--post-layout",
      "--no-plots", "--out", "{out}"],
+    # write margin with the real boost and the negative-BL level: the extracted write driver on the extracted cell
+    ["periph", "--cell", "write_driver", "--post-layout", "--out", "{out}"],
     ["check", "--post-layout", "--results", "{out}"],
 ]

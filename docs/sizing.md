@@ -8,20 +8,20 @@ pitch model in `ipmarg/sizing.py` (`model`, narrow pull-downs the generator has 
 
 ![sizing](sizing.png)
 
-Left: every candidate in the read/write plane; the feasible quadrant is right of the 150 mV read line and above the
+Left: every candidate in the read/write plane; the feasible quadrant is right of the 155 mV read line and above the
 250 mV write line. Right: the worst read SNM against cell ratio for each pass-gate width.
 
 ## The chosen sizing and why (cells/bit6t.yaml)
 
 | device | W/L [µm] | reason |
 |---|---|---|
-| pull-down | 0.70/0.13 | cell ratio 3.5: worst read SNM 171.7 mV, 22 mV over the 150 mV row; a cell-ratio-1 pull-down gets 129 mV and fails it |
+| pull-down | 0.70/0.13 | cell ratio 3.5: worst read SNM 171.7 mV, 17 mV over the 155 mV row; a cell-ratio-1 pull-down gets 129 mV and fails it |
 | pass gate | 0.20/0.13 | not minimum: Iread at SS 16.7 µA against 10 µA (0.15 µm gives 15 µA with less read SNM per µm² of PD) |
 | pull-up | 0.15/0.18 | minimum W, L above minimum: the weaker pull-up gains ~45 mV of write margin at sf −40 °C for ~7 mV of read SNM; WM with −150 mV BL = 301 mV against 250 mV |
 
 Feasible smaller cells exist (e.g. PD 0.60, PG 0.20, PU L 0.18: read 165 mV, WM 303 mV), with less read margin
-(15 mV) against the 150 mV row; we keep 0.70 for ~22 mV of design margin over the first-order mismatch σ
-(10.8 mV, `docs/hand_analysis.md`). Cell area 5.01 µm² as drawn.
+(10 mV) against the 155 mV row; we keep 0.70 for ~17 mV of design margin, 1.5 Monte Carlo σ (11.4 mV,
+`docs/hand_analysis.md`). Cell area 5.01 µm² as drawn.
 
 ## Feasible candidates (from the last run)
 
