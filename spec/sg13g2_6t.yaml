@@ -147,4 +147,4 @@ rows:
     unit: "%"
     bench: periphery layouts against the 16x16 tile extent
     measure: {figure: periphery_area_share_pct}
-    reason: "confirmed (hand analysis 3.12): 15 % of a 16x16 tile of 5.01 um2 cells is ~226 um2 of periphery"
+    reason: "confirmed (hand analysis 3.12): numerator = assist periphery only (negative-BL write drivers with their boost capacitors, counted whole, and the VDDc header with retention clamp); denominator = array + all drawn periphery (docs/periphery.md)"

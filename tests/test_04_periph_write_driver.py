@@ -1,7 +1,9 @@
 """Write driver with the cap_cmim negative-BL boost: kit devices only, DRC and LVS clean; the extracted driver,
 precharge and bitcells (a 16-row column) keep the boosted bitline inside the spec's negative-BL window and give the
 write margin its spec row over the short form at 0.9 V; and the planted fault, the boost capacitor opened in the
-layout (no Vmim: the top plate floats), is caught: LVS fails and both spec rows fail on the extracted fault."""
+layout (no Vmim: the top plate floats), is caught: LVS fails and both spec rows fail on the extracted fault. The
+compact layout (boost capacitor over the devices) keeps the assist periphery's share of the 16x16 tile inside its
+spec row."""
 from __future__ import annotations
 
 from dataclasses import replace
@@ -9,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from ipmarg import results, spec
+from ipmarg import periphery_area, results, spec
 from ipmarg.cells import write_driver as cell
 from ipmarg.commands.periph import post_views
 from ipmarg.periph import write_driver as bench
@@ -20,6 +22,7 @@ from _periph_common import ROOT, signoff
 SPEC = spec.load(ROOT / "spec" / "sg13g2_6t.yaml")
 LEVEL = next(r for r in SPEC.rows if r.id == "negbl_level")
 WM_ROW = next(r for r in SPEC.rows if r.id == "write_margin_negbl")
+SHARE = next(r for r in SPEC.rows if r.id == "periphery_share")
 # The write-margin row with the real boost's rows selected (assist negbl_boost; the spec row moves to it)
 WM = WM_ROW if WM_ROW.measure.assist == "negbl_boost" else replace(
     WM_ROW, measure=replace(WM_ROW.measure, assist="negbl_boost", bias_v=0.0))
@@ -29,6 +32,19 @@ def test_netlist_kit_devices_only():
     devs = [l.split() for l in cell.subckt().splitlines() if l.startswith("X")]
     models = [d[-3] if d[-3].startswith("cap") else d[5] for d in devs]
     assert models.count("cap_cmim") == 1 and set(models) == {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+
+
+def test_assist_periphery_share_meets_spec():
+    """The drawn write driver (with the other drawn cells) against the spec row, and the definition: the write
+    driver and the VDDc header are the assist periphery, the base periphery only counts in the tile."""
+    sh = periphery_area.periphery_share()
+    assert "write_driver" in sh.cells, sh.missing
+    assert set(periphery_area.ASSIST) == {"write_driver", "vddc_header"}
+    assert sh.assist_um2 < sh.periphery_um2 and sh.share_pct < sh.all_share_pct
+    from ipmarg.cells.periph_layout import bitcell_pitch
+    assert sh.cells["write_driver"][2] == pytest.approx(bitcell_pitch()[0])      # still on the column pitch
+    v = spec.evaluate(SHARE, results.frame(periphery_area.rows_for(sh)), "post", short=True)
+    assert v.status == "PASS", (v.value_text, sh.table())
 
 
 @pytest.mark.parametrize("step", ["drc", "lvs"])

@@ -6,8 +6,9 @@ write-enable device into NBL, which the clamp holds at VSS while BOOST is low. A
 KICK from VDD to 0: KICK is both the clamp's gate (the clamp lets go) and the cap_cmim's bottom plate, so NBL and
 the selected bitline go below ground by about  dV = -VDD * Cb / (Cb + C_NBL + C_BL)  (charge sharing;
 docs/periphery.md). One inverter does both: a separate, earlier clamp release measured no better (within 2 %).
-NBL and KICK are ports: in a tile the columns' NBL and KICK plates abut into one strip each (all columns of a
-16-bit word are written together), so their caps and kick inverters work in parallel.
+NBL and KICK are ports: in a tile the columns' KICK plates (Metal5) abut into one strip and NBL can be strapped on
+TopMetal1 (all columns of a 16-bit word are written together), so their caps and kick inverters work in parallel.
+The capacitor sits over the devices (write_driver_layout.py).
 Ports: BL, BLB, D, DB, WE, BOOST (in), NBL, KICK (shared), VDD, VSS.
 """
 from __future__ import annotations

@@ -1,14 +1,21 @@
 """Layout of the write driver with its cap_cmim boost, pitch-matched to the bitcell column (width = bitcell width,
 BL and BLB on Metal2 at the bitcell's BL/BLB x through the cell).
 
-Devices sit on one grid of contact rows (pitch 0.51 um, row 0 on the BL rail), gates vertical:
-    band N2 (top)    X(1) | D | BLB(2)                                   SELR
-    band N1          BL(0) | DB | X(1) | WE | NBL(2) | KICK | VSS(3) | BOOST | KICK(4)   SELL WEN CLAMP KIN
-    band P (NWell)                           VDD(3) | BOOST | KICK(4)    KIP (its gate the same poly as KIN's)
-    Metal1 VDD rail (pin), Metal3 BOOST and WE rails (pins)
-The boost capacitor lies over the devices: Metal5 bottom plate = KICK (a via stack from row 4), MIM, its top
-plate contacted by Vmim to TopMetal1 = NBL, which comes down through TopVia1 onto a Metal5 island right of the
-plate and a Metal4 strap from row 2. `open_boost_cap` (planted fault) leaves the Vmim out: the top plate floats.
+The boost capacitor sits on top of the devices, not beside them: the MIM stack (Metal5 bottom plate, MIM, Vmim,
+TopMetal1) only needs Metal5 and above, so the transistors and their Metal1-Metal4 wiring lie under it. The
+MIM is as wide as the column allows (Metal5 enclosure MIM.c on both sides, the Metal5 plate spans the column and
+merges with the mirrored neighbour's, both KICK); its height follows from the capacitance. Above the plate, a
+Metal5 island carries NBL up through TopVia1 to the TopMetal1 top plate; TopMetal1's TopVia1 enclosure (TV1.d)
+sets the cell's top edge.
+
+Devices, gates vertical, all widths along y (contact rows on a 0.51 um grid along x):
+    band N (top)   strip A  BL | DB | X | D | BLB               SELL, SELR (share the X row)
+                   strip B  X | WE | NBL | KICK | VSS | BOOST | KICK   WEN, CLAMP, KIN
+    band P (NWell)                        VDD | BOOST | KICK     KIP under KIN, one BOOST poly for both
+    Metal1 VDD rail (pin) at the bottom, Metal3 BOOST and WE rails (pins), substrate tie (VSS pin) above strip B,
+    X joined by Metal1 above the strips, BL/BLB rows to their Metal2 rails by Metal2 stubs, KICK and BOOST via
+    stacks right of the BLB rail, NBL by a Metal4 strap up to the island.
+`open_boost_cap` (planted fault) leaves the Vmim out: the top plate floats.
 Pins: BL, BLB (Metal2), D, DB, VSS, VDD (Metal1), WE, BOOST (Metal3), KICK (Metal5), NBL (TopMetal1).
 """
 from __future__ import annotations
@@ -22,6 +29,9 @@ from . import periph_layout as pl
 from .periph_layout import Gate, HC, LAND, up
 
 PITCH = R.cnt + 2 * R.cnt_act_gate_s + R.gat_l         # contact row + gate: 0.51 um
+EDGE_ACT = up(R.act_s / 2 + 0.01)                        # Activ to the column edge (mirrored neighbour: Act.b)
+M5_S_ISLAND = pl.MX_S_WIDE                               # island to the wide Metal5 plate
+MIM_TM1_S = 0.60                                         # MIM.e: TopMetal1 space to MIM
 
 
 def _poly_pad(s: lu.Shapes, x: float, y: float) -> None:
@@ -29,130 +39,154 @@ def _poly_pad(s: lu.Shapes, x: float, y: float) -> None:
     s.add("Cont", lu.cbox(x, y, R.cnt))
 
 
+def _gate_pad_bare(s: lu.Shapes, info, i: int, y: float) -> tuple:
+    """A poly contact for gate i of a horizontal strip at height y below it, without Metal1 (the caller's wire
+    lands it)."""
+    _, (cx, _), (x0, y0, x1, _) = info.gates[i]
+    s.rect("GatPoly", x0, y, x1, y0)
+    _poly_pad(s, cx, y)
+    return cx, y
+
+
+def _cap_frame(w_cell: float, cap) -> dict:
+    """Boost capacitor geometry (um): plate from y = 0, MIM centred in x, the NBL island above the plate and the
+    TopMetal1 enclosure of its TopVia1 ending at the cell's top edge."""
+    if cap.w_um + 2 * pl.MIM_M5_ENC > w_cell + 1e-6:
+        raise IpmargError(f"write_driver layout: MIM width {cap.w_um:g} um does not fit the {w_cell:g} um column "
+                          f"(max {w_cell - 2 * pl.MIM_M5_ENC:.2f} um with the Metal5 enclosure MIM.c)")
+    mim_x0 = (w_cell - cap.w_um) / 2
+    mim_y0 = pl.MIM_M5_ENC
+    mim_y1 = mim_y0 + cap.l_um
+    plate_y1 = mim_y1 + pl.MIM_M5_ENC
+    isl = pl.TV1 + 2 * pl.TV1_M5_ENC
+    y_is = plate_y1 + M5_S_ISLAND + isl / 2
+    top = up(y_is + pl.TV1 / 2 + pl.TV1_TM1_ENC, 0.01)
+    return dict(mim=(mim_x0, mim_y0, mim_x0 + cap.w_um, mim_y1), plate_y1=plate_y1, y_is=y_is, isl=isl, top=top)
+
+
 def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     w_cell, _, xbl, xblb = pl.bitcell_pitch()
     d = p.dev
-    xr = [xbl + PITCH * i for i in range(5)]                 # contact-row x of the grid
-    xg = [x + PITCH / 2 for x in xr]                         # gate x between row i and i+1
-    if xr[4] + LAND / 2 + 0.05 > xblb - R.mx_w / 2:
-        raise IpmargError("write_driver layout: the device grid runs into the BLB rail; the bitcell is too narrow")
+    cap = _cap_frame(w_cell, p.boost_cap)
     s = lu.Shapes()
-    # ---------------- band P: KIP = VDD(3) | BOOST | KICK(4), in an NWell -------------------------------------
-    y_vdd = 0.25
-    lu.pin(s, "Metal1", "VDD", 0, y_vdd - 0.15, w_cell, y_vdd + 0.15)
-    yp0 = 1.00
+    # ---------------- x grid --------------------------------------------------------------------------------
+    xa = [EDGE_ACT + LAND / 2 + PITCH * i for i in range(3)]          # strip A rows: BL, X, BLB
+    xb0 = xa[2] + LAND / 2 + R.act_s + LAND / 2                         # strip B first row (X)
+    xb = [xb0 + PITCH * i for i in range(4)]                            # strip B rows: X, NBL, VSS, KICK
+    g_kin = xb[2] + PITCH / 2                                           # KIN / KIP gate (BOOST)
+    if xb[3] + LAND / 2 + EDGE_ACT > w_cell + 1e-6:
+        raise IpmargError("write_driver layout: the device strips do not fit the bitcell column")
+    m2_half = R.mx_w / 2
+    x_stack = up(xblb + m2_half + R.mx_s + R.via / 2 + R.via_endcap + 0.01)   # KICK / BOOST stacks, right of BLB
+    if x_stack + R.via / 2 + R.via_endcap + R.mx_s / 2 > w_cell + 1e-6:
+        raise IpmargError("write_driver layout: no room for the KICK/BOOST via stacks right of the BLB rail")
+    # ---------------- bottom: VDD rail, NWell tie, band P (KIP = VDD | BOOST | KICK) --------------------------
+    y_vdd = 0.18
+    lu.pin(s, "Metal1", "VDD", 0, y_vdd - 0.12, w_cell, y_vdd + 0.12)
+    y_bp = up(y_vdd + 0.12 + R.m1_s + (R.via + 2 * R.via_enc_below) / 2)   # BOOST contact + Via1, above VDD
+    yp0 = up(y_bp + HC + R.cnt_gat_act_s)
     kp = pl.strip(s, ["VDD", Gate("BOOST", d["kick_inv_p"].w_um, d["kick_inv_p"].l_um), "KICK"],
-                  xr[3] - LAND / 2, yp0, vertical=False, p_type=True)
+                  xb[2] - LAND / 2, yp0, vertical=False, p_type=True)
     yp1 = kp.box[3]
-    pl.vwire(s, "Metal1", xr[3], y_vdd, kp.rows[0][2][0][1])
-    # NWell tie under the strip on the VDD column, clear of the PMOS pSD (pSD.i 0.30 + pSD.d1 0.03)
-    y_nt = y_vdd                                              # on the VDD rail, well below the pSD
-    x_nt = xr[3] - 0.15
-    pl.ntie(s, x_nt, y_nt, along_x=True)
-    # ---------------- band N1 -----------------------------------------------------------------------------
-    yn0 = up(yp1 + R.nw_enc_pact + R.nw_s_nact + 0.02)
-    n1 = pl.strip(s, ["BL", Gate("DB", d["sel"].w_um, d["sel"].l_um), "X", Gate("WE", d["we"].w_um, d["we"].l_um),
-                      "NBL", Gate("KICK", d["clamp"].w_um, d["clamp"].l_um), "VSS",
-                      Gate("BOOST", d["kick_inv_n"].w_um, d["kick_inv_n"].l_um), "KICK"],
-                  xr[0] - LAND / 2, yn0, vertical=False)
-    yn1 = n1.box[3]
-    # BOOST: one poly from KIN's gate down to KIP's; its contact right of the P strip, below it
-    gx = xg[3]
-    s.rect("GatPoly", gx - 0.065, yp1, gx + 0.065, yn0)
-    y_bp = yp0 - 0.30
-    x_bp = xr[4] + 0.30
-    s.rect("GatPoly", gx - 0.065, y_bp - 0.065, gx + 0.065, yp0)
-    s.rect("GatPoly", gx - 0.065, y_bp - 0.065, x_bp, y_bp + 0.065)
+    pl.vwire(s, "Metal1", xb[2], y_vdd, kp.rows[0][2][0][1], R.cnt)
+    x_nt = xb[2] - 0.15
+    if yp0 - R.psd_enc_pgate - (y_vdd + LAND / 2) < R.psd_s_nact_nw:
+        raise IpmargError("write_driver layout: the NWell tie runs into the KIP pSD")
+    pl.ntie(s, x_nt, y_vdd, along_x=True)
+    nt_half = up(R.act_area / LAND + 0.005) / 2
+    s.rect("NWell", min(kp.box[0] - R.nw_enc_pact, x_nt - nt_half - R.nw_enc_ntie),
+           y_vdd - LAND / 2 - R.nw_enc_ntie, kp.box[2] + R.nw_enc_pact, yp1 + R.nw_enc_pact)
+    # BOOST: its gate poly runs down past KIP to a contact right of the P strip, then Metal1 to the stack
+    x_bp = up(kp.box[2] + R.cnt_gat_act_s + HC + 0.05)
+    s.rect("GatPoly", g_kin - 0.065, y_bp - 0.065, g_kin + 0.065, yp0)
+    s.rect("GatPoly", g_kin - 0.065, y_bp - 0.065, x_bp, y_bp + 0.065)
     _poly_pad(s, x_bp, y_bp)
-    x_bs = xblb + R.mx_w / 2 + R.mx_s + 0.05 + R.mx_w / 2    # BOOST via stack right of the BLB rail
-    pl.hwire(s, "Metal1", x_bp - HC - pl.M1_CAP, x_bs + HC + pl.M1_CAP, y_bp, R.cnt)
-    y_boost = y_bp
-    lu.via_pad(s, x_bs, y_boost, "Metal2", below_along_x=True)          # Metal2 landing upright, off the rail
-    lu.via_pad(s, x_bs, y_boost, "Metal3", pad_below=False, pad_above=False)   # the Metal3 rail lands it
-    lu.pin(s, "Metal3", "BOOST", 0, y_boost - 0.1, w_cell, y_boost + 0.1)
-    # N1 gate contacts below the strip: DB (pin), WE (to the Metal3 WE rail), KICK (clamp gate, to row 4)
-    y_pad = yn0 - 0.30
-    for k in (0, 1, 2):
-        _poly_pad(s, xg[k], y_pad)
-        s.rect("GatPoly", xg[k] - 0.065, y_pad, xg[k] + 0.065, yn0)
-    s.add("Metal1", lu.cbox(xg[0], y_pad, R.cnt, R.cnt + 2 * pl.M1_CAP))
-    pl.vwire(s, "Metal1", xg[0], y_pad - 0.45, y_pad + HC + pl.M1_CAP, R.cnt)
-    lu.pin(s, "Metal1", "DB", xg[0] - HC, y_pad - 0.45, xg[0] + HC, y_pad, draw_metal=False)
-    y_we = up((y_boost + yp1) / 2 + 0.2)
-    pl.vwire(s, "Metal1", xg[1], y_we - HC, y_pad + HC + pl.M1_CAP, R.cnt)
-    pl.via_stack(s, xg[1], y_we, "Metal3", along_x=True)
+    pl.hwire(s, "Metal1", x_bp - HC - pl.M1_CAP, x_stack + HC + pl.M1_CAP, y_bp, R.cnt)
+    lu.via_pad(s, x_stack, y_bp, "Metal2", below_along_x=True)
+    lu.via_pad(s, x_stack, y_bp, "Metal3", pad_below=False, pad_above=False)
+    lu.pin(s, "Metal3", "BOOST", 0, y_bp - 0.1, w_cell, y_bp + 0.1)
+    # ---------------- band N: strips A and B ---------------------------------------------------------------
+    yn0 = up(yp1 + R.nw_enc_pact + R.nw_s_nact)
+    sa = pl.strip(s, ["BL", Gate("DB", d["sel"].w_um, d["sel"].l_um), "X", Gate("D", d["sel"].w_um, d["sel"].l_um),
+                      "BLB"], xa[0] - LAND / 2, yn0, vertical=False)
+    sb = pl.strip(s, ["X", Gate("WE", d["we"].w_um, d["we"].l_um), "NBL",
+                      Gate("KICK", d["clamp"].w_um, d["clamp"].l_um), "VSS",
+                      Gate("BOOST", d["kick_inv_n"].w_um, d["kick_inv_n"].l_um), "KICK"],
+                  xb[0] - LAND / 2, yn0, vertical=False)
+    yn1 = max(sa.box[3], sb.box[3])
+    s.rect("GatPoly", g_kin - 0.065, yp1, g_kin + 0.065, yn0)           # one BOOST poly for KIN and KIP
+    row_lo = lambda st, i: st.rows[i][2][0][1]       # lowest / highest contact of a row
+    row_hi = lambda st, i: st.rows[i][2][-1][1]
+    # gate contacts below the strips: DB, D (pins), WE (to the Metal3 rail), clamp gate (KICK)
+    pdb = pl.gate_pad(s, sa, 0, "b")
+    pd = pl.gate_pad(s, sa, 1, "b")
+    pwe = pl.gate_pad(s, sb, 0, "b")
+    pcl = _gate_pad_bare(s, sb, 1, pwe[1])          # its Metal1 is the KICK wire below
+    for net, (px, py) in (("DB", pdb), ("D", pd)):
+        lu.pin(s, "Metal1", net, px - HC, py - 0.3, px + HC, py, draw_metal=False)
+    y_we = up(y_bp + 0.1 + R.mx_s + 0.1 + 0.05)
+    pl.vwire(s, "Metal1", pwe[0], y_we - HC, pwe[1], R.cnt)
+    pl.via_stack(s, pwe[0], y_we, "Metal3", along_x=True)   # landings along x: clear of the BOOST rail
     lu.pin(s, "Metal3", "WE", 0, y_we - 0.1, w_cell, y_we + 0.1)
-    pl.hwire(s, "Metal1", xg[2] - HC - pl.M1_CAP, xr[4] + HC, y_pad, R.cnt)
-    pl.vwire(s, "Metal1", xr[4], kp.rows[1][2][-1][1], n1.rows[4][2][0][1], R.cnt)
-    # BL row onto the BL rail
-    ym1 = (yn0 + yn1) / 2
-    lu.via_pad(s, xr[0], ym1, "Metal2", pad_above=False)
-    # VSS: row 3 up to a substrate tie above the strip (pSD.j keeps it 0.30 from the gates)
-    y_pt = yn1 + R.psd_s_ngate + R.psd_enc_pact_pw + 0.05 + LAND / 2 + 0.02   # ptie() pSD margin 0.08
-    x_pt = xr[3] + 0.25
-    pl.ptie(s, x_pt, y_pt, along_x=True)
-    pl.vwire(s, "Metal1", xr[3], n1.rows[3][2][-1][1], y_pt + HC, R.cnt)
-    pl.hwire(s, "Metal1", xr[3], x_pt, y_pt, R.cnt)
-    lu.pin(s, "Metal1", "VSS", x_pt - HC, y_pt - HC, x_pt + HC, y_pt + HC, draw_metal=False)
-    # ---------------- band N2: SELR = X(1) | D | BLB(2) ----------------------------------------------------
-    yq0 = up(yn1 + 2 * R.gat_endcap + R.gat_s + 0.02)
-    n2 = pl.strip(s, ["X", Gate("D", d["sel"].w_um, d["sel"].l_um), "BLB"], xr[1] - LAND / 2, yq0, vertical=False)
-    yq1 = n2.box[3]
-    pl.vwire(s, "Metal1", xr[1], n1.rows[1][2][-1][1], n2.rows[0][2][0][1], R.cnt)
-    ym2 = (yq0 + yq1) / 2
-    lu.via_pad(s, xr[2], ym2, "Metal2", above_along_x=True)
-    pl.hwire(s, "Metal2", xr[2], xblb, ym2)
-    pdd = pl.gate_pad(s, n2, 0, "t", m1_along="x")
-    lu.pin(s, "Metal1", "D", pdd[0] - HC, pdd[1] - HC, pdd[0] + HC, pdd[1] + HC, draw_metal=False)
-    y_top_dev = pdd[1] + HC + 0.1
-    # ---------------- NWell around band P and its tie ------------------------------------------------------
-    nw_x0 = min(kp.box[0] - R.nw_enc_pact, x_nt - pl.up(R.act_area / LAND + 0.005) / 2 - R.nw_enc_ntie)
-    s.rect("NWell", nw_x0, y_nt - LAND / 2 - R.nw_enc_ntie, kp.box[2] + R.nw_enc_pact, yp1 + R.nw_enc_pact)
-    # ---------------- boost capacitor ----------------------------------------------------------------------
-    cap = p.boost_cap
-    # room right of the plate for the NBL island and its TopMetal1 enclosure (TV1.d), inside the column
-    plate_x1 = w_cell - (pl.MX_S_WIDE + (pl.TV1 + 2 * pl.TV1_M5_ENC) / 2 + pl.TV1 / 2 + pl.TV1_TM1_ENC)
-    mim_x0 = pl.MIM_M5_ENC
-    if mim_x0 + cap.w_um + pl.MIM_M5_ENC > plate_x1 + 1e-6:
-        raise IpmargError(f"write_driver layout: MIM width {cap.w_um:g} um does not fit the "
-                          f"{w_cell:g} um column (max {plate_x1 - 2 * pl.MIM_M5_ENC:.2f} um)")
-    plate_x1 = mim_x0 + cap.w_um + pl.MIM_M5_ENC
-    plate_y0 = 0.05
-    mim_y0 = plate_y0 + pl.MIM_M5_ENC
-    mim_y1 = mim_y0 + cap.l_um
-    plate_y1 = mim_y1 + pl.MIM_M5_ENC
-    s.rect("Metal5", 0, plate_y0, plate_x1, plate_y1)
-    lu.pin(s, "Metal5", "KICK", 0.1, plate_y0 + 0.1, 0.5, plate_y0 + 0.5, draw_metal=False)
-    s.rect("MIM", mim_x0, mim_y0, mim_x0 + cap.w_um, mim_y1)
-    yc = (mim_y0 + mim_y1) / 2
-    xc = mim_x0 + cap.w_um / 2
+    # KICK in Metal1: KIP drain up to the KIN drain, the clamp gate across to it
+    pl.vwire(s, "Metal1", xb[3], kp.rows[1][2][0][1], row_lo(sb, 3), R.cnt)
+    pl.hwire(s, "Metal1", pcl[0] - HC - pl.M1_CAP, xb[3], pcl[1], R.cnt)
+    # KICK up to the Metal5 plate: a stub right of the BLB rail and a via stack
+    y_ks = up((yn0 + yn1) / 2)
+    pl.hwire(s, "Metal1", xb[3], x_stack + HC + pl.M1_CAP, y_ks, R.cnt)
+    pl.via_stack(s, x_stack, y_ks, "Metal5")
+    # BL and BLB rows onto their rails (Metal2 stubs low in the band, clear of the NBL stack's landing)
+    y_bl = up(yn0 + 0.45)
+    lu.via_pad(s, xa[0], y_bl, "Metal2", pad_above=False)
+    pl.hwire(s, "Metal2", xa[0] - R.via / 2 - R.via_endcap, xbl, y_bl)
+    lu.via_pad(s, xa[2], y_bl, "Metal2", pad_above=False)
+    pl.hwire(s, "Metal2", xa[2] - R.via / 2 - R.via_endcap, xblb, y_bl)
+    # X: strip A's middle row to strip B's first row, in Metal1 above the strips
+    y_x = up(yn1 - 0.02 + R.m1_s + HC)
+    for x in (xa[1], xb[0]):
+        pl.vwire(s, "Metal1", x, row_hi(sa if x == xa[1] else sb, 1 if x == xa[1] else 0), y_x + HC, R.cnt)
+    pl.hwire(s, "Metal1", xa[1] - HC, xb[0] + HC, y_x, R.cnt)
+    # VSS: strip B's VSS row up to a substrate tie above the strip (pSD.j keeps it 0.30 from the gates)
+    y_pt = up(yn1 + R.psd_s_ngate + R.psd_enc_pact_pw + 0.05 + LAND / 2 + 0.02)
+    pl.ptie(s, xb[2], y_pt, along_x=True)
+    pl.vwire(s, "Metal1", xb[2], row_hi(sb, 2), y_pt, R.cnt)
+    lu.pin(s, "Metal1", "VSS", xb[2] - HC, y_pt - HC, xb[2] + HC, y_pt + HC, draw_metal=False)
+    # ---------------- boost capacitor over the devices -------------------------------------------------------
+    mx0, my0, mx1, my1 = cap["mim"]
+    s.rect("Metal5", 0, 0, w_cell, cap["plate_y1"])
+    lu.pin(s, "Metal5", "KICK", 0.1, 0.1, 0.5, 0.5, draw_metal=False)
+    s.rect("MIM", mx0, my0, mx1, my1)
+    xc, yc = (mx0 + mx1) / 2, (my0 + my1) / 2
     if not p.open_boost_cap:
         s.add("Vmim", lu.cbox(xc, yc, pl.TV1))
-    # KICK: via stack from row 4 up to the plate
-    y_ks = yn0 + 0.15                  # low in the row: its landings clear the NBL strap above
-    pl.via_stack(s, xr[4], y_ks, "Metal5")
-    s.rect("Metal1", xr[4] - 0.105, y_pad - HC, xr[4] + 0.105, y_ks)   # no notch between the strap and the stack
-    # NBL: row 2 -> Metal4 strap -> Via4 -> Metal5 island -> TopVia1 -> TopMetal1 (-> Vmim -> MIM top plate)
-    y_ns = yn1 - 0.10
-    x_is = plate_x1 + pl.MX_S_WIDE + (pl.TV1 + 2 * pl.TV1_M5_ENC) / 2
-    pl.via_stack(s, xr[2], y_ns, "Metal4", along_x=True)
-    pl.hwire(s, "Metal4", xr[2], x_is + R.via / 2 + R.via_endcap, y_ns)
-    lu.via_pad(s, x_is, y_ns, "Metal5", pad_below=False, pad_above=False)
-    y_tv = y_ns
-    isl = pl.TV1 + 2 * pl.TV1_M5_ENC
-    s.add("Metal5", lu.cbox(x_is, (y_ns + y_tv) / 2, isl, isl + abs(y_tv - y_ns)))
-    s.add("TopVia1", lu.cbox(x_is, y_tv, pl.TV1))
-    tm_y0 = min(yc, y_tv) - pl.TM1_W / 2
-    tm_y1 = max(yc, y_tv) + pl.TM1_W / 2
-    tm_x1 = w_cell          # to the edge: merges with the mirrored column's NBL plate (TM1.b 1.64 um otherwise)
-    if x_is + pl.TV1 / 2 + pl.TV1_TM1_ENC > w_cell + 1e-6:
-        raise IpmargError("write_driver layout: no room for the NBL TopVia1 enclosure inside the column")
-    s.rect("TopMetal1", xc - pl.TV1 / 2 - pl.TV1_TM1_ENC, tm_y0, tm_x1, tm_y1)
+    # NBL: row -> via stack to Metal4 -> strap up -> Via4 -> Metal5 island -> TopVia1 -> TopMetal1 (-> Vmim)
+    y_is = cap["y_is"]
+    x_is = xb[1]
+    y_ns = up(yn1 - 0.45)
+    pl.via_stack(s, x_is, y_ns, "Metal4")
+    pl.vwire(s, "Metal4", x_is, y_ns, y_is + R.via / 2 + R.via_endcap)
+    lu.via_pad(s, x_is, y_is, "Metal5", pad_below=False, pad_above=False)
+    s.add("Metal5", lu.cbox(x_is, y_is, cap["isl"]))
+    s.add("TopVia1", lu.cbox(x_is, y_is, pl.TV1))
+    tm_x0 = min(xc - pl.TV1 / 2 - pl.TV1_TM1_ENC, x_is - pl.TV1 / 2 - pl.TV1_TM1_ENC)
+    tm_x1 = max(xc + pl.TV1 / 2 + pl.TV1_TM1_ENC, x_is + pl.TV1 / 2 + pl.TV1_TM1_ENC)
+    if tm_x1 - tm_x0 < pl.TM1_W:                       # TM1.a: grow to the minimum width around its centre
+        mid = (tm_x0 + tm_x1) / 2
+        tm_x0, tm_x1 = mid - pl.TM1_W / 2, mid + pl.TM1_W / 2
+    if tm_x0 < -1e-6 or tm_x1 > w_cell + 1e-6:
+        raise IpmargError("write_driver layout: the NBL TopMetal1 does not fit the column")
+    # to the right edge: merges with the mirrored neighbour's NBL plate (as far from its MIM as MIM.e allows)
+    if w_cell - mx1 >= MIM_TM1_S - 1e-6:          # the neighbour's MIM lies w_cell - mx1 beyond the edge
+        tm_x1 = w_cell
+    s.rect("TopMetal1", tm_x0, yc - pl.TM1_W / 2, tm_x1, cap["top"])
     lu.pin(s, "TopMetal1", "NBL", xc - 0.3, yc - 0.3, xc + 0.3, yc + 0.3, draw_metal=False)
     # ---------------- rails through the cell, boundary ------------------------------------------------------
-    h = up(max(y_top_dev, plate_y1, tm_y1) + 0.1, 0.01)
-    lu.pin(s, "Metal2", "BL", xbl - R.mx_w / 2, 0, xbl + R.mx_w / 2, h)
-    lu.pin(s, "Metal2", "BLB", xblb - R.mx_w / 2, 0, xblb + R.mx_w / 2, h)
+    h = cap["top"]
+    if y_pt + LAND / 2 + 0.1 > h or y_x + HC > h:
+        raise IpmargError(f"write_driver layout: the devices ({y_pt + LAND / 2:.2f} um) are taller than the "
+                          f"capacitor stack ({h:.2f} um)")
+    lu.pin(s, "Metal2", "BL", xbl - m2_half, 0, xbl + m2_half, h)
+    lu.pin(s, "Metal2", "BLB", xblb - m2_half, 0, xblb + m2_half, h)
     lu.boundary(s, w_cell, h)
     ly = lu.new_layout()
     top = ly.create_cell(name or p.name)

@@ -156,10 +156,16 @@ NWell spacing ≈ 3.8–4.3 µm, height ≈ 2 poly pitches + contacted Activ ≈
 1.19 µm = 5.01 µm², with taps inside the cell. **Confirmed.**
 
 ### 3.12 Assist periphery, share of a 16×16 tile ≤ 15 % — confirmed
-Array 16 × 16 × 5.01 µm² = 1283 µm². 15 % of the tile allows ~226 µm² of periphery: 16 WL drivers at the row pitch
-(~1.2 µm × 6 µm each ≈ 115 µm²) plus column circuits at the 4.21 µm column pitch (precharge, write driver with its
-boost capacitor, sense amplifier) — a tight budget: the boost capacitor (~5–10 fF of MIM ≈ 4–7 µm² per column)
-is shared per column group. **Confirmed** as the brief's figure; measured from the real layouts.
+"Assist periphery" is read as the circuits that exist only because of the assists: the negative-BL write drivers
+with their boost capacitors (counted whole: capacitor, kick and clamp dominate them) and the VDDc header with its
+retention clamp. WL drivers, precharge, sense amplifiers and the replica timing are the base periphery every SRAM
+has; they count in the tile (the denominator: array + all drawn periphery) but not in the numerator. Budget: the
+boost capacitor must give |ΔV| = 0.9 V·C_b/(C_b + C_rest) ≥ 150 mV with C_rest ≈ 30–40 fF ⇒ C_b ≈ 11 fF ≈ 7 µm²
+of MIM (1.5 fF/µm²) per column; beside the driver's devices it would cost ~15 µm² per column with its Metal5
+enclosure, over them it costs no footprint. With the capacitor over the devices (write driver 4.21 × 4.72 µm =
+19.9 µm²) the assist periphery is 16 × 19.9 + 17.5 = 335 µm² of a 2540 µm² tile: 13.2 %. The brief's 15 % holds
+only with the capacitor stacked over the devices. **Confirmed.** (All drawn periphery is ~50 % of a 16×16 tile:
+small tiles are periphery-dominated whatever the assists.)
 
 ## 4. The cell-ratio-1 finding, in numbers
 

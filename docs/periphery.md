@@ -26,7 +26,7 @@ Common bench facts (`ipmarg/periph/column.py`):
 |---|---|---|---|---|
 | `wl_driver` | row (1.19 µm), rows mirrored in Y | 5.36 × 1.19 | 6.38 | ![](periph_wl_driver.png) |
 | `precharge` | column (4.21 µm), BL/BLB on the bitcell's Metal2 tracks | 4.21 × 3.96 | 16.67 | ![](periph_precharge.png) |
-| `write_driver` | column (4.21 µm), cap over its devices | 4.21 × 7.23 | 30.44 | ![](periph_write_driver.png) |
+| `write_driver` | column (4.21 µm), cap over its devices | 4.21 × 4.72 | 19.87 | ![](periph_write_driver.png) |
 
 `make periph-png` redraws the pictures.
 
@@ -77,7 +77,18 @@ VDD to 0: KICK is the clamp's gate (it lets go) and the bottom plate (Metal5, MI
 plate (MIM → Vmim → TopMetal1, PLUS) is NBL, so NBL — and through SELL/WEN the bitline — goes below ground. A
 separate, earlier clamp release measured no better than this one shared inverter (−125 vs −123 mV worst, within
 2 %), so the cell has six transistors and the capacitor. NBL and KICK are ports; mirrored neighbour columns share
-their TopMetal1 and Metal5 plates at the common edge.
+their Metal5 (KICK) plates at the common edge.
+
+Layout (`ipmarg/cells/write_driver_layout.py`, 4.21 × 4.72 µm = 19.87 µm², first drawn 4.21 × 7.23 µm = 30.44 µm²
+with the MIM beside the devices): the MIM stack needs only Metal5 and above, so the capacitor lies on top of the
+transistors and their Metal1–Metal4 wiring. Two N strips side by side (BL | DB | X | D | BLB and
+X | WE | NBL | KICK | VSS | BOOST | KICK, all 2.0 µm wide along y) over KIP, which shares KIN's BOOST poly; the Metal5
+plate spans the column (it merges with the mirrored neighbour's, both KICK), the MIM is as wide as the Metal5
+enclosure MIM.c allows (4.21 − 2 × 0.60 = 3.01 µm) and as tall as the capacitance needs (2.34 µm); above the plate a
+Metal5 island takes NBL from a Metal4 strap up through TopVia1 to the TopMetal1 top plate, whose TopVia1 enclosure
+(TV1.d) is the cell's top edge; the TopMetal1 reaches the column's right edge and merges with the mirrored
+neighbour's NBL (0.60 µm from its MIM, MIM.e). The plate over the devices adds KICK's coupling to the nodes beneath it (Magic
+extracts it); extracted, the level moved by at most 2 mV against the first layout (−125…−186 vs −125…−187 mV).
 
 ### Sizing the capacitor
 
@@ -92,13 +103,14 @@ pass-gate drains ≈ 2.9 fF (kit model, `bitline.measure_lumped_cap`) plus the w
 C_NBL: the precharge and write-driver junctions on BL, X and NBL ≈ 5 fF and the channels of the two conducting
 2.0 µm devices (SELL, WEN: ≈ 2.6 fF each) — together C_rest ≈ 27 fF (schematic). The bitline level must stay in
 −100…−250 mV over every corner, both cap corners and the post-layout load, while its spread is about 1.5×
-(−172…−231 mV schematic, −125…−187 mV extracted): target ΔV_NBL ≈ −0.23 V at 0.9 V →
-Cb ≈ 0.23/(0.9 − 0.23) × 27 fF ≈ 9.5 fF → MIM 1.80 × 3.90 µm = 7.02 µm², 10.99 fF nominal (cmim_core:
-1.5 fF/µm² + 40 aF/µm perimeter), 9.9 fF at `cap_bcs`, 12.1 fF at `cap_wcs`.
+(−172…−231 mV schematic, −125…−186 mV extracted): target ΔV_NBL ≈ −0.23 V at 0.9 V →
+Cb ≈ 0.23/(0.9 − 0.23) × 27 fF ≈ 9.5 fF → MIM 3.01 × 2.34 µm = 7.04 µm², 10.99 fF nominal (cmim_core:
+1.5 fF/µm² + 40 aF/µm perimeter), 9.9 fF at `cap_bcs`, 12.1 fF at `cap_wcs` (the first layout's 1.80 × 3.90 µm had
+the same 10.99 fF).
 
 Measured (NBL node minimum after the kick, `negbl_nbl_node_mv`): −215…−230 mV (bcs) and −233…−252 mV (wcs)
-schematic, −185…−192 / −200…−212 mV extracted; the C_rest these imply, Cb·(VDD/|ΔV| − 1), is 29–35 fF schematic
-and 36–42 fF extracted, against the 27 fF estimate above (the test `test_boost_level_follows_charge_sharing`
+schematic, −184…−192 / −200…−211 mV extracted; the C_rest these imply, Cb·(VDD/|ΔV| − 1), is 29–35 fF schematic
+and 37–42 fF extracted, against the 27 fF estimate above (the test `test_boost_level_follows_charge_sharing`
 holds it in 15–50 fF). The bitline at the far-end cell follows NBL through SELL and WEN while the written cell and
 the leaking unselected cells draw charge from it, so it peaks 20–55 mV short of NBL; the 2.0 µm select devices
 (first 0.6, then 1.0 µm) were widened for that: with 1.0 µm the far-end level spread to −87…−158 mV extracted and
@@ -132,15 +144,15 @@ Negative-BL level at the far-end cell (mV, the less negative of BL/BLB), window 
 | | bcs −40 | bcs 27 | bcs 125 | wcs −40 | wcs 27 | wcs 125 |
 |---|---|---|---|---|---|---|
 | schematic tt | −196 | −188 | −172 | −218 | −210 | −193 |
-| schematic ss | −208 | −200 | −184 | **−231** | −223 | −206 |
-| schematic ff | −182 | −174 | −184 | −203 | −195 | −201 |
+| schematic ss | −208 | −201 | −184 | **−231** | −223 | −206 |
+| schematic ff | −182 | −174 | −184 | −204 | −195 | −202 |
 | schematic sf | −202 | −194 | −177 | −225 | −216 | −198 |
 | schematic fs | −191 | −187 | −189 | −213 | −209 | −208 |
-| extracted tt | −154 | −147 | −133 | −173 | −166 | −151 |
-| extracted ss | −165 | −159 | −145 | −185 | −178 | −164 |
-| extracted ff | −141 | −134 | **−125** | −160 | −152 | −143 |
-| extracted sf | −160 | −153 | −138 | −179 | −172 | −157 |
-| extracted fs | −149 | −143 | −137 | −168 | −162 | −156 |
+| extracted tt | −154 | −146 | −133 | −173 | −165 | −151 |
+| extracted ss | −165 | −158 | −144 | **−186** | −178 | −163 |
+| extracted ff | −141 | −133 | **−125** | −159 | −152 | −142 |
+| extracted sf | −159 | −152 | −138 | −179 | −171 | −156 |
+| extracted fs | −148 | −142 | −136 | −167 | −161 | −155 |
 
 Write margin at 0.9 V with the measured boost (mV, limit 250): schematic 355 (sf/−40, bcs) … 555; extracted
 **311** (sf/−40, bcs) … 493. Without the boost the same sweep gives 153 mV at sf/−40 (the hand analysis' 153 mV).
@@ -155,9 +167,9 @@ transient does not. This figure is reported, not a pass mark.
 
 `write_driver.default_params().with_fault()` draws the layout without the Vmim: the MIM's top plate floats and NBL
 reaches the capacitor no more. Extracted and benched (`tests/test_04_periph_write_driver.py`, at the conditions
-`ipmarg check --short` holds): the level is −24 mV at tt/27 and −31 mV at sf/−40 (what is left is the plates'
-parasitic coupling), the write margin 183 mV at sf/−40 (253 mV at tt/27, where the unassisted cell already has
-231 mV) — `negbl_level` fails at every condition and `write_margin_negbl` at its worst corner, both FAIL in
+`ipmarg check --short` holds): the level is −22…−24 mV at tt/27 and −29…−31 mV at sf/−40 (what is left is the
+plates' parasitic coupling), the write margin 181 mV at sf/−40 (253 mV at tt/27, where the unassisted cell already
+has 231 mV) — `negbl_level` fails at every condition and `write_margin_negbl` at its worst corner, both FAIL in
 `ipmarg.spec.evaluate`, and LVS fails (the cap_cmim's PLUS is a floating net).
 
 ### Spec rows
@@ -167,29 +179,42 @@ parasitic coupling), the write margin 183 mV at sf/−40 (253 mV at tt/27, where
 * `write_margin_negbl`: select `{figure: wl_write_margin_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs],
   temps: [-40, 27, 125], assist: negbl_boost, bias_v: 0.0}`.
 
-## Area: the periphery's share of a 16×16 tile (`ipmarg/periphery_area.py`)
+## Area: the assist periphery's share of a 16×16 tile (`ipmarg/periphery_area.py`)
+
+Definition of the spec row `periphery_share` ("Assist periphery, share of 16x16 tile ≤ 15 %"):
+
+* **assist periphery** = the circuits that exist only because of the assists: the negative-BL write drivers with
+  their boost capacitors (counted whole, conservatively, since boost cap, kick inverter and clamp dominate them)
+  and the VDDc header with its retention clamp (and a WL-boost circuit, were one drawn);
+* **base periphery** = what every SRAM has: WL drivers, precharge, sense amplifiers, the replica bitline and its
+  self-timed sense enable — it counts in the tile, not in the numerator;
+* **share** = assist periphery / (array + all drawn periphery): `periphery_area_share_pct`, the spec row.
+  `periphery_area_all_share_pct` (all drawn periphery / tile) is reported as information.
 
 `periphery_share(rows=16, cols=16)` reads every periphery cell's prBoundary from its layout through the registry and
-the bitcell's, and `ipmarg periph` writes `periph_area_um2` (detail = cell) and `periphery_area_share_pct` (both
-views) under `<out>/periph_area/`. Floorplan assumed (first estimate; the tile issue makes it final): 16 WL drivers
-(one a row), 16 precharge, 16 write drivers and 16 sense amplifiers (one a column, no column mux), one replica column
-and one VDDc header a tile; no decoder, I/O or routing channel.
+the bitcell's, and `ipmarg periph` writes `periph_area_um2` (detail = cell), `periphery_area_share_pct` and
+`periphery_area_all_share_pct` (both views) under `<out>/periph_area/`. Floorplan assumed (first estimate; the tile
+issue makes it final): 16 WL drivers (one a row), 16 precharge, 16 write drivers and 16 sense amplifiers (one a
+column, no column mux), one replica column and one VDDc header a tile; no decoder, I/O or routing channel (leaving
+them out of the tile makes the share pessimistic).
+`python -c "from ipmarg import periphery_area as p; print(p.periphery_share().table())"` prints:
 
-| cell | count | w × h (µm) | one (µm²) | total (µm²) |
-|---|---|---|---|---|
-| wl_driver | 16 | 5.36 × 1.19 | 6.38 | 102.1 |
-| precharge | 16 | 4.21 × 3.96 | 16.67 | 266.7 |
-| write_driver | 16 | 4.21 × 7.23 | 30.44 | 487.0 |
-| sense_amp | 16 | 4.21 × 6.60 | 27.79 | 444.6 |
-| replica_column | 1 | 4.21 × 24.94 | 105.00 | 105.0 |
-| vddc_header | 1 | 4.21 × 4.15 | 17.47 | 17.5 |
-| periphery | | | | 1422.9 |
-| array | 256 | 4.21 × 1.19 | 5.01 | 1282.5 |
+| cell | kind | count | w × h (µm) | one (µm²) | total (µm²) |
+|---|---|---|---|---|---|
+| wl_driver | base | 16 | 5.36 × 1.19 | 6.38 | 102.1 |
+| precharge | base | 16 | 4.21 × 3.96 | 16.67 | 266.7 |
+| write_driver | assist | 16 | 4.21 × 4.72 | 19.87 | 317.9 |
+| sense_amp | base | 16 | 4.21 × 6.60 | 27.79 | 444.6 |
+| replica_column | base | 1 | 4.21 × 25.86 | 108.87 | 108.9 |
+| vddc_header | assist | 1 | 4.21 × 4.15 | 17.47 | 17.5 |
+| assist periphery | | | | | 335.4 |
+| all periphery | | | | | 1257.7 |
+| array | | 256 | 4.21 × 1.19 | 5.01 | 1282.5 |
+| tile | | | | | 2540.2 |
 
-**Share 52.6 % against ≤ 15 %: the row fails.** The capacitor alone needs 7 µm² of MIM a column plus its 0.6 µm
-Metal5 enclosure (MIM.c) — 16 × ≈ 15 µm² = 245 µm² of plate, more than the 226 µm² the row allows for all of the
-periphery — and every written column needs its own share of it (C_BL per column), so sharing one capacitor among
-columns that are written together saves only the enclosures. What would bring the share down: the boost plates
-over the array (Metal5/TopMetal1 above the array's Metal1–Metal3, the tile issue), a column mux (4:1 writes and
-senses 4 columns, 4 write drivers and sense amplifiers a tile), and compacting the precharge cell (two bands of
-devices where one would do, ≈ 8 µm²).
+**Share 13.2 % against ≤ 15 %: the row passes** (all periphery: 49.5 % of the tile, information). The write driver
+is 95 % of the assist periphery; its capacitor sets its size: 7.04 µm² of MIM a column plus the 0.60 µm Metal5
+enclosure (MIM.c) on the column pitch is 4.21 × 3.54 µm of plate, and the NBL island with its TopMetal1 enclosure
+above it brings the cell to 4.72 µm. With the other cells as drawn, the row holds up to ≈ 23 µm² a write driver.
+What would lower it further: the boost plates over the array (Metal5/TopMetal1 above the array's Metal1–Metal3, the
+tile issue), or a column mux (4:1 needs 4 write drivers a tile).
