@@ -27,9 +27,18 @@ def test_cell_meets_its_cell_level_rows_over_the_full_matrix(cell_results):
     r = ipmarg("check", "--results", cell_results)
     assert r.returncode in (0, 4), r.stdout  # 4: rows of later benches not yet measured here
     for figure in ("Hold SNM at 1.2 V, TT", "Hold SNM at 1.2 V, worst corner", "Read SNM at 0.9 V, no assist",
-                   "Iread at 0.9 V, SS", "Retention leakage against 1.2 V"):
+                   "Iread at 0.9 V, SS"):
         line = next(l for l in r.stdout.splitlines() if l.startswith(figure))
         assert line.rstrip().endswith("PASS"), line
+
+
+def test_cell_retention_leakage_ratio_at_27c(cell_results):
+    """The per-cell figure behind the array row (the array row itself comes from the header bench)."""
+    df = table(cell_results)
+    ratio = df[(df.figure == "retention_leakage_ratio") & (df.temp_c == 27)]
+    assert len(ratio) == 5
+    assert (ratio.value <= 0.5).all(), ratio[["corner", "value"]]
+    assert (ratio.value > 0.05).all()  # a sleep level that saved 20x would mean the state was lost
 
 
 def test_physics_trends(cell_results):

@@ -15,6 +15,12 @@ from ..errors import IpmargError
 
 REGISTRY = {
     "bit6t": "ipmarg.cells.bit6t",
+    "precharge": "ipmarg.cells.precharge",
+    "wl_driver": "ipmarg.cells.wl_driver",
+    "write_driver": "ipmarg.cells.write_driver",
+    "vddc_header": "ipmarg.cells.vddc_header",
+    "sense_amp": "ipmarg.cells.sense_amp",
+    "replica_column": "ipmarg.cells.replica_column",
 }
 
 

@@ -146,5 +146,7 @@ POST_LAYOUT_COMMANDS = [
      "--no-plots", "--out", "{out}"],
     # write margin with the real boost and the negative-BL level: the extracted write driver on the extracted cell
     ["periph", "--cell", "write_driver", "--post-layout", "--out", "{out}"],
+    # retention leakage of the array behind the extracted header and clamp
+    ["periph", "--cell", "vddc_header", "--post-layout", "--out", "{out}"],
     ["check", "--post-layout", "--results", "{out}"],
 ]

@@ -16,7 +16,7 @@ from ..periph.column import SHORT_PAIRS, BenchContext, CellNetlist, schematic_vi
 
 
 def extracted(name: str, out: Path, params=None, tag: str = "pex_periph") -> CellNetlist:
-    """Cell `name` drawn from params (default: its YAML) and extracted with R and C by the sign-off flow's Magic
+    """Cell `name` drawn from params (default: its YAML) and extracted with R and C (or C only) by the sign-off flow's Magic
     step (ipmarg.signoff.pex), under <out>/signoff/<name>/<tag>/."""
     from ..cells import get
     from ..signoff import flow, pex
@@ -24,7 +24,9 @@ def extracted(name: str, out: Path, params=None, tag: str = "pex_periph") -> Cel
     p = params if params is not None else mod.default_params()
     ly, top = mod.layout(p)
     d = flow.run_dir(out, name, tag)
-    spice_path = pex.extract_cell(ly, top, d, with_res=True)
+    # R and C unless the cell says otherwise (replica_column: Magic links its pull-down sources to VSS through a
+    # substrate resistor, docs/periphery.md; it is extracted with C only)
+    spice_path = pex.extract_cell(ly, top, d, with_res=getattr(mod, "PEX_WITH_RES", True))
     # resistors of milliohms (Magic's contact splits) are merged as for the bitcell: nothing else is changed
     text, merged = pex.merge_small_resistors(spice_path.read_text(), top.name)
     n = pex.stats(text)

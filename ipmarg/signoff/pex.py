@@ -124,7 +124,7 @@ def pex_cell(name: str, out: Path, run_benches: bool = True) -> tuple[bool, str]
     src = flow.CellSource.get(name)
     ly, top = src.layout()
     d = flow.run_dir(out, name, "pex")
-    spice = extract_cell(ly, top, d, with_res=True)
+    spice = extract_cell(ly, top, d, with_res=getattr(src.mod, "PEX_WITH_RES", True))
     n = stats(spice.read_text())
     w, h = flow.save_area(out, src, ly, top)
     ext_ports = lvs.subckt_ports(spice.read_text(), top.name)

@@ -218,3 +218,152 @@ enclosure (MIM.c) on the column pitch is 4.21 × 3.54 µm of plate, and the NBL 
 above it brings the cell to 4.72 µm. With the other cells as drawn, the row holds up to ≈ 23 µm² a write driver.
 What would lower it further: the boost plates over the array (Metal5/TopMetal1 above the array's Metal1–Metal3, the
 tile issue), or a column mux (4:1 needs 4 write drivers a tile).
+
+## VDDc header with retention clamp (`vddc_header`)
+
+![](periph_vddc_header.png)
+
+One a tile, at the foot of a column (4.21 × 4.15 µm = 17.47 µm²). `HDR0`, `HDR1` (PMOS 2 × 2/0.13 µm, gate SLEEP)
+tie VDDC to VDD in active mode. In sleep they are off and the array's leakage pulls VDDC down until the clamp — two
+diode-connected NMOS in series, `CL1` (VDD → M) and `CL2` (M → VDDC), 0.6/0.13 µm each — carries it:
+VDDC ≈ VDD − Vgs1 − Vgs2 at nano-amperes, in subthreshold. The clamp carries nothing in active mode (Vds = 0).
+
+Why this clamp (DC equilibria of a 16×16 array of the schematic cell + a 2 µm header, BL = BLB = 0, all corners):
+one NMOS diode leaves VDDC at 0.80–0.88 V and a PMOS diode at 0.85–1.02 V, where the retention leakage is hardly
+lower than at 1.2 V (these devices have little DIBL: the cell's ratio is 0.39 even at 0.35 V, ff/27 °C); a stack
+of ten PMOS diodes, each in its own NWell, gives a ratiometric 0.40–0.54 V but costs ~40 µm² of wells; two NMOS
+diodes give 0.41–0.61 V in two small devices. Their width sets the level: 0.45 µm → ff/125 °C 0.38 V, 0.6 µm → 0.41 V,
+1 µm → 0.46 V but 0.57 V (ratio 0.48) at ff/27 °C.
+
+Bench (`ipmarg periph --cell vddc_header`, `benches/periph_vddc_header.cir.j2`, VDD = 1.2 V): the header feeds the
+VDDC rail of 256 cells of the bitcell's schematic probe view (instances with `m=`: 16 cells of one row that the
+transient writes, 120 storing Q = 0, 120 storing Q = 1) and a rail estimate of 16 word-line-long Metal1 rails
+(124 fF, `ipmarg/bitline.py`). Per corner, at each temperature: a DC operating point in sleep (SLEEP = VDD,
+bitlines at 0 V as in the cell bench's retention condition) and one at 1.2 V (header on, bitlines at VDD, WL = 0);
+then a transient: wake at 1 ns (SLEEP falls, bitlines precharged through `R_PRECHARGE`), a row write of 16 cells at
+5.2 ns. Rows: `retention_vddc_mv`, `array_sleep_current_na`, `array_active_current_na`,
+`array_retention_leakage_ratio` (sleep / 1.2 V, ∞ if any instance lost its state), `retention_state_ok`,
+`vddc_wake_ns` (SLEEP at VDD/2 until VDDC stays within 2 % of VDD), `vddc_write_droop_mv`, `periph_area_um2`.
+
+| corner | retention VDDc −40 / 27 / 125 °C (mV) | array leakage ratio −40 / **27** / 125 °C | VDDc wake 27 °C (ns) | write droop 27 °C (mV) |
+|---|---|---|---|---|
+| tt | 592 / 555 / 447 | 0.035 / **0.326** / 0.582 | 1.62 | 46 |
+| ss | 554 / 582 / 480 | 0.013 / **0.114** / 0.573 | 1.86 | 46 |
+| ff | 592 / 534 / 408 | 0.089 / **0.464** / 0.596 | 1.32 | 46 |
+| sf | 530 / 500 / 408 | 0.052 / **0.434** / 0.686 | 1.50 | 50 |
+| fs | 605 / 559 / 448 | 0.045 / **0.353** / 0.557 | 1.76 | 42 |
+
+Pre-layout and post-layout (`make pex CELL=vddc_header`: the extracted header, R and C) agree to the digit here;
+wake is 1.2–2.2 ns over the whole matrix.
+
+* **Retention level** 408–605 mV; at tt/27 °C 555 mV, the `retention_vddc_v: 0.55` of `cells/bit6t.yaml` (the cell
+  bench's retention condition) — no change needed. It stays ≥ 290 mV above the DRV mean + 3σ of the Monte Carlo
+  (79 + 3 × 12.2 = 116 mV, tt/27 °C, docs/monte_carlo.md) and ≥ 240 mV above the worst nominal DRV (≈ 160 mV);
+  every instance keeps its state at every corner and temperature (`retention_state_ok` = 1).
+* **Retention leakage of the array** (header and clamp included, they are what VDD delivers in sleep): ≤ 0.464 at
+  27 °C (ff), against the spec's ≤ 1/2; at 125 °C 0.56–0.69 (as the cell's ~0.6: little DIBL).
+  **Proposal for the lead:** the spec row `retention_leakage` can read `array_retention_leakage_ratio` (the
+  array with its real header and clamp, at the clamp's own level per corner) instead of the cell bench's
+  `retention_leakage_ratio` (one cell at a fixed 0.55 V); same filters (five corners, 27 °C). Both pass today.
+* **Wake:** `vddc_wake_ns` is VDDC only — it is not a wake-to-correct-first-read, so `wake_to_read_ns` is not
+  emitted (the pattern test owns it); the VDDC part uses ≤ 2.2 ns of the 20 ns budget.
+* **Write droop** (for the vddc_droop write assist): a row write of 16 cells dips the shared VDDC by 41–51 mV,
+  whatever the header width (4 µm and 2 µm in all gave the same): it is charge sharing of the flipping cells with
+  the rail, not the header's resistance.
+
+## Replica bitline with self-timed sense enable (`replica_column`)
+
+![](periph_replica_column.png)
+
+One a tile, a column at the bitcell's pitch (4.21 × 25.86 µm = 108.9 µm²). **Replica cell** = the bitcell's own six
+devices and drawing (`bit6t_layout.draw`) with three changes, in schematic and layout alike: a Via1 from QB's contact
+on PR to the VDDC column over it (QB = VDD, so Q is a hard 0 held by the pull-down with its gate at VDD, as in a
+real read), a Metal2 strap BLB → VDDC, and the word line kept inside the column. `active_cells` (8) rows have their
+pass gate on RWL (a Metal3 spine), the other 8 on VSS (load, as a column's unselected cells). RBL is the replica's
+BL column. Foot: RBL precharge (PMOS 0.3 µm, gate PCB), the **SE driver** — one skewed inverter RBL → SE (PMOS 6 × 2
+µm, NMOS 0.3/0.26 µm so it trips high on a falling RBL) — and the **SEI driver** (1 µm / 0.3 µm) for the sense
+amplifiers' isolation gates.
+
+Swing at SE ≈ (RBL drop at the trip) × C_RBL / (k · C_BL) + (BL slope × SE edge delay). What this design learned:
+
+* the second term dominates on a 16-row bitline: 74 µA into ~20 fF is 4 mV/ps at 1.2 V, so 100–300 mV is 25–75 ps
+  of bitline time and every picosecond of SE edge counts; a 1-, 3-stage and a distributed (local SE buffers)
+  driver were simulated: one skewed stage is fastest; driver fingers beyond 6 × 2 µm load RBL more than they gain;
+* SE's load is the design: 16 sense amplifiers plus their wiring (1 fF more per amplifier = +25 mV); hence the
+  sense amplifier's isolation gates sit on their own line SEI with their own driver, and SE drives the tails only;
+* `active_cells` then sets the level: 8 of 16.
+
+Bench (`ipmarg periph --cell replica_column`, `benches/periph_replica.cir.j2`): per MOS corner, all temperatures,
+VDD 0.9 and 1.2 V, both read polarities. Main column = 16 real cells with the wire RC of `periph/column.py`, the
+precharge cell, an idle write driver and the sense amplifier at row 0; the far-end cell is read. RWL = the read
+row's word-line source (50 ps edge); SE and SEI drive the column's sense amplifier plus 15 more (`m=15`, the other
+columns) and a Metal4 wire each along the row of sense amplifiers (16 × 4.21 µm, 6.8 fF, `SE_WIRE`). The schematic
+replica gets the main bitline's wire capacitance on RBL; the extracted one carries its own.
+`bl_swing_at_se_mv` = |BLB − BL| at the sense-amplifier inputs when SE crosses VDD/2; `se_delay_ps` (WL 50 % → SE
+50 %); `sa_read_ok` (output and cell state right at the end).
+
+BL swing at SE, worst of both polarities (mV; spec 100–300 mV):
+
+| corner | pre-layout 0.9 V (−40/27/125 °C) | pre-layout 1.2 V | post-layout 0.9 V | post-layout 1.2 V |
+|---|---|---|---|---|
+| tt | 204 / 202 / 191 | 263 / 260 / 247 | 140 / 139 / 133 | 182 / 180 / 172 |
+| ss | 205 / 202 / 192 | 259 / 256 / 246 | 139 / 138 / 133 | 178 / 177 / 171 |
+| ff | 206 / 202 / 188 | 265 / 259 / 244 | 142 / 140 / 132 | 183 / 180 / 171 |
+| sf | 184 / 181 / 170 | 241 / 237 / 224 | 127 / 125 / 119 | 167 / 165 / 157 |
+| fs | 230 / 227 / 214 | 287 / 283 / 270 | 157 / 156 / 148 | 197 / 195 / 187 |
+
+Range: pre-layout 170–287 mV, post-layout 118–197 mV (min over polarities 118 mV), all 60 reads correct in both.
+SE comes 107–240 ps (0.9 V) and 63–98 ps (1.2 V) after the word line. Post-layout = every cell extracted as
+`ipmarg periph --post-layout` takes them (bitcell probe view, precharge, write driver, sense amplifier), the replica
+column with capacitance only (below). The post-layout swing is lower than pre-layout mainly because the extracted
+precharge and write driver add capacitance to the main bitline that the replica bitline does not see (a dummy of
+the column periphery on RBL would track it; not drawn).
+
+**Planted fault, replica cell count halved** (`active_cells` 8 → 4, `tests/test_04_periph_replica.py`): pre-layout
+swing 274–457 mV (tt 305–423, ss 314–425, ff 296–418, sf 274–390, fs 341–457): the `bl_swing` row FAILS
+(`ipmarg.spec.evaluate`, short form). LVS also catches a count changed in one view only (netgen: "Netlists do not
+match").
+
+**Post-layout with resistance:** Magic's `extresist` on this 16-cell column ties the pull-down sources to the VSS
+port through a 49.8 kΩ element (the substrate node, which carries the VSS name); the replica's VSS then floats to
+0.58 V in the transient and RBL stops at 0.61 V, although the metal path (VSS columns, a Via1 at every cell) is
+there and LVS-clean. The module sets `PEX_WITH_RES = False`; `ipmarg/periph/post.py` honours it (capacitance only,
+99 C): tens of ohms of wire against tens of fF are a few ps. `ipmarg/commands/periph.py:extracted()` does not yet
+honour it, so `make pex CELL=replica_column` fails (ss: "timestep too small") until it does (one-line change, lead).
+
+## Sense amplifier (`sense_amp`)
+
+![](periph_sense_amp.png)
+
+One a column (4.21 × 6.60 µm = 27.79 µm²): a latch with PMOS isolation. SEI low: `ISOL`/`ISOR` (0.4/0.13 µm) pass
+BL/BLB onto SBL/SBLB; SE high: the tails `TAILL` + `TAILR` (0.25/0.13 µm each, one a side, shared TAIL) turn the
+cross-coupled pair on (NMOS 0.8/0.25 µm — W·L = 0.2 µm² against Vt mismatch; PMOS 0.3/0.13 µm); SEI high closes the
+isolation. Output inverters on both nodes (0.3/0.3 µm, equal load): OUT high when BL > BLB. The left half (BL) is
+drawn and mirrored; the two cross-couplings (Metal3, one row apart) are the only asymmetric wires.
+
+Bench (`ipmarg periph --cell sense_amp`, `benches/periph_sense_amp.cir.j2`, `periph_sense_amp_mc.cir.j2`):
+1. resolve: ideal bitline sources, one side low by 100 mV (the bottom of the spec's BL-swing window, so every
+   swing the replica may deliver is at least this), both polarities, every corner, temperature and supply:
+   `sa_resolve_ok`, `sa_resolve_ps` (SE 50 % → output 50 %);
+2. offset: the kit's mismatch library (`mos_tt_mismatch`, `setseed` + `mc_source` per sample, seeds 6100…6129),
+   tt/27 °C, input common mode VDD − 50 mV, the input offset of each sample by a 9-step bisection of the
+   transient decision on d = BL − BLB (±150 mV, 0.6 mV resolution): `sa_offset_{mean,sigma,max_abs,3sigma}_mv`.
+
+| | resolve at 100 mV | resolve time (ps) | offset mean / σ / max / (|mean| + 3σ) 0.9 V | same, 1.2 V |
+|---|---|---|---|---|
+| pre-layout | 60/60 | 87–339 | −1.6 / 10.9 / 28.4 / 34.4 mV | −1.1 / 11.2 / 29.0 / 34.6 mV |
+| post-layout (R+C) | 60/60 | up to 350 (ss/125 °C, 0.9 V) | 7.0 / 12.8 / 31.9 / 45.4 mV | 12.1 / 13.3 / 39.0 / 52.0 mV |
+
+σ matches Pelgrom for the latch pair (3.9 mV·µm × √(2 / 0.2 µm²) = 12.3 mV): the Monte Carlo has its variance.
+Offset (|mean| + 3σ ≤ 52 mV, largest sample ≤ 39 mV) < the smallest swing the replica delivers (118 mV
+post-layout) and < the spec floor 100 mV. The post-layout mean (7–12 mV) is the two cross-couplings' different
+wiring. `RESOLVE_BUDGET_PS` = 500 ps is a design budget (no spec row).
+
+**Area note (for the periphery share):** one sense amplifier a column is 445 µm² of the tile; with a 4:1 column
+mux it would be 111 µm² (not in this issue).
+
+## Reproduce (helper-5 cells)
+
+    ipmarg periph --cell vddc_header,replica_column,sense_amp [--post-layout] [--out build]
+    make drc lvs pex CELL=vddc_header     # likewise sense_amp, replica_column
+    pytest tests/test_04_periph_vddc_header.py tests/test_04_periph_replica.py tests/test_04_periph_sense_amp.py
