@@ -9,10 +9,11 @@ CELL ?= bit6t
 STAMP := $(VENV)/.installed
 export PYTHONPYCACHEPREFIX := $(CURDIR)/$(BUILD)/pycache
 
-.PHONY: all venv characterize spec check datasheet test test-fast size peer bench-cell clean \
+.PHONY: all venv characterize assists post-layout spec spec-report check datasheet test size peer bench-cell clean \
         drc lvs pex signoff sweep mc mc-long bench-sweep bench-mc
 
-all: characterize spec-report datasheet
+# The main job: every bench that feeds the datasheet, then the spec check and the datasheet itself.
+all: characterize assists mc periph post-layout spec-report datasheet
 
 $(STAMP): pyproject.toml
 	$(PY_SYS) -m venv $(VENV)
@@ -25,6 +26,14 @@ venv: $(STAMP)
 # The main job: the full corner matrix of the cell benches (5 corners x 3 temperatures x 3 supplies).
 characterize: $(STAMP)
 	$(IPMARG) cell cells/bit6t.yaml --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 0.9,1.2,1.32 --out $(BUILD)
+
+# The assisted rows (ipmarg sweep): the four assists of the brief over the full corner matrix at 0.9 V.
+assists: $(STAMP)
+	$(IPMARG) sweep --assist negbl,vddc_droop,wl_boost,vddc_raise --bias 0:0.3:0.05 --out $(BUILD) --no-plots
+
+# The bitcell's extraction and every cell-level row after it (make pex CELL=bit6t).
+post-layout: $(STAMP)
+	$(MAKE) pex CELL=bit6t
 
 # Spec check; exit 1 = a row fails, 4 = rows not yet measured (incomplete).
 spec check: $(STAMP)

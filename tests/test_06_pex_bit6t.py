@@ -56,8 +56,13 @@ def test_post_layout_cell_rows_meet_spec(post):
         if v.status != "NOT YET MEASURED":   # the assisted rows come from `ipmarg sweep`, not from this bench
             measured[row.id] = v
             assert v.status == "PASS", f"{row.id}: {v.value_text} against {row.limit_text} at {v.worst_condition}"
-    for rid in ("hold_snm_tt", "hold_snm_worst", "read_snm", "iread_ss", "retention_leakage", "cell_area"):
+    for rid in ("hold_snm_tt", "hold_snm_worst", "read_snm", "iread_ss", "cell_area"):
         assert rid in measured, f"{rid} not measured post-layout"
+    # the spec's retention row is the array behind the header (test_04_periph_vddc_header holds it post-layout);
+    # the extracted cell's own ratio at 27 C must meet the same limit
+    cell = df[(df.figure == "retention_leakage_ratio") & (df.view == "post") & (df.temp_c == 27)]
+    row = next(r for r in sp.rows if r.id == "retention_leakage")
+    assert len(cell) == 5 and (cell.value <= row.hi).all(), cell[["corner", "value"]]
 
 
 def test_post_layout_close_to_schematic(post, cell_results):

@@ -7,7 +7,7 @@ must wake fast.
 ## The two commands
 
 ```sh
-make          # venv from pyproject.toml, characterize cells/bit6t.yaml over the corner matrix, check the spec, write docs/datasheet.md
+make          # venv from pyproject.toml, characterize the cell, assists, Monte Carlo, periphery, post-layout; check the spec; write docs/datasheet.md
 make test     # the test suite CI runs (.ci/run calls exactly this)
 ```
 
@@ -25,8 +25,8 @@ venv's Python is the only one the project uses.
 | `ipmarg peer` (`make peer`) | the same benches on the kit's SRAM bitcell sizes, read at run time from the kit's CDL (nothing copied); `docs/peer_comparison.md`. |
 | `ipmarg sweep --assist negbl,vddc_droop,wl_boost,vddc_raise --bias 0:0.3:0.05` | each assist as a bias sweep: margins with the assist applied, margin sensitivity (Mann Eq. 1, own least-squares fit), read/write delay, margin/delay paths. See `docs/assist_study.md`. |
 | `ipmarg mc --runs 40 --seed 11` (`make mc-long`: 500) | mismatch Monte Carlo with the kit's mismatch libraries, Gaussian fit, η, Pf, yield (Mann Eq. 4–6), importance-sampled tail. See `docs/monte_carlo.md`. |
-| `ipmarg periph --cell all` | benches of the periphery leaf cells (WL driver, precharge, negative-BL write driver on cap_cmim, VDDc header with retention clamp, replica bitline with self-timed sense enable, sense amplifier). See `docs/periphery.md`. |
-| `make drc lvs pex CELL=bit6t` | sign-off with the kit's decks: KLayout DRC (full deck incl. extra rules), Magic extraction + netgen LVS, extraction with parasitics and the post-layout check. See `docs/signoff.md`. |
+| `ipmarg periph --cell all [--post-layout] [--short]` (`make periph`) | benches of the periphery leaf cells (WL driver, precharge, negative-BL write driver on cap_cmim, VDDc header with retention clamp, replica bitline with self-timed sense enable, sense amplifier), schematic or extracted. See `docs/periphery.md`. |
+| `make drc lvs pex CELL=<cell>` (`make signoff CELL=<cell>`) | sign-off with the kit's decks: KLayout DRC (full deck incl. extra rules, the cell and a mirrored tile), Magic extraction + netgen LVS (verdict read from netgen's report, pins and sizes), extraction with parasitics and the post-layout benches/check. Cells: bit6t, wl_driver, precharge, write_driver, vddc_header, replica_column, sense_amp. The bitcell is 4.21 × 1.19 µm = 5.01 µm² with its well and substrate taps inside. See `docs/signoff.md`. |
 | `ipmarg datasheet` | `docs/datasheet.md` from the spec and the latest results (post-layout beside pre-layout). |
 | `ipmarg tile`, `ipmarg pattern` | the 16×16 tiler and the transistor-level pattern test: not built yet (the CLI says so and exits non-zero). |
 
