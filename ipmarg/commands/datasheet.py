@@ -27,16 +27,21 @@ CORNER_FIGS = [("hold_snm_mv", 1.2, min), ("read_snm_mv", 0.9, min), ("read_svnm
                ("leakage_na", 1.2, max), ("retention_leakage_ratio", None, max)]
 
 
+ROW_COMMAND = {  # spec row id -> the command that reruns its measurement (then `ipmarg check`)
+    "read_snm_vddc_raise": "ipmarg sweep --assist vddc_raise --bias 0:0.3:0.05",
+    "write_margin_negbl": "ipmarg periph --cell write_driver [--post-layout]",
+    "negbl_level": "ipmarg periph --cell write_driver [--post-layout]",
+    "drv_mc": RERUN["mc"],
+    "retention_leakage": "ipmarg periph --cell vddc_header [--post-layout]",
+    "wake_time": RERUN["pattern"],
+    "bl_swing": "ipmarg periph --cell replica_column [--post-layout]",
+    "cell_area": RERUN["layout"],
+    "periphery_share": "ipmarg periph --cell all",
+}
+
+
 def _command(row: specmod.SpecRow) -> str:
-    b = row.bench.lower()
-    for key in ("sweep", "mc", "pattern"):
-        if f"ipmarg {key}" in b:
-            return RERUN[key]
-    if "layout" in b:
-        return RERUN["layout"]
-    if "periph" in b or "header" in b or "replica" in b or "write driver" in b:
-        return RERUN["periph"]
-    return RERUN["cell"] + " && ipmarg check"
+    return ROW_COMMAND.get(row.id, RERUN["cell"] + " [--post-layout]")
 
 
 def run(args) -> int:
@@ -44,11 +49,12 @@ def run(args) -> int:
     df = results.load_all(Path(args.results))
     verdicts, todo = [], []
     for r in sp.rows:
-        post = specmod.evaluate(r, df, "post", False) if r.level == "cell" else None
+        has_post = not specmod.select(df, r, "post").empty
+        post = specmod.evaluate(r, df, "post", False) if has_post else None
         pre = specmod.evaluate(r, df, "pre", False)
-        use = post if (post is not None and post.status != "NOT YET MEASURED" and r.measure.figure != "cell_area_um2") else pre
+        use = post if (post is not None and post.status != "NOT YET MEASURED") else pre
         if r.measure.figure == "cell_area_um2":
-            use = specmod.evaluate(r, df, "post", False)
+            use, pre = specmod.evaluate(r, df, "post", False), specmod.Verdict(r, "")
         if use.status == "NOT YET MEASURED":
             todo.append(f"{r.figure} ({r.bench})")
         verdicts.append(dict(
