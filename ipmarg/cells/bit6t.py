@@ -9,6 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import pdk
+from . import devices
 from ..config import as_float, load_yaml, need
 from ..errors import IpmargError
 
@@ -57,16 +58,11 @@ class Bit6tParams:
 
 
 def _device(data: dict, key: str, where: str) -> Device:
-    dev = need(data, key, where)
-    if not isinstance(dev, dict):
-        raise IpmargError(f"{where}: '{key}' must hold w_um and l_um")
-    w = as_float(need(dev, "w_um", f"{where}.{key}"), f"{where}.{key}.w_um")
-    l = as_float(need(dev, "l_um", f"{where}.{key}"), f"{where}.{key}.l_um")
-    if not pdk.WMIN_UM - 1e-9 <= w <= W_MAX_UM:
-        raise IpmargError(f"impossible size: {key} W={w:g} um outside {pdk.WMIN_UM}..{W_MAX_UM} um (kit minimum W 0.15 um)")
-    if not pdk.LMIN_UM - 1e-9 <= l <= L_MAX_UM:
-        raise IpmargError(f"impossible size: {key} L={l:g} um outside {pdk.LMIN_UM}..{L_MAX_UM} um (kit minimum L 0.13 um)")
-    return Device(round(w, 4), round(l, 4))
+    """One device's W/L, checked against the kit minimums (devices.mos) and the bitcell's own maximum width."""
+    m = devices.mos(data, key, where)
+    if m.w_um > W_MAX_UM:
+        raise IpmargError(f"impossible size: {where}.{key} W={m.w_um:g} um above {W_MAX_UM} um for a bitcell device")
+    return Device(m.w_um, m.l_um)
 
 
 def load(path) -> Bit6tParams:
