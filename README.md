@@ -37,15 +37,32 @@ written to a temp file and renamed).
 
 ## Libraries
 
-numpy, scipy, pandas, matplotlib, jinja2, klayout (klayout.db for layout), pytest and pyyaml are used. gdstk and
-spicelib are installed as the brief asks, but: GDS is written through klayout.db (the kit's DRC and PCells are
-KLayout's), and ngspice output is read from its `wrdata` text files (plain numpy), which is smaller than a raw-file
-parser for the batched decks we run.
+All the brief's libraries are served and installed from `pyproject.toml`. Used: numpy, scipy (erfc⁻¹, fits),
+pandas (result tables), matplotlib (plots), jinja2 (benches and the datasheet), klayout (klayout.db layout, the
+kit's DRC/LVS scripts), pytest, plus pyyaml for the YAML inputs. gdstk and spicelib are installed but not used:
+GDS is written with klayout.db (the kit's PCells and DRC deck are KLayout's), and ngspice results are read from
+its `wrdata` text files with numpy (we never write .raw waveforms).
 
-## Speed
+## Speed and run times
 
-`make bench-cell` times the full 5×3×3 cell matrix batched (one ngspice process per corner and temperature, in
-parallel) against one deck per point run one after the other, in one run.
+Measured as whole processes (3 counted runs after a warm-up, medians) on the 8-core development machine:
+
+| what | batched | naive | ratio |
+|---|---|---|---|
+| `make bench-cell`: 5 corners × 3 temperatures × 3 supplies, every cell figure | 6.8 s wall (8 cores); 12.5 s (4 cores) | 41.1 s; 38.4 s (one deck per point, in turn) | 6.2× on 8 cores, 3.1× on 4 |
+| `make bench-sweep`: 4 assists × 7 biases × 5 corners | 47.6 s | 53.6 s | 1.13× (each point's analyses dominate; ngspice start-up is 0.11 s) |
+| `make bench-mc`: samples per second, 3 workers | 9.75 /s | 6.98 /s (one process per sample) | 1.40× |
+| importance-sampled tail at Pf 5e-13 | 2053 simulations | 100/Pf = 2e14 samples | |
+
+ngspice 45 links libgomp: every tool process gets `OMP_WAIT_POLICY=passive` (`ipmarg/pdk.py`), without which
+parallel ngspice processes spin-wait and a 3 s deck takes minutes.
+
+`make` (the main job) took 4 min 50 s on 8 cores. `make test` (149 tests: analytic SNM, spec and check, bad
+input, cell benches and the cell-ratio-1 fault, sweeps, Monte Carlo short form and tail estimator, DRC/LVS/PEX of
+the bitcell and the six periphery cells with their planted faults, post-layout benches) took 11 min 20 s on two
+pinned cores of a clean clone (`.ci/run`); DRC runs (about 50–60 s each on 2 cores, eight of them) are the
+largest part. `make mc-long` (500 samples per figure at each figure's worst corner, with assisted sweeps) takes
+about 30 minutes on 3 workers.
 
 ## Layout of the repository
 

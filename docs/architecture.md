@@ -34,8 +34,10 @@ Spec rows select rows by figure and filters. Names in use:
 | figure | from |
 |---|---|
 | hold_snm_mv, read_snm_mv (+ _q0/_q1), read_svnm_mv, read_sinm_ua, read_wtv_mv, read_wti_ua, wl_write_margin_mv, iread_ua, leakage_na, active_leakage_na, retention_leakage_na, retention_leakage_ratio, drv_mv | `ipmarg cell` |
-| same names with assist=<name>, bias_v=<V>; read_snm_droop_mv, half_select_snm_mv, read_delay_ns, write_delay_ns, sensitivity rows | `ipmarg sweep` |
+| same names with assist=<name>, bias_v=<V>; read_snm_droop_mv, read_snm_droop_loss_mv, half_select_snm_mv, column_hold_snm_mv, read_delay_ns, write_delay_ns, sensitivity_<figure>_per_v (+ _r2, _resid_rms) | `ipmarg sweep` |
 | drv_mean3sigma_mv, mc_* | `ipmarg mc` |
 | cell_area_um2 | layout (signoff) |
-| negbl_level_mv, wl_write_margin_mv (assist=negbl_boost), bl_swing_at_se_mv, periphery_area_share_pct, ... | periphery benches |
-| wake_to_read_ns | pattern test |
+| negbl_level_mv, wl_write_margin_mv (assist=negbl_boost), bl_swing_at_se_mv, array_retention_leakage_ratio, vddc_wake_ns, periph_area_um2, periphery_area_share_pct, periphery_area_all_share_pct, ... | `ipmarg periph` (docs/periphery.md) |
+| wake_to_read_ns | pattern test (not built yet) |
+
+Views: 'pre' (schematic), 'post' (extracted), 'peer' (the kit's bitcell sizes; never held against the spec).
