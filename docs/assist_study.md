@@ -244,3 +244,10 @@ costs 0.5–0.7 s of analyses (two 850-point WL sweeps, six 300-point butterflie
 * Schematic cell only; `ipmarg sweep` takes a post-layout probe view through the same `CellView` when extraction
   lands (the bulk rewrite works on extracted X lines).
 * No mismatch: Mann's variation analysis (§5.3–5.4) is `ipmarg mc --assist NAME=BIAS`.
+
+## A note on VSSc assists and the drawn cell
+The sweep benches put the NMOS bulks on ground so that a moved VSSc rail (vssc_raise, vssc_neg) changes the
+source-to-bulk voltage as it would in an array with a separate VSSc rail and substrate taps in tap rows. The drawn
+bitcell (`docs/signoff.md`) has its substrate ties inside the cell on its VSS rail, so in that layout VSSc and the
+bulk move together: the VSSc rows above are for a tap-row floorplan, not for the drawn cell. The brief's four
+assists (negbl, vddc_droop, wl_boost, vddc_raise) do not move VSS and are not affected.
