@@ -322,8 +322,10 @@ _PNG_STYLE = [
 ]
 
 
-def render_png(ly: kdb.Layout, cell: kdb.Cell, path: Path, title: str = "") -> Path:
-    """A matplotlib picture of the flattened layout (drawing layers, pin labels, prBoundary dashed)."""
+def render_png(ly: kdb.Layout, cell: kdb.Cell, path: Path, title: str = "", style=None,
+               texts=("Metal1.text", "Metal2.text", "Metal3.text"), figsize=None) -> Path:
+    """A matplotlib picture of the flattened layout (drawing layers, pin labels, prBoundary dashed).
+    style: (layer, colour, alpha, hatch) rows, default the front-end layers; figsize: default (9, 4.2)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -333,9 +335,9 @@ def render_png(ly: kdb.Layout, cell: kdb.Cell, path: Path, title: str = "") -> P
 
     from matplotlib.patches import Patch
 
-    fig, ax = plt.subplots(figsize=(9, 4.2))
+    fig, ax = plt.subplots(figsize=figsize or (9, 4.2))
     handles = []
-    for name, colour, alpha, hatch in _PNG_STYLE:
+    for name, colour, alpha, hatch in (style or _PNG_STYLE):
         li = ly.find_layer(*LAYERS[name])
         if li is None:
             continue
@@ -348,7 +350,7 @@ def render_png(ly: kdb.Layout, cell: kdb.Cell, path: Path, title: str = "") -> P
                 ax.add_patch(MplPolygon(pts, closed=True, fill=False, ec="k", ls="--", lw=1.2))
             else:
                 ax.add_patch(MplPolygon(pts, closed=True, fc=colour, ec=colour, alpha=alpha, hatch=hatch, lw=0.6))
-    for tname in ("Metal1.text", "Metal2.text", "Metal3.text"):
+    for tname in texts:
         li = ly.find_layer(*LAYERS[tname])
         if li is None:
             continue

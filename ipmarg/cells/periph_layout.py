@@ -232,58 +232,11 @@ PIN_TEXTS = ("Metal1.text", "Metal2.text", "Metal3.text", "Metal5.text", "TopMet
 
 
 def render_png(ly, cell, path, title: str = ""):
-    """A matplotlib picture of the flattened layout with the layers of PNG_STYLE and the pin names."""
-    import klayout.db as kdb
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.patches import Patch, Polygon as MplPolygon
-
-    from .. import atomic
-
+    """layout_util.render_png with the upper metals and the MIM stack (PNG_STYLE), sized to the cell."""
     b = cell.bbox()
     wd, ht = b.width() * lu.DBU_UM, b.height() * lu.DBU_UM
-    fig, ax = plt.subplots(figsize=(min(11, 2.2 + 1.3 * wd), min(9, 1.2 + 1.2 * ht)))
-    legend = []
-    for name, colour, alpha, hatch in PNG_STYLE:
-        li = ly.find_layer(*lu.LAYERS[name])
-        if li is None:
-            continue
-        reg = kdb.Region(cell.begin_shapes_rec(li)).merged()
-        if reg.is_empty():
-            continue
-        for poly in reg.each():
-            pts = [(p.x * lu.DBU_UM, p.y * lu.DBU_UM) for p in poly.to_simple_polygon().each_point()]
-            if name == "prBoundary":
-                ax.add_patch(MplPolygon(pts, closed=True, fill=False, ec="k", ls="--", lw=1.2))
-            else:
-                ax.add_patch(MplPolygon(pts, closed=True, fc=colour, ec=colour, alpha=alpha, hatch=hatch, lw=0.6))
-        if name != "prBoundary":
-            legend.append(Patch(fc=colour, ec=colour, alpha=max(alpha, 0.4), hatch=hatch, label=name))
-    for tname in PIN_TEXTS:
-        li = ly.find_layer(*lu.LAYERS[tname])
-        if li is None:
-            continue
-        it = cell.begin_shapes_rec(li)
-        while not it.at_end():
-            sh = it.shape()
-            if sh.is_text():
-                p = it.trans() * sh.text.trans.disp
-                ax.annotate(sh.text.string, (p.x * lu.DBU_UM, p.y * lu.DBU_UM), fontsize=7, ha="center",
-                            va="center", weight="bold", bbox=dict(boxstyle="round,pad=0.1", fc="w", alpha=0.75))
-            it.next()
-    ax.set_xlim(b.left * lu.DBU_UM - 0.1, b.right * lu.DBU_UM + 0.1)
-    ax.set_ylim(b.bottom * lu.DBU_UM - 0.1, b.top * lu.DBU_UM + 0.1)
-    ax.set_aspect("equal")
-    ax.set_xlabel("x (um)")
-    ax.set_ylabel("y (um)")
-    ax.legend(handles=legend, fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5), frameon=False)
-    if title:
-        ax.set_title(title, fontsize=9)
-    fig.tight_layout()
-    atomic.save_figure(path, fig)
-    plt.close(fig)
-    return path
+    return lu.render_png(ly, cell, path, title, style=PNG_STYLE, texts=PIN_TEXTS,
+                         figsize=(min(11, 2.2 + 1.3 * wd), min(9, 1.2 + 1.2 * ht)))
 
 
 def write_pngs(out_dir="docs", cells=("wl_driver", "precharge", "write_driver")) -> list:
