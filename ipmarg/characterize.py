@@ -57,7 +57,9 @@ def build_job(cell: CellView, corner: str, temp_c: float, vdds: list[float], vre
         outputs += files.values()
         supplies.append(dict(vdd=v, step=v / 300.0, wl_max=v + 0.4, wl_step=0.002, files=files))
     retention = []
-    for tag, vddc, vbl in (("act", ACTIVE_LEAK_VDD, ACTIVE_LEAK_VDD), ("ret", vret, 0.0)):
+    # retention: the bitlines where the drawn periphery holds them in sleep (bl_sleep ties both to VDDC, the
+    # precharge is off; docs/periphery.md "Bitlines in sleep"), not at 0 V, a state no drawn circuit sets
+    for tag, vddc, vbl in (("act", ACTIVE_LEAK_VDD, ACTIVE_LEAK_VDD), ("ret", vret, vret)):
         r = dict(vddc=vddc, vbl=vbl, file_q0=f"{tag}_q0.txt", file_q1=f"{tag}_q1.txt")
         retention.append(r)
         if with_retention:
@@ -122,7 +124,7 @@ def analyse(result: dict, corner: str, temp_c: float, vdds: list[float], vret: f
     ret_ok = leakage.state_held(result["ret_q0.txt"], False) and leakage.state_held(result["ret_q1.txt"], True)
     R("active_leakage_na", 1e9 * act, "nA", corner, temp_c, ACTIVE_LEAK_VDD, "VDDc=BL=BLB=1.2 V, WL=0")
     R("retention_leakage_na", 1e9 * ret, "nA", corner, temp_c, vret,
-      f"VDDc={vret:g} V, BL=BLB=0, WL=0" + ("" if ret_ok else " (STATE LOST)"))
+      f"VDDc={vret:g} V, BL=BLB=VDDc (bl_sleep), WL=0" + ("" if ret_ok else " (STATE LOST)"))
     R("retention_leakage_ratio", ret / act if ret_ok else float("inf"), "1", corner, temp_c, vret,
       f"I(VDDc={vret:g} V) / I(1.2 V)")
     vd, s = drv.hold_snm_vs_vddc(result["drv_a.txt"], result["drv_b.txt"])
@@ -132,8 +134,9 @@ def analyse(result: dict, corner: str, temp_c: float, vdds: list[float], vret: f
 
 
 def characterize(params: bit6t.Bit6tParams, corners, temps, vdds, cell: CellView | None = None,
-                 workers: int | None = None, keep_curves: bool = True, mismatch: bool = False):
-    """Run the matrix; returns (rows, curves)."""
+                 workers: int | None = None, keep_curves: bool = True, mismatch: bool = False, runner=None):
+    """Run the matrix; returns (rows, curves). runner: an ipmarg.mc.cluster.Runner to run the decks on (Dask);
+    default: local ngspice processes."""
     for c in corners:
         pdk.check_corner(c)
     for t in temps:
@@ -162,7 +165,7 @@ def characterize(params: bit6t.Bit6tParams, corners, temps, vdds, cell: CellView
         spice.progress(f"[{done[0]:>2}/{n}] {corner} {t:>6g} C  {len(vdds)} supplies  "
                        f"read SNM min {min(rs):6.1f} mV  ({dt:5.1f} s)")
 
-    spice.run_jobs(jobs, workers, on_done=on_done)
+    spice.run_jobs(jobs, workers, on_done=on_done, runner=runner)
     order = {(c, t): i for i, (c, t) in enumerate(meta)}
     rows.sort(key=lambda r: (order[(r["corner"], r["temp_c"])], r["figure"], r["vdd_v"] if not math.isnan(r["vdd_v"]) else 0))
     return rows, curves

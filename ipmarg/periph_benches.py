@@ -16,24 +16,35 @@ BENCHES = {
     "wl_driver": "ipmarg.periph.wl_driver:bench",
     "precharge": "ipmarg.periph.precharge:bench",
     "write_driver": "ipmarg.periph.write_driver:bench",
+    "boost_timing": "ipmarg.periph.boost_timing:bench",
     "vddc_header": "ipmarg.periph.vddc_header:bench",
     "replica_column": "ipmarg.periph.replica_column:bench",
     "sense_amp": "ipmarg.periph.sense_amp:bench",
+    "vddc_droop": "ipmarg.periph.vddc_droop:bench",
+    "ctrl": "ipmarg.logic.bench:bench",
+    # next-release blocks (issue 14): ipmarg/next/
+    "rd_assist": "ipmarg.next.rd_bench:bench",
+    "wl_driver_ud": "ipmarg.next.wlud_bench:bench",
 }
 
 NEEDS = {
     "wl_driver": ("wl_driver",),
     "precharge": ("precharge", "write_driver"),
-    "write_driver": ("precharge", "write_driver"),
-    "vddc_header": ("vddc_header",),
-    "replica_column": ("replica_column", "sense_amp", "precharge", "write_driver"),
+    "write_driver": ("precharge", "write_driver", "boost_timing"),
+    "boost_timing": ("precharge", "write_driver", "boost_timing"),
+    "vddc_header": ("vddc_header", "precharge", "bl_sleep"),
+    "replica_column": ("replica_column", "sense_amp", "precharge", "write_driver", "bl_sleep", "wl_driver"),
     "sense_amp": ("sense_amp",),
+    "vddc_droop": ("vddc_droop", "precharge", "write_driver"),
+    "ctrl": ("ctrl", "row_decoder", "data_io"),
+    "rd_assist": ("rd_assist",),
+    "wl_driver_ud": ("wl_driver_ud",),
 }
 
 
 # Supplies a bench runs at when --vdd is not given. The negative-BL boost is the low-voltage write assist: it
 # is specified at 0.9 V (spec rows write_margin_negbl, negbl_level); at 1.2 V BOOST stays low.
-DEFAULT_VDDS = {"write_driver": "0.9"}
+DEFAULT_VDDS = {"write_driver": "0.9", "boost_timing": "0.9", "rd_assist": "0.9", "wl_driver_ud": "0.9"}
 
 
 def default_vdds(name: str) -> str:

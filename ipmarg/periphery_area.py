@@ -1,27 +1,19 @@
-"""The assist periphery's share of a rows x cols tile, from the drawn layouts' prBoundary extents (a first estimate;
-the tile issue makes it final with the real floorplan).
+"""The assist periphery's share of a rows x cols block, from the tiler's own floorplan (ipmarg/tile): the placed
+parts' extents over the block's prBoundary.
 
 Definition (spec row periphery_share, "Assist periphery, share of 16x16 tile"):
-  assist periphery = the circuits that exist only because of the assists: the negative-BL write drivers with their
-      boost capacitors (counted whole, conservatively: boost cap, kick inverter and clamp dominate them; the data
-      and write-enable devices a plain write driver would need are not split off) and the VDDc header with its
-      retention clamp (and a WL-boost circuit, were one drawn).
-  base periphery = what every SRAM has: WL drivers, precharge, sense amplifiers, the replica bitline and its
-      self-timed sense enable. It counts in the tile, not in the numerator.
-  share = assist periphery / (array + all drawn periphery), in %: row periphery_area_share_pct (the spec row).
-  periphery_area_all_share_pct = all drawn periphery / (array + all drawn periphery): information only.
-
-Floorplan assumed for a 16x16 tile (FLOORPLAN below; counts scale with rows/cols):
-  bitcell        rows x cols                     the array
-  wl_driver      one per row                     left of the array, row pitch                          base
-  precharge      one per column                  above/below the array, column pitch                   base
-  write_driver   one per column (no column mux)  column pitch, its cap_cmim boost over its own devices  assist
-  sense_amp      one per column (no column mux)  column pitch                                          base
-  replica_column one per tile                    the self-timed sense enable's column                  base
-  vddc_header    one per tile                    shared VDDc header with retention clamp               assist
-Cells not yet in ipmarg.cells.REGISTRY (or without a layout) are left out and listed as missing. No routing
-channel, decoder or I/O is counted (they are not assist periphery and are not drawn yet; leaving them out of the
-denominator makes the share pessimistic).
+  assist periphery = the parts that exist only because of an assist (ipmarg/tile/figures.py ASSIST_PARTS):
+      negbl      the negative-BL write drivers, counted whole with their boost capacitors (the data and
+                 write-enable devices a plain write driver would need are not split off), and boost_timing
+                 (drawn inside ctrl: its own prBoundary counts);
+      sleep      the VDDc header with its retention clamp, and the bitline sleep clamps (bl_sleep);
+      vddc_droop the VDDc droop circuit (one a column, above the array).
+  base = the array, replica column, decoder with its word-line drivers, precharge, sense amplifiers, data latches,
+      control, and the routing lanes: they count in the block, not in the numerator.
+  share = assist periphery / block prBoundary area (decoder, control and routing included), in %: row
+      periphery_area_share_pct (bench tile, both views: the extent is the same before and after extraction).
+  periphery_area_all_share_pct = every placed part but the array / block area: information only.
+The block is built with every assist (negbl, vddc_droop, sleep): the share the spec row judges.
 """
 from __future__ import annotations
 
@@ -32,16 +24,7 @@ from pathlib import Path
 from . import layout_util as lu
 from .errors import IpmargError
 
-# cell -> (count as a function of rows, cols; the floorplan rule in words; assist periphery or base periphery)
-FLOORPLAN = {
-    "wl_driver": (lambda r, c: r, "one per row", False),
-    "precharge": (lambda r, c: c, "one per column", False),
-    "write_driver": (lambda r, c: c, "one per column (no column mux)", True),
-    "sense_amp": (lambda r, c: c, "one per column (no column mux)", False),
-    "replica_column": (lambda r, c: 1, "one per tile", False),
-    "vddc_header": (lambda r, c: 1, "one per tile", True),
-}
-ASSIST = tuple(n for n, (_, _, assist) in FLOORPLAN.items() if assist)
+ASSIST = ("write_driver", "boost_timing", "vddc_header", "bl_sleep", "vddc_droop")   # = tile.figures.ASSIST_PARTS
 ARRAY_CELL = "bit6t"
 
 
@@ -52,6 +35,8 @@ class Share:
     array_um2: float
     cells: dict          # name -> (count, area of one um2, w, h)
     missing: list
+    block_um2: float = 0.0   # the block's prBoundary (0: array + parts, the old estimate)
+    block: str = ""
 
     @property
     def periphery_um2(self) -> float:
@@ -63,7 +48,7 @@ class Share:
 
     @property
     def tile_um2(self) -> float:
-        return self.array_um2 + self.periphery_um2
+        return self.block_um2 or (self.array_um2 + self.periphery_um2)
 
     @property
     def share_pct(self) -> float:
@@ -91,48 +76,43 @@ class Share:
         return "\n".join(lines)
 
 
-def _extent(name: str) -> tuple[float, float]:
-    from .cells import get
-    mod = get(name)
-    if not hasattr(mod, "layout"):
-        raise IpmargError(f"{name} has no layout yet")
-    got = mod.layout(mod.default_params())
-    ly, top = got[0], got[1]
-    return lu.pitch_um(top, ly)
-
-
 def periphery_share(rows: int = 16, cols: int = 16) -> Share:
-    """Areas of every periphery cell in the floorplan and of the array, from the layouts."""
-    from .cells import REGISTRY
+    """The placed parts of a rows x cols block with every assist (ipmarg/tile) and the block's prBoundary."""
+    from .tile import config, figures, tiler
     if rows < 1 or cols < 1:
         raise IpmargError(f"tile {rows}x{cols}: rows and cols must be >= 1")
-    bw, bh = _extent(ARRAY_CELL)
-    cells, missing = {}, []
-    for name, (count, _, _) in FLOORPLAN.items():
-        if name not in REGISTRY:
-            missing.append(name)
+    blk = tiler.build(config.make(rows, cols, "negbl,vddc_droop,sleep"))
+    cells = {}
+    for key, p in blk.parts.items():
+        if key == "array":
             continue
-        try:
-            w, h = _extent(name)
-        except (IpmargError, ImportError, AttributeError) as exc:
-            missing.append(f"{name} ({exc})")
-            continue
-        cells[name] = (int(count(rows, cols)), w * h, w, h)
-    return Share(rows, cols, rows * cols * bw * bh, cells, missing)
+        w, h = p.leaf.w, p.leaf.h
+        cells[key] = (int(p.n), w * h, w, h)
+    bt = figures.boost_in_ctrl(blk)
+    if bt is not None:
+        w, h = bt
+        n, a, cw, ch = cells["ctrl"]
+        cells["ctrl"] = (n, a - w * h, cw, ch)          # ctrl less the boost timing it holds
+        cells["boost_timing"] = (1, w * h, w, h)
+    x0, y0, x1, y1 = blk.boundary
+    missing = [n for n in blk.notes if "not drawn" in n or "missing" in n]
+    return Share(rows, cols, figures.part_area(blk.parts["array"]), cells, missing,
+                 block_um2=(x1 - x0) * (y1 - y0), block=f"{blk.cfg.name} {x1 - x0:g} x {y1 - y0:g} um")
 
 
 def rows_for(share: Share) -> list[dict]:
     """Result rows: each cell's drawn area (periph_area_um2, detail = cell), the assist share (spec row) and the
     all-periphery share (information)."""
-    base = dict(corner="all", temp_c=math.nan, vdd_v=math.nan, view="post", bench="periphery_area",
+    base = dict(corner="all", temp_c=math.nan, vdd_v=math.nan, view="post", bench="tile",
                 assist="none", bias_v=0.0)
     out = [dict(base, figure="periph_area_um2", value=round(a, 4), unit="um2",
-                detail=f"{n}: {w:g} x {h:g} um prBoundary, {k} per {share.rows}x{share.cols} tile ({FLOORPLAN[n][1]})")
+                detail=f"{n}: {w:g} x {h:g} um prBoundary, {k} in the {share.rows}x{share.cols} block")
            for n, (k, a, w, h) in share.cells.items()]
     note = f"; not yet drawn: {', '.join(share.missing)}" if share.missing else ""
-    tile = f"{share.tile_um2:.0f} um2 {share.rows}x{share.cols} tile (array + all periphery)"
+    tile = (f"{share.tile_um2:.0f} um2 block {share.block} prBoundary (decoder, control, routing included)"
+            if share.block_um2 else f"{share.tile_um2:.0f} um2 {share.rows}x{share.cols} tile (array + all periphery)")
     detail = (f"{share.assist_um2:.0f} um2 assist periphery ({', '.join(n for n in ASSIST if n in share.cells)}) / "
-              f"{tile}, from prBoundary extents (first estimate){note}")
+              f"{tile}, from the tile's own extents{note}")
     detail_all = f"{share.periphery_um2:.0f} um2 all periphery / {tile} (information){note}"
     # one row per view: the drawn extent is the same before and after extraction, and `ipmarg check` (pre) and
     # `ipmarg check --post-layout` each select their own view

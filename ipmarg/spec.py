@@ -38,6 +38,7 @@ class SpecRow:
     bench: str
     reason: str
     measure: Measure
+    command: str = ""     # the command whose results hold the row (spec key `command`)
 
     @property
     def limit_text(self) -> str:
@@ -98,6 +99,7 @@ def load(path) -> Spec:
                 assist=str(m.get("assist", "none")), bias_v=float(m.get("bias_v", 0.0)),
                 short_extra=tuple((str(c), float(t)) for c, t in (m.get("short_extra", []) or [])),
             ),
+            command=str(r.get("command", "") or ""),
         ))
     return Spec(str(data.get("title", "")), tuple(rows), float(data.get("design_array_bits", 2**20)), str(path))
 
@@ -189,3 +191,77 @@ def evaluate(row: SpecRow, df: pd.DataFrame, view: str, short: bool) -> Verdict:
     coverage = f"{len(want) - len(missing)}/{len(want)} conditions" if want else f"{len(vals)} values"
     return Verdict(row, status, value_text, cond(worst_i), float(margin), view, coverage, missing=missing,
                    worst_value=float(vals[worst_i]))
+
+
+# ---------------------------------------------------------------- the one list of rows not yet met
+STATUS_ORDER = ("FAIL", "NOT YET MEASURED", "INCOMPLETE")
+
+
+@dataclass
+class Unmet:
+    """A row that is not met: failing, not measured, or not measured at every condition asked, with the reason."""
+
+    row: SpecRow
+    status: str            # the worst over the views: FAIL > NOT YET MEASURED > INCOMPLETE
+    reason: str            # one line: per view, what is wrong and which command measures it
+
+    def line(self) -> str:
+        return f"{self.row.id}: {self.status} — {self.reason}"
+
+    def as_dict(self) -> dict:
+        return dict(id=self.row.id, figure=self.row.figure, limit=self.row.limit_text, status=self.status,
+                    reason=self.reason, command=self.row.command)
+
+
+def _filters(row: SpecRow) -> str:
+    m = row.measure
+    f = [m.figure]
+    if m.assist != "none":
+        f.append(f"assist={m.assist} bias={m.bias_v:g} V")
+    if m.vdd_v is not None:
+        f.append(f"{m.vdd_v:g} V")
+    return " ".join(f)
+
+
+def why(v: Verdict) -> str:
+    """The reason a verdict is not a pass, in one line ('' for PASS)."""
+    r = v.row
+    cmd = r.command + (" --post-layout" if v.view == "post" and r.command.startswith("ipmarg ") else "")
+    run = f"; measured by `{cmd}`" if cmd else ""
+    miss = ", ".join(f"{c}/{t:g}" for c, t in v.missing)
+    if v.status == "PASS":
+        return ""
+    if v.status == "FAIL":
+        where = f" at {v.worst_condition}" if v.worst_condition else ""
+        m = "" if math.isnan(v.margin) else f", margin {v.margin:+.3g}"
+        extra = f" (also missing {miss})" if miss else ""
+        return f"{v.value_text}{where} against {r.limit_text}{m}{extra}"
+    if v.status == "NOT YET MEASURED":
+        return f"no result rows of {_filters(r)}{run}"
+    # INCOMPLETE
+    if v.value_text:
+        return f"passes where measured ({v.value_text}, {v.coverage}) but missing {miss}{run}"
+    return f"none of the asked conditions measured, missing {miss}{run}"
+
+
+def unmet(spec: Spec, df: pd.DataFrame, short: bool, post_layout: bool = True) -> list[Unmet]:
+    """The single list of rows not yet met. Every row is held pre-layout; with post_layout, the cell-level rows
+    are held after extraction too (`ipmarg check --post-layout`), and a row is met only when it passes in every
+    view it is held in."""
+    out = []
+    for r in spec.rows:
+        views = ["pre"] + (["post"] if post_layout and r.level == "cell" and r.measure.figure != "cell_area_um2"
+                           else [])
+        bad = [(vw, evaluate(r, df, vw, short)) for vw in views]
+        bad = [(vw, v) for vw, v in bad if v.status != "PASS"]
+        if not bad:
+            continue
+        status = min((v.status for _, v in bad), key=STATUS_ORDER.index)
+        if len(views) == 1:
+            reason = why(bad[0][1])
+        elif len(bad) == 2 and bad[0][1].status == bad[1][1].status == "NOT YET MEASURED":
+            reason = f"pre- and post-layout: {why(bad[0][1])} (and --post-layout)"
+        else:
+            reason = "; ".join(f"{vw}-layout {v.status.lower()}: {why(v)}" for vw, v in bad)
+        out.append(Unmet(r, status, reason))
+    return out

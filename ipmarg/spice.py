@@ -128,9 +128,23 @@ def progress(msg: str) -> None:
 
 
 def run_jobs(jobs: Iterable[Job], workers: int | None = None,
-             on_done: Callable[[Job, dict, float], None] | None = None, keep_dir: Path | None = None) -> list[dict]:
-    """Run jobs in parallel ngspice processes; results in job order; one progress line per finished job."""
+             on_done: Callable[[Job, dict, float], None] | None = None, keep_dir: Path | None = None,
+             runner=None) -> list[dict]:
+    """Run jobs in parallel ngspice processes; results in job order; one progress line per finished job.
+    runner: an ipmarg.mc.cluster.Runner (Dask workers, local or remote) to run them on instead of local threads."""
     jobs = list(jobs)
+    if runner is not None:
+        t0 = time.monotonic()
+        count = [0]
+
+        def _done(i, res):
+            count[0] += 1
+            if on_done:
+                on_done(jobs[i], res, time.monotonic() - t0)
+            else:
+                progress(f"[{count[0]}/{len(jobs)}] {jobs[i].label} done ({time.monotonic() - t0:.1f} s)")
+
+        return runner.map(run_job, jobs, label="ngspice jobs", progress=False, on_result=_done)
     workers = workers or default_workers()
     results: list = [None] * len(jobs)
     t0 = time.monotonic()

@@ -6,6 +6,8 @@
 # measure: which result rows hold the figure (see ipmarg/results.py for the row schema):
 #   figure, and filters vdd_v, corners, temps, assist, bias_v; `worst` is min for a lower limit, max for an upper.
 # level: cell  -> a cell-level row, also held after extraction by `ipmarg check --post-layout`.
+# command: the command whose results hold the row (its short form must run every condition `check --short` asks;
+#          tests/test_00_spec.py holds the periphery's short form to it); `ipmarg check` prints it for unmet rows.
 # conditions: corners/temperatures of the full form; the CI short form runs tt/27, ss/125 and ff/-40 (and the
 # row's own worst corner where it differs: sf/-40 for write margin, fs/125 for read SNM).
 title: ipmarg SG13G2 6T SRAM cell and assists
@@ -19,6 +21,7 @@ rows:
     unit: mV
     level: cell
     bench: ipmarg cell (benches/cell_char.cir.j2, hold butterfly, Seevinck)
+    command: ipmarg cell cells/bit6t.yaml
     measure: {figure: hold_snm_mv, vdd_v: 1.2, corners: [tt], temps: [27]}
     reason: "confirmed (hand analysis 3.1): 1 Mb room eta*sigma = 5.74 x 9.0 mV (Monte Carlo) = 52 mV, far below 300 mV"
 
@@ -29,6 +32,7 @@ rows:
     unit: mV
     level: cell
     bench: ipmarg cell (hold butterfly)
+    command: ipmarg cell cells/bit6t.yaml
     measure: {figure: hold_snm_mv, vdd_v: 1.2, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], short_extra: [[ff, 125]]}
     reason: "confirmed (hand analysis 3.1)"
 
@@ -39,6 +43,7 @@ rows:
     unit: mV
     level: cell
     bench: ipmarg cell (read butterfly, BL = BLB = WL = VDD)
+    command: ipmarg cell cells/bit6t.yaml
     measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], short_extra: [[fs, 125]]}
     reason: >-
       revised 80 -> 155 mV (hand analysis 3.2): 80 mV leaves no floor above the mismatch room of a 1 Mb array
@@ -53,6 +58,7 @@ rows:
     unit: mV
     level: cell
     bench: ipmarg sweep --assist vddc_raise (VDDc = VDD + 0.10 V, BL/WL at VDD)
+    command: ipmarg sweep --assist vddc_raise
     measure: {figure: read_snm_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: vddc_raise, bias_v: 0.1, short_extra: [[fs, 125]]}
     reason: >-
       revised 120 -> 195 mV (hand analysis 3.3): the brief asks the assist for 40 mV over the no-assist row;
@@ -65,7 +71,8 @@ rows:
     min: 250
     unit: mV
     level: cell
-    bench: ipmarg periph --cell write_driver (the real cap_cmim boost; its measured BL level applied in the WL-sweep; ideal-source version in ipmarg sweep --assist negbl)
+    bench: ipmarg periph --cell write_driver (transient write of the far-end cell of the 16-row column, BL from the real write driver and its cap_cmim + MOS kick, BOOST from the drawn boost_timing cell, WL pulse 2.2 ns; margin = VDD - lowest WL level at which the cell is written and stays written after WL falls, by bisection; both cap_cmim corners. The DC WL sweep with the BL held at its peak is information only, figure wl_write_margin_dc_peak_mv; ideal-source sweep in ipmarg sweep --assist negbl)
+    command: ipmarg periph --cell write_driver
     measure: {figure: wl_write_margin_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], assist: negbl_boost, bias_v: 0.0, short_extra: [[sf, -40]]}
     reason: "confirmed (hand analysis 3.4): 1 Mb room eta*sigma = 5.74 x 21.5 mV (Monte Carlo, sf -40 C, BL -150 mV) = 123 mV plus a 0.1 VDD = 90 mV floor is 213 mV, under 250 mV"
 
@@ -77,6 +84,7 @@ rows:
     unit: mV
     level: cell
     bench: ipmarg periph --cell write_driver (cap_cmim boost on the 16-row bitline, far-end cell)
+    command: ipmarg periph --cell write_driver
     measure: {figure: negbl_level_mv, vdd_v: 0.9, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], short_extra: [[ss, -40], [ff, 125]]}
     reason: "confirmed (hand analysis 3.5): above -100 mV the write row fails at sf/-40; below -250 mV the unselected pass gates of the written column conduct at ff/125"
 
@@ -87,6 +95,7 @@ rows:
     unit: uA
     level: cell
     bench: ipmarg cell (Q = 0, WL = VDD, BL held at VDD)
+    command: ipmarg cell cells/bit6t.yaml
     measure: {figure: iread_ua, vdd_v: 0.9, corners: [ss], temps: [-40, 27, 125], short_extra: [[ss, -40]]}
     reason: "confirmed as a nominal floor (hand analysis 3.6): sigma(Iread) = 2.0 uA at ss -40 C; the -5.74 sigma cell (5.4 uA) must still be sensed, which the BL-swing row and the sense-amplifier offset cover"
 
@@ -96,6 +105,7 @@ rows:
     max: 600
     unit: mV
     bench: ipmarg mc (DRV per sample, tt 27 C, mismatch)
+    command: ipmarg mc
     measure: {figure: drv_mean3sigma_mv}
     reason: "confirmed (hand analysis 3.7): first-order mean + 3 sigma 0.17 V (tt) to 0.25 V (fs 125 C); Monte Carlo 0.116 V (tt) and 0.202 V (fs 125 C)"
 
@@ -105,7 +115,8 @@ rows:
     max: 0.5
     unit: "1"
     level: cell
-    bench: ipmarg periph --cell vddc_header (16x16 array behind the real header, sleep at the clamp's own level vs active at 1.2 V); per-cell figure from ipmarg cell
+    bench: ipmarg periph --cell vddc_header (real 16x16 array, 256 bitcell instances, behind the drawn header and clamp; in sleep the bitlines are clamped to VDDC by the drawn bl_sleep cells and the precharge is off; sleep at the clamp's own level vs active at 1.2 V with the bitlines precharged; pre- and post-layout with the extracted cell, header, precharge and bl_sleep); per-cell figure from ipmarg cell
+    command: ipmarg periph --cell vddc_header
     measure: {figure: array_retention_leakage_ratio, corners: [tt, ss, ff, sf, fs], temps: [27], short_extra: [[ff, 27]]}
     reason: >-
       confirmed at 27 C as the brief's table states (hand analysis 3.8): DIBL of 37 mV/V over 0.65 V of VDDc drop
@@ -118,6 +129,7 @@ rows:
     max: 20
     unit: ns
     bench: ipmarg pattern (transistor-level 16x16 or trimmed array, sleep -> wake -> read)
+    command: ipmarg pattern
     measure: {figure: wake_to_read_ns, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
     reason: "confirmed (hand analysis 3.9): the header recharges ~0.4 pF of VDDc by 0.65 V in well under 1 ns; a first read adds < 1 ns"
 
@@ -127,7 +139,8 @@ rows:
     min: 100
     max: 300
     unit: mV
-    bench: periphery replica-bitline bench (self-timed sense enable)
+    bench: "periphery read-path bench: the far-end read of the 16x16 tile (row WL driver, control gates, real cells and column periphery) with the replica column (dummy column periphery on RBL, own RWL driver) driving SE and shutting the WL off; Monte Carlo (make readpath): mean -/+ 4.55 sigma for a 256-bit tile, read yield in sigma"
+    command: ipmarg periph --cell replica_column
     measure: {figure: bl_swing_at_se_mv, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
     reason: "confirmed (hand analysis 3.10): 100 mV covers ~6 sigma of a latch sense-amplifier offset; 300 mV bounds precharge energy"
 
@@ -138,6 +151,7 @@ rows:
     unit: um2
     level: cell
     bench: bitcell layout (klayout.db), prBoundary extent
+    command: make drc CELL=bit6t
     measure: {figure: cell_area_um2}
     reason: "confirmed (hand analysis 3.11): logic-rule pitch budget 4.2-5.2 um2"
 
@@ -146,6 +160,7 @@ rows:
     brief: "≤ 15 %"
     max: 15
     unit: "%"
-    bench: periphery layouts against the 16x16 tile extent
+    bench: tile (the 16x16 block built by ipmarg/tile; ipmarg periph and ipmarg tile both write the row)
+    command: ipmarg periph
     measure: {figure: periphery_area_share_pct}
-    reason: "confirmed (hand analysis 3.12): numerator = assist periphery only (negative-BL write drivers with their boost capacitors, counted whole, and the VDDc header with retention clamp); denominator = array + all drawn periphery (docs/periphery.md)"
+    reason: "confirmed (hand analysis 3.12; issue 10: from the 16x16 block's own extents, ipmarg/tile/figures.py): numerator = assist periphery only, the placed cells' prBoundary extents: negbl = write_driver x16 (counted whole, with its boost capacitor) and boost_timing (inside ctrl); sleep = vddc_header (with retention clamp) and bl_sleep x16; vddc_droop = vddc_droop x16; denominator = the block's prBoundary (array, replica, decoder, control, data latches, routing lanes included) (docs/tile.md)"

@@ -32,3 +32,20 @@ def cell_results(tmp_path_factory):
     ipmarg("cell", "cells/bit6t.yaml", "--corners", FULL["corners"], "--temp", FULL["temps"], "--vdd", "0.9,1.2",
            "--out", out, "--no-plots", check=True)
     return out
+
+
+@pytest.fixture(scope="session")
+def short_forms(tmp_path_factory):
+    """Rows of the CI short forms (ipmarg/shortforms.py), so that a spec-row bench runs once in CI, not once for
+    the unmet list and again for its test: the folder `.ci/run` filled before the tests (IPMARG_SHORT_RESULTS),
+    or a fresh one in which a step runs on first use. `short_forms(step)` -> list of result-row dicts."""
+    from ipmarg import results, shortforms
+    d = os.environ.get("IPMARG_SHORT_RESULTS")
+    out = Path(d) if d else tmp_path_factory.mktemp("short_forms")
+
+    def rows(step: str, command: str | None = None) -> list[dict]:
+        shortforms.ensure(out, step)
+        df = results.load_all(out / (command or step))
+        assert len(df), f"short form {step} wrote no rows under {out / (command or step)}"
+        return df.to_dict("records")
+    return rows

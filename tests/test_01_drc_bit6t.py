@@ -1,5 +1,6 @@
-"""DRC of the bitcell layout with the kit's full deck (main + extra rules, no density), the lone cell and its 2x2
-mirrored tile; the planted poly-spacing cut must fail; the layout's geometry is regression-checked by hash."""
+"""DRC of the bitcell layout with the kit's full deck (main + extra + antenna rules, no density) through `make drc`,
+the lone cell and its 2x2 mirrored tile; the layout's geometry is regression-checked by hash. The planted
+poly-spacing cut (and every other cell's DRC fault) runs in tests/test_01_drc_cells.py, in one DRC run."""
 from __future__ import annotations
 
 import hashlib
@@ -11,7 +12,6 @@ import klayout.db as kdb
 from conftest import CASES, ROOT
 from ipmarg import layout_util as lu, results
 from ipmarg.cells import bit6t
-from ipmarg.signoff import drc, faults
 
 AREA_LIMIT_UM2 = 6.0  # spec/sg13g2_6t.yaml, row cell_area
 
@@ -67,14 +67,6 @@ def test_drc_bitcell_and_tile_clean(tmp_path):
     df = results.load_all(tmp_path)
     area = df[df.figure == "cell_area_um2"]
     assert len(area) == 1 and area.value.iloc[0] <= AREA_LIMIT_UM2 and area.view.iloc[0] == "post"
-
-
-def test_drc_catches_poly_space_cut(tmp_path):
-    """Planted fault: two gate polys brought to 0.16 um (Gat.b 0.18 um); the DRC check must fail on Gat.b."""
-    caught, verdict = faults.run("poly_space", tmp_path)
-    assert caught, verdict
-    counts, _ = drc.read_lyrdb(next((tmp_path / "signoff" / "bit6t" / "fault_poly_space").glob("*_full.lyrdb")))
-    assert counts.get("Gat.b", 0) >= 1 and sum(counts.values()) >= 1
 
 
 def test_layout_util_landings_and_tiler():

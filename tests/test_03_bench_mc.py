@@ -11,7 +11,7 @@ from ipmarg import spec as specmod, spice
 from ipmarg.cells import bit6t
 from ipmarg.characterize import CellView
 from ipmarg.errors import IpmargError, SimulationError
-from ipmarg.mc import bench, selftest
+from ipmarg.mc import bench, cluster, selftest, tasks
 from ipmarg.mc.variables import Space
 
 SHORT = ("--runs", "40", "--seed", "11")
@@ -67,15 +67,17 @@ def test_drv_mean_plus_3_sigma_is_held_against_the_spec(short_form):
 
 
 def test_same_seed_same_numbers_whatever_the_chunking(short_form, cell):
-    """Every sample has its own seed: samples 3 and 17 simulated alone, in one process, match the short form."""
+    """Every sample has its own draws: samples 3 and 17 simulated alone, in one job of one worker, match the
+    short form (bit for bit), and another seed gives other numbers."""
     out, _ = short_form
     ref = pd.read_csv(out / "mc" / "samples_tt_27C_0p9V.csv").set_index("sample")
     p, cv, space = cell
-    again = bench.run_kit(cv, bench.Conditions(), space, 11, [17, 3], bench.ANALYSES, workers=1, chunk=2)
-    got = bench.samples_table(again).set_index("sample")
+    with cluster.Runner(1, warm=tasks.warm, quiet=True) as r:
+        again, _ = tasks.run(r, cv, [bench.Conditions()], space, bench.ANALYSES, seed=11, indices=[17, 3])
+        other, _ = tasks.run(r, cv, [bench.Conditions()], space, ["read"], seed=12, indices=[3])
+    got = bench.samples_table(again[0]).set_index("sample")
     pd.testing.assert_frame_equal(got.loc[[3, 17]], ref.loc[[3, 17], got.columns], rtol=0, atol=1e-9)
-    other = bench.run_kit(cv, bench.Conditions(), space, 12, [3], ["read"], workers=1)
-    assert abs(other.figures["read_snm"][0, 0] - ref.loc[3, "read_snm_0_mv"]) > 1e-3
+    assert abs(other[0].figures["read_snm"][0, 0] - ref.loc[3, "read_snm_0_mv"]) > 1e-3
 
 
 def test_self_test_passes_on_the_kit_and_fails_with_mismatch_off(cell):
@@ -90,7 +92,8 @@ def test_self_test_passes_on_the_kit_and_fails_with_mismatch_off(cell):
 
 
 def test_a_device_without_mismatch_is_caught(cell):
-    """Planted fault: mm_ok=0 on one pull-down; the cell's own draws show a constant parameter."""
+    """Planted fault: mm_ok=0 on one pull-down; the cell's own draws (the kit's, mc_source) show a constant
+    parameter. (The fast benches apply numpy draws and check that ngspice holds them: test_03_mc_fast.py.)"""
     p, cv, space = cell
     bad = CellView(cv.name, cv.netlist.replace("XPDL Q QB VSS VSS sg13_lv_nmos w=0.7u l=0.13u",
                                                "XPDL Q QB VSS VSS sg13_lv_nmos w=0.7u l=0.13u mm_ok=0"))

@@ -24,7 +24,9 @@ BIASES = [0.0, 0.1, 0.15, 0.3]
 @pytest.fixture(scope="module")
 def sweep_rows():
     p = bit6t.default_params()
-    all_tt = sweep.run_sweep(p, list(defs.ASSISTS.values()), BIASES, [("tt", [27.0])], [0.9])
+    # the issue-14 combined and drawn assists have their own tests (tests/test_09_next_sweep.py)
+    singles = [a for a in defs.ASSISTS.values() if not a.moves and not a.drawn]
+    all_tt = sweep.run_sweep(p, singles, BIASES, [("tt", [27.0])], [0.9])
     spec_assists = [defs.get("vddc_raise"), defs.get("negbl")]
     extremes = sweep.run_sweep(p, spec_assists, [0.0, 0.1, 0.15], SHORT[1:], [0.9])
     rows = all_tt + extremes

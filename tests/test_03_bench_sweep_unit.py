@@ -75,6 +75,8 @@ def test_bias_outside_the_kit_is_refused(assist, vdd, bias, words):
 
 def test_bias_inside_the_kit_is_accepted_and_moves_one_terminal():
     for name, a in defs.ASSISTS.items():
+        if a.moves:     # the combined assists move two terminals: tests/test_09_next_sweep.py
+            continue
         lv0 = defs.check_bias(a, 0.9, 0.0).as_dict()
         lv = defs.check_bias(a, 0.9, 0.3).as_dict()
         moved = {k for k in lv if abs(lv[k] - lv0[k]) > 1e-12}
@@ -121,7 +123,7 @@ def _deck(assist, bias):
     return deck
 
 
-@pytest.mark.parametrize("name", list(defs.ASSISTS))
+@pytest.mark.parametrize("name", [n for n, a in defs.ASSISTS.items() if not a.moves])
 def test_each_assist_bench_moves_only_its_terminal(name):
     a = defs.get(name)
     bias = 0.2

@@ -18,6 +18,15 @@ def test_netlist_kit_devices_only():
     assert len(devs) == 5 and {d[5] for d in devs} == {"sg13_lv_pmos"}
 
 
+def test_keepers_on_vddc():
+    """The cross-coupled keepers are sourced from VDDC (in sleep both bitlines sit at VDDC: keepers on VDD would be
+    on and pump VDDC up, docs/periphery.md "Bitlines in sleep"); the precharge devices stay on VDD."""
+    assert cell.PORTS == ("BL", "BLB", "PCB", "VDD", "VDDC")
+    devs = {l.split()[0]: l.split() for l in cell.subckt().splitlines() if l.startswith("X")}
+    assert devs["XKPL"][1:4] == ["BL", "BLB", "VDDC"] and devs["XKPR"][1:4] == ["BLB", "BL", "VDDC"]
+    assert devs["XPREL"][3] == "VDD" and devs["XPRER"][3] == "VDD"
+
+
 @pytest.mark.parametrize("step", ["drc", "lvs"])
 def test_signoff_clean(step, tmp_path):
     rc, text = signoff(step, "precharge", tmp_path)
@@ -35,7 +44,7 @@ def post_rows(tmp_path_factory):
 def test_post_layout_restore(post_rows):
     p = cell.default_params()
     rest = [r for r in post_rows if r["figure"] == "precharge_restore_ps"]
-    assert len(rest) == 6 * 2
+    assert len(rest) == sum(len(t) for t in SHORT_PAIRS.values()) * 2
     assert all(0 < r["value"] <= p.precharge_budget_ps for r in rest), [(r["corner"], r["temp_c"], r["value"]) for r in rest]
     eq = [r for r in post_rows if r["figure"] == "precharge_equalize_mv"]
     assert all(r["value"] <= p.restore_tolerance_mv for r in eq)

@@ -1,12 +1,15 @@
 """Latch sense amplifier, schematic and extracted from its layout: resolves the bottom of the BL-swing window
 (100 mV, both polarities) at the CI short-form conditions, and its input offset under the kit's mismatch
-(30-sample fixed-seed MC, tt 27 C) stays below the smallest swing the replica may deliver.
-Full matrix: `ipmarg periph --cell sense_amp [--post-layout]`."""
+(30-sample fixed-seed MC, tt 27 C) stays below the smallest swing the replica may deliver; the offset in situ
+(the column's floating bitlines, the real SE/SEI from the replica column, kick-back included) in a short fixed-seed
+form, and the read-yield arithmetic. Full matrix: `ipmarg periph --cell sense_amp [--post-layout]`; the in-situ
+offset with 200 samples at tt/27, ss/125, ff/-40 and the read yield: `make readpath`."""
 from __future__ import annotations
 
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ipmarg import pdk, results, spec, spice
@@ -70,9 +73,33 @@ def test_offset_below_min_swing(rows):
     assert (o3 < SWING.lo).all() and (omax < SWING.lo).all(), (o3, omax)
 
 
-@pytest.mark.parametrize("step", ["drc", "lvs"])
-def test_signoff_clean(step, tmp_path):
-    """`make drc|lvs CELL=sense_amp`: the kit's full DRC deck (no density) and netgen LVS with pins and sizes."""
+def test_offset_in_situ_short(tmp_path):
+    """The offset with the real SE edge and the column's bitline capacitance (4 fixed-seed samples, tt/27 C, 1.2 V):
+    within the bisection range, of the latch pair's Pelgrom size, and below the window's bottom."""
+    from ipmarg.periph import readpath
+    from ipmarg.periph_benches import NEEDS
+    views = schematic_views(NEEDS["replica_column"])
+    ctx = BenchContext([], [], [1.2], views, tmp_path)
+    jobs = readpath.offset_jobs(ctx, "tt", 27.0, 1.2, 4, readpath.SEED)
+    off = readpath.offset_samples(spice.run_jobs(jobs), jobs)
+    assert off.size == 4
+    rows = {r["figure"]: r["value"] for r in readpath.offset_rows(off, "tt", 27.0, 1.2, "pre", readpath.SEED)}
+    assert rows["sa_offset_col_pinned"] == 0
+    assert rows["sa_offset_col_max_abs_mv"] < SWING.lo
+    assert len(set(np.round(off, 5))) > 1          # the mismatch is on
+
+
+def test_read_yield_arithmetic():
+    """z = (swing - offset) / sqrt(sigma_s^2 + sigma_o^2) on the worse polarity; the tile's sigma is lower."""
+    from ipmarg.periph import readpath
+    sw = dict(q0_mean=200.0, q0_sigma=20.0, q1_mean=180.0, q1_sigma=20.0)
+    z, zt, which = readpath.read_yield(sw, dict(mean=10.0, sigma=15.0))
+    assert which == "Q=1" and math.isclose(z, 170.0 / 25.0)
+    assert 0 < zt < z
+
+
+def test_lvs_clean(tmp_path):
+    """`make lvs CELL=sense_amp`: netgen LVS with pins and sizes (DRC: the batch in tests/test_01_drc_cells.py)."""
     from _periph_common import signoff
-    rc, text = signoff(step, "sense_amp", tmp_path)
+    rc, text = signoff("lvs", "sense_amp", tmp_path)
     assert rc == 0 and "PASS" in text, text

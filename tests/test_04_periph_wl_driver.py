@@ -35,7 +35,8 @@ def post_rows(tmp_path_factory):
 def test_post_layout_edges_and_level(post_rows):
     p = cell.default_params()
     edges = [r for r in post_rows if r["figure"] in ("wl_rise_ps", "wl_fall_ps")]
-    assert len(edges) == 2 * 6 * 2
+    pairs = sum(len(t) for t in SHORT_PAIRS.values())
+    assert len(edges) == 2 * pairs * 2        # rise and fall, every short-form pair, 0.9 and 1.2 V
     assert all(0 < r["value"] <= p.edge_budget_ps for r in edges), [(r["corner"], r["temp_c"], r["value"]) for r in edges]
     high = [r for r in post_rows if r["figure"] == "wl_high_mv"]
     assert all(r["value"] >= bench.HIGH_FRACTION * 1e3 * r["vdd_v"] for r in high)

@@ -9,6 +9,7 @@ cell of the written column, and two write transients.
 """
 from __future__ import annotations
 
+import importlib
 import math
 
 import numpy as np
@@ -105,6 +106,8 @@ def render_deck(cell: CellView, assist: Assist, corner: str, temps: list[float],
 
 def build_job(cell: CellView, assist: Assist, corner: str, temps: list[float], vdd: float, biases: list[float],
               pg_w_um: float, pg_l_um: float) -> tuple[spice.Job, list[dict]]:
+    if assist.drawn:   # a drawn assist brings its own bench (issue 14: ipmarg/next/drawn.py)
+        return importlib.import_module(assist.drawn).build_job(cell, assist, corner, temps, vdd, biases)
     cell = substrate_bulk(cell)
     deck, groups = render_deck(cell, assist, corner, temps, vdd, biases, pg_w_um, pg_l_um)
     outputs = [o for g in groups for o in outputs_of(g["points"])]
@@ -180,6 +183,8 @@ def _write_rows(res, p, vdd, R) -> None:
 
 
 def analyse(res: dict, assist: Assist, corner: str, groups: list[dict], vdd: float, view: str) -> list[dict]:
+    if assist.drawn:
+        return importlib.import_module(assist.drawn).analyse(res, assist, corner, groups, vdd, view)
     rows: list[dict] = []
     for g in groups:
         for p in g["points"]:

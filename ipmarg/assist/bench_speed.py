@@ -1,13 +1,16 @@
-"""`make bench-sweep`: the full 4-assist x 7-bias x 5-corner sweep, batched (one ngspice process per assist and
-corner, every bias inside), timed against a naive run of one deck per (assist, corner, bias), in one run; the two
-must agree on every figure.
+"""`make bench-sweep`: the 4-assist x 7-bias x 5-corner sweep by the batch reference deck (one ngspice process per
+assist and corner, every bias inside: the method before issue 13) and by the fast benches (ipmarg/assist/fast.py),
+on the same workers, in one run; every figure must agree within 1 mV (margins), 1 % (delays and currents).
 
     python -m ipmarg.assist.bench_speed [--temp 27] [--jobs N] [--out build]
+
+Whole-process comparisons of `ipmarg sweep --method reference` against `ipmarg sweep` (the README's ratio) are
+made from outside, by timing the two commands in turn; this module is the in-process check that both methods
+give the same table, and a quick ratio of their simulation times.
 """
 from __future__ import annotations
 
 import argparse
-import itertools
 import sys
 import time
 from pathlib import Path
@@ -16,29 +19,31 @@ import pandas as pd
 
 from .. import atomic, pdk, spice
 from ..cells import bit6t
-from ..characterize import CellView
 from ..commands.sweep import run_sweep
 from ..config import parse_list
 from ..errors import IpmargError
-from . import bench, defs
+from ..mc import cluster, tasks
+from . import defs
 
 ASSISTS = ("negbl", "vddc_droop", "wl_boost", "vddc_raise")
 BIASES = [round(0.05 * i, 9) for i in range(7)]
+MARGIN_TOL_MV = 1.0
+REL_TOL = 0.01
 
 
-def naive(params, assists, biases, corners, temps, vdd, workers) -> list[dict]:
-    cell = CellView.schematic(params)
-    jobs, meta = [], []
-    for a, corner, t, b in itertools.product(assists, corners, temps, biases):
-        job, groups = bench.build_job(cell, a, corner, [t], vdd, [b], params.pass_gate.w_um, params.pass_gate.l_um)
-        job.label += f"_{t:g}C_b{b:g}"
-        jobs.append(job)
-        meta.append((a, corner, groups))
-    res = spice.run_jobs(jobs, workers, on_done=lambda j, r, dt: None)
-    rows = []
-    for r, (a, corner, groups) in zip(res, meta):
-        rows += bench.analyse(r, a, corner, groups, vdd, cell.view)
-    return rows
+def compare(ref: list[dict], new: list[dict]) -> dict:
+    """Largest differences of every figure between two row lists (same keys): abs, rel, and the failures of
+    'within 1 mV (mV figures) or 1 % (the others)'."""
+    key = ["figure", "assist", "corner", "temp_c", "bias_v"]
+    a = pd.DataFrame(ref).set_index(key)["value"]
+    b = pd.DataFrame(new).set_index(key)["value"].reindex(a.index)
+    d = (b - a).abs()
+    rel = d / a.abs().where(a.abs() > 0, 1.0)
+    mv = d.index.get_level_values("figure").str.endswith("_mv")
+    bad = d[(mv & (d > MARGIN_TOL_MV) & (rel > REL_TOL)) | (~mv & (rel > REL_TOL))]
+    bad = bad[~(a.reindex(bad.index).isna() & b.reindex(bad.index).isna())]
+    per = {f: (float(d.xs(f).max()), float(rel.xs(f).max())) for f in sorted(set(a.index.get_level_values(0)))}
+    return dict(per_figure=per, failures=[(list(k), float(a[k]), float(b[k])) for k in bad.index], rows=len(a))
 
 
 def main(argv=None) -> int:
@@ -53,36 +58,30 @@ def main(argv=None) -> int:
         params = bit6t.default_params()
         assists = [defs.get(a) for a in ASSISTS]
         corners = list(pdk.CORNERS)
-        workers = args.jobs or spice.default_workers()
         n_pts = len(assists) * len(BIASES) * len(corners) * len(temps)
-        spice.progress(f"bench-sweep: {len(assists)} assists x {len(BIASES)} biases x {len(corners)} corners x "
-                       f"{len(temps)} temps = {n_pts} points, {workers} parallel ngspice processes")
-        t0 = time.monotonic()
-        batched = run_sweep(params, assists, BIASES, [(c, temps) for c in corners], [args.vdd], workers)
-        t_batched = time.monotonic() - t0
-        spice.progress(f"batched: {len(assists) * len(corners)} processes in {t_batched:.1f} s; now one deck per point")
-        t0 = time.monotonic()
-        single = naive(params, assists, BIASES, corners, temps, args.vdd, workers)
-        t_naive = time.monotonic() - t0
+        with cluster.Runner(args.jobs, warm=tasks.warm) as runner:
+            spice.progress(f"bench-sweep: {len(assists)} assists x {len(BIASES)} biases x {len(corners)} corners x "
+                           f"{len(temps)} temps = {n_pts} points, {runner.kind}")
+            conds = [(c, temps) for c in corners]
+            t0 = time.monotonic()
+            ref = run_sweep(params, assists, BIASES, conds, [args.vdd], method="reference", runner=runner)
+            t_ref = time.monotonic() - t0
+            t0 = time.monotonic()
+            new = run_sweep(params, assists, BIASES, conds, [args.vdd], method="fast", runner=runner)
+            t_new = time.monotonic() - t0
     except IpmargError as exc:
         print(f"bench-sweep: error: {exc}", file=sys.stderr)
         return exc.exit_code
-    key = ["figure", "assist", "corner", "temp_c", "bias_v"]
-    a = pd.DataFrame(batched).set_index(key)["value"]
-    b = pd.DataFrame(single).set_index(key)["value"]
-    diff = (a - b.reindex(a.index)).abs()
-    margins = diff[diff.index.get_level_values("figure").str.endswith("_mv")]
-    delays = diff[diff.index.get_level_values("figure").str.endswith("_ns")]
-    report = dict(points=n_pts, workers=workers, batched_processes=len(assists) * len(corners),
-                  naive_processes=n_pts, batched_s=round(t_batched, 2), naive_s=round(t_naive, 2),
-                  speedup=round(t_naive / t_batched, 2), max_margin_diff_mv=float(margins.max()),
-                  max_delay_diff_ns=float(delays.max()), rows=len(a))
+    cmp = compare(ref, new)
+    report = dict(points=n_pts, workers=runner.workers, reference_s=round(t_ref, 2), fast_s=round(t_new, 2),
+                  ratio=round(t_ref / t_new, 2), per_figure=cmp["per_figure"], failures=cmp["failures"])
     atomic.write_json(Path(args.out) / "bench_sweep.json", report)
-    print(f"bench-sweep: {n_pts} points; batched {report['batched_processes']} processes {t_batched:.1f} s; "
-          f"one deck per point {n_pts} processes {t_naive:.1f} s; ratio {t_naive / t_batched:.2f}x "
-          f"(same results: max |diff| {report['max_margin_diff_mv']:.3g} mV, {report['max_delay_diff_ns']:.3g} ns)")
-    if not (margins.max() < 0.5 and delays.max() < 1e-3):
-        print("bench-sweep: error: batched and per-point runs disagree", file=sys.stderr)
+    print(f"bench-sweep: {n_pts} points; reference deck {t_ref:.1f} s, fast {t_new:.1f} s: {t_ref / t_new:.2f}x")
+    for f, (d, r) in cmp["per_figure"].items():
+        print(f"  {f:24s} max |fast - reference| {d:.4g} ({r:.3%})")
+    if cmp["failures"]:
+        print(f"bench-sweep: error: {len(cmp['failures'])} figures differ by more than 1 mV / 1 %: "
+              f"{cmp['failures'][:3]}", file=sys.stderr)
         return 1
     return 0
 

@@ -56,10 +56,16 @@ class Assist:
     shared: str          # "row" or "column": which neighbours share the moved line
     mann_type: int       # Table 1 type: 1 = noise source through the access device, 2 = latch strength
     label: str
+    # several terminals at once: ((terminal, factor), ...) moved by factor * b (combined assists, issue 14);
+    # empty: `terminal` moves by sign * b
+    moves: tuple = ()
+    # a drawn assist: module whose bench simulates the drawn circuit (ipmarg/next/drawn.py); empty: ideal sources
+    drawn: str = ""
 
     def levels(self, vdd: float, bias: float) -> Levels:
         base = dict(vdd=vdd, vddc=vdd, vssc=0.0, wl_high=vdd, bl_low=0.0, bl_pre=vdd)
-        base[self.terminal] += self.sign * bias
+        for terminal, factor in (self.moves or ((self.terminal, self.sign),)):
+            base[terminal] += factor * bias
         return Levels(**base)
 
     def half_selected_levels(self, vdd: float, bias: float) -> Levels:
@@ -79,6 +85,12 @@ ASSISTS = {a.name: a for a in (
     Assist("vddc_droop", "write", "vddc", -1, "column", 2, "-VDDc (write)"),
     Assist("wl_boost", "write", "wl_high", +1, "row", 1, "+WL (write)"),
     Assist("vssc_raise", "write", "vssc", +1, "row", 2, "+VSSc (write)"),
+    # issue 14 (docs/next_release.md): the combined read assist, bias b = the extra voltage across the cell split
+    # evenly (VDDc + b/2, VSSc - b/2), as ideal sources and as the drawn rd_assist cell; the drawn WL underdrive
+    Assist("vddc_vssc", "read", "vddc", +1, "column", 2, "+VDDc/-VSSc (read)", moves=(("vddc", 0.5), ("vssc", -0.5))),
+    Assist("rd_assist", "read", "vddc", +1, "column", 2, "+VDDc/-VSSc drawn (read)",
+           moves=(("vddc", 0.5), ("vssc", -0.5)), drawn="ipmarg.next.drawn"),
+    Assist("wl_underdrive_drawn", "read", "wl_high", -1, "row", 1, "-WL drawn (read)", drawn="ipmarg.next.drawn"),
 )}
 READ_ASSISTS = [n for n, a in ASSISTS.items() if a.kind == "read"]
 WRITE_ASSISTS = [n for n, a in ASSISTS.items() if a.kind == "write"]

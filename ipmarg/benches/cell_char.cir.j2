@@ -87,7 +87,7 @@ wrdata {{ v.files.leak_q1 }} v(q) v(qb) i(vvddc) i(vbl) i(vblb)
 {% endfor %}
 {% if with_retention %}
 * ---- {{ corner }} {{ t.temp_c | num }} C: leakage in active standby (VDDc = BL = BLB = 1.2 V) and in
-* retention (sleep: VDDc lowered, precharge off, BL = BLB = 0 V), WL = 0
+* retention (sleep: VDDc lowered, precharge off, BL = BLB = VDDc as the drawn bl_sleep clamps hold them), WL = 0
 alter vwl dc=0
 {% for r in t.retention %}
 alter vvddc dc={{ r.vddc | num }}
@@ -104,7 +104,8 @@ wrdata {{ r.file_q1 }} v(q) v(qb) i(vvddc) i(vbl) i(vblb)
 {% endfor %}
 alter vbl dc=0
 alter vblb dc=0
-* DRV (WL = 0, BL = BLB = 0 V as in sleep): hold butterflies at every VDDc of the grid (nested sweep; points above VDDc are discarded)
+* DRV (WL = 0, BL = BLB = 0 V: the off pass gates leak the stored high node toward the bitlines; in the drawn sleep
+* state, BL = BLB = VDDc, they leak into the low node instead; the array bench checks that state): hold butterflies at every VDDc of the grid (nested sweep; points above VDDc are discarded)
 alter rfq = {{ r_on }}
 dc vfq 0 {{ drv.vmax | num }} {{ drv.vstep | num }} vvddc {{ drv.dmin | num }} {{ drv.vmax | num }} {{ drv.dstep | num }}
 wrdata {{ t.drv_a }} v(qb) v(vddc)

@@ -1,30 +1,38 @@
-* ipmarg VDDc header / retention clamp bench ({{ view }}-layout): MOS corner {{ corner }}, VDD {{ vdd | num }} V
-* The header feeds the VDDC rail of a {{ n_rows }}x{{ n_cols }} array: {{ n_write }} cells of one row that the transient
-* writes (instance m={{ n_write }}) and the other {{ n_hold }} cells, half storing Q = 0, half Q = 1 (two instances m={{ n_hold // 2 }}).
-* VDDC rail wire: {{ (1e15 * c_rail) | num }} fF (pre-layout estimate, ipmarg/bitline.py: one word-line-long rail per row).
-* Sleep: SLEEP = VDD, bitlines at 0 V (precharge off, as the cell bench's retention condition).
-* Active: SLEEP = 0, bitlines at VDD (precharged). Sources, the bitline resistors and the rail capacitor are bench elements.
+* ipmarg retention bench: VDDc header + retention clamp behind a {{ n }}x{{ n }} array ({{ view }}-layout): MOS corner {{ corner }}, VDD {{ vdd | num }} V
+* array.sp: {{ n * n }} bitcell instances (no multipliers), the bitline RC of each column, and at each column's foot
+* the precharge cell and the bitline sleep clamp (ipmarg/periph/retention_array.py).
+{% if c_rail > 0 %}
+* VDDC rail wire: {{ (1e15 * c_rail) | num }} fF (pre-layout estimate, ipmarg/bitline.py); the extracted cells carry their own.
+{% endif %}
+* Sleep: SLEEP = VDD (header off, bitlines clamped to VDDC by bl_sleep), PCB = VDD (precharge off), every WL = 0.
+* Active: SLEEP = 0, PCB = 0 (bitlines precharged to VDD), every WL = 0.
+* Sources, the write-driver stand-in switches and the rail capacitor are bench elements.
 {{ mos_lib }}
 .include cells.sp
-.param vdd={{ vdd | num }} sl={{ vdd | num }} blv=0
-* each source starts at its sleep (sl = VDD, blv = 0) or active (sl = 0, blv = VDD) level: the DC operating
-* points read t = 0; the transient then wakes at {{ t.wake }} ns (SLEEP falls, bitlines precharge) and writes.
+.include array.sp
+* 10 POhm from every node to ground (0.05 fA at 0.5 V: nothing against the pA leakages measured here): the
+* extracted PMOS-only cells (precharge) carry their substrate as a node of
+* their own with capacitance only; it gets a DC path
+.option rshunt=1e16
+.param vdd={{ vdd | num }}
+* The DC operating points use each source's dc value (sleep: SLEEP = PCB = VDD; active: both 0, set by 'alter'),
+* so one circuit serves all three analyses without a reset. The transient starts asleep (the pwl's value at 0),
+* wakes at {{ t.wake }} ns (SLEEP and PCB fall together: PCB = PCB_logic OR SLEEP), then writes row 0.
 Vdd   vdd 0 {vdd}
 Vss   vss 0 0
-Vsl   sleep 0 pwl(0 {sl} {{ t.wake }}n {sl} {{ t.wake + t.edge }}n 0)
-Vbl   blsrc 0 pwl(0 {blv} {{ t.wake }}n {blv} {{ t.wake + t.edge }}n {vdd})
-* the array's bitlines (all columns together) behind the precharge resistance
-Rbl   blsrc bl {{ r_pre | num }}
-Vwbl  wbl  0 pwl(0 {blv} {{ t.wake }}n {blv} {{ t.wake + t.edge }}n {vdd} {{ t.wbl }}n {vdd} {{ t.wbl + t.edge }}n 0)
-Vwblb wblb 0 pwl(0 {blv} {{ t.wake }}n {blv} {{ t.wake + t.edge }}n {vdd})
-Vwl   wl   0 pwl(0 0 {{ t.wl_on }}n 0 {{ t.wl_on + t.edge }}n {vdd} {{ t.wl_off }}n {vdd} {{ t.wl_off + t.edge }}n 0)
+Vsl   sleep 0 dc {vdd} pwl(0 {vdd} {{ t.wake }}n {vdd} {{ t.wake + t.edge }}n 0)
+Vpcb  pcb 0 dc {vdd} pwl(0 {vdd} {{ t.wake }}n {vdd} {{ t.wake + t.edge }}n 0 {{ t.wbl }}n 0 {{ t.wbl + t.edge }}n {vdd} {{ t.pre_back }}n {vdd} {{ t.pre_back + t.edge }}n 0)
+Vwen  wen 0 dc 0 pwl(0 0 {{ t.wbl }}n 0 {{ t.wbl + t.edge }}n {vdd} {{ t.wl_off + t.edge }}n {vdd} {{ t.wl_off + 2 * t.edge }}n 0)
+Vwl0  wl0 0 dc 0 pwl(0 0 {{ t.wl_on }}n 0 {{ t.wl_on + t.edge }}n {vdd} {{ t.wl_off }}n {vdd} {{ t.wl_off + t.edge }}n 0)
+Vwloff wloff 0 0
+* state setters (array.sp): closed for the first points of each DC sweep and until {{ t.set_end }} ns of the transient
+Vset  vset 0 dc 0 pwl(0 1 {{ t.set_end }}n 1 {{ t.set_end + 0.01 }}n 0)
+.model swwr sw vt={{ (vdd / 2) | num }} vh=0 ron={{ r_write | num }} roff=1e12
 {{ header_inst }}
+{% if c_rail > 0 %}
 Crail vddc 0 {{ c_rail | num }}
-{{ cell_w }} m={{ n_write }}
-{{ cell_a0 }} m={{ n_hold // 2 }}
-{{ cell_a1 }} m={{ n_hold // 2 }}
-* state hints for the DC solutions, near the sleep levels (the active solution follows by continuation)
-.nodeset v(vddc)=0.5 v(qw)=0.5 v(qbw)=0 v(q0)=0 v(qb0)=0.5 v(q1)=0.5 v(qb1)=0
+{% endif %}
+{{ nodeset }}
 
 .control
 set wr_vecnames
@@ -32,33 +40,26 @@ set wr_singlescale
 set noaskquit
 {% for temp in temps %}
 * ---- {{ corner }} {{ temp | num }} C
-* sleep: DC equilibrium of the clamp against the array leakage
-alterparam sl={{ vdd | num }}
-alterparam blv=0
-reset
+* sleep: DC equilibrium of the clamp against the array, bitlines at VDDC
+alter vsl dc={{ vdd | num }}
+alter vpcb dc={{ vdd | num }}
 option temp={{ temp | num }}
-op
+dc vset 1 0 -1
 let vret = v(vddc)
-let qs0 = v(qb0) - v(q0)
-let qs1 = v(q1) - v(qb1)
-let qsw = v(qw) - v(qbw)
-wrdata {{ files[temp].sleep }} vret qs0 qs1 qsw i(vdd) i(vbl) i(vwbl) i(vwblb)
+let vbl = v(bl0_16)
+wrdata {{ files[temp].sleep }} vret vbl i(vdd) i(vsl) i(vpcb) i(vwen) i(vwl0) i(vwloff) {{ qs }}
 * active standby at VDD: header on, bitlines precharged, WL = 0
-alterparam sl=0
-alterparam blv={{ vdd | num }}
-reset
-option temp={{ temp | num }}
-op
+alter vsl dc=0
+alter vpcb dc=0
+dc vset 1 0 -1
 let vact = v(vddc)
-wrdata {{ files[temp].active }} vact i(vdd) i(vbl) i(vwbl) i(vwblb)
-* wake then write: SLEEP falls at {{ t.wake }} ns (bitlines precharged from then on); at {{ t.wl_on }} ns the row's
-* {{ n_write }} cells are written from Q = 1 to Q = 0 (BL = 0, BLB = VDD, WL pulse)
-alterparam sl={{ vdd | num }}
-alterparam blv=0
-reset
-option temp={{ temp | num }}
-tran {{ t.step }}n {{ t.stop }}n 0 {{ t.max_step }}n
-wrdata {{ files[temp].tran }} v(sleep) v(vddc) v(wl) v(qw) v(qbw) v(q0) v(qb0) v(q1) v(qb1)
+wrdata {{ files[temp].active }} vact i(vdd) i(vsl) i(vpcb) i(vwen) i(vwl0) i(vwloff) {{ qs }}
+* asleep -> wake at {{ t.wake }} ns -> row 0 written (BL of every column to 0, WL pulse {{ t.wl_on }}..{{ t.wl_off }} ns)
+tran {{ t.out_step }}n {{ t.stop }}n 0 {{ t.max_step }}n
+wrdata {{ files[temp].tran }} v(sleep) v(pcb) v(vddc) {% for c in range(n) %}v(bl{{ c }}_{{ n }}) v(blb{{ c }}_{{ n }}) {% endfor %}v(q0_0) v(qb0_0)
+* every storage node on the tran's {{ t.out_step }} ns grid: the last sample is the state after the write
+linearize {{ qs }}
+wrdata {{ files[temp].fin }} {{ qs }}
 {% endfor %}
 quit
 .endc

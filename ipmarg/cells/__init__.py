@@ -18,9 +18,19 @@ REGISTRY = {
     "precharge": "ipmarg.cells.precharge",
     "wl_driver": "ipmarg.cells.wl_driver",
     "write_driver": "ipmarg.cells.write_driver",
+    "boost_timing": "ipmarg.cells.boost_timing",
     "vddc_header": "ipmarg.cells.vddc_header",
     "sense_amp": "ipmarg.cells.sense_amp",
     "replica_column": "ipmarg.cells.replica_column",
+    "bl_sleep": "ipmarg.cells.bl_sleep",
+    "vddc_droop": "ipmarg.cells.vddc_droop",
+    "row_decoder": "ipmarg.cells.row_decoder",
+    "data_io": "ipmarg.cells.data_io",
+    "ctrl": "ipmarg.cells.ctrl",
+    # next-release blocks (issue 14, docs/next_release.md)
+    "rd_assist": "ipmarg.cells.rd_assist",
+    "wl_driver_ud": "ipmarg.cells.wl_driver_ud",
+    "bit8t": "ipmarg.cells.bit8t",
 }
 
 

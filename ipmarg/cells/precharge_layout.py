@@ -2,12 +2,13 @@
 BL and BLB on Metal2 at the bitcell's BL/BLB x, running through the cell top to bottom).
 
     y  top   Metal2 gate straps of the keepers (to BL and BLB)
-           band B: keeper strip  BL | g(BLB) | VDD | g(BL) | BLB   (horizontal Activ, W = keeper)
+           band B: keeper strips BL | g(BLB) | VDDC    VDDC | g(BL) | BLB   (horizontal Activ, W = keeper);
+                   Metal3 VDDC rail (pin) over them
            Metal1 VDD rail (pin) with the NWell tie
            band A: precharge strip VDD | g(PCB) | BL | g(PCB, EQ) | BLB | g(PCB) | VDD
            poly bar joining the three PCB gates; its contact goes up to the Metal3 PCB rail (pin)
     y  0
-All devices are PMOS in one NWell. Pins: BL, BLB (Metal2), VDD (Metal1), PCB (Metal3).
+All devices are PMOS in one NWell (on VDD). Pins: BL, BLB (Metal2), VDD (Metal1), PCB and VDDC (Metal3).
 """
 from __future__ import annotations
 
@@ -18,6 +19,9 @@ from ..errors import IpmargError
 from ..layout_util import R
 from . import periph_layout as pl
 from .periph_layout import Gate, HC, LAND, up
+
+GATE_PAD_RAISE = 0.08  # keeper gate pads above the usual Cnt.e distance
+KEEPER_X0 = 1.05       # left keeper strip's Activ edge: its BL row clear of the BL rail's Metal2 jog
 
 
 def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
@@ -58,33 +62,54 @@ def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     lu.pin(s, "Metal1", "VDD", 0, y_vdd - vdd_h / 2, w_cell, y_vdd + vdd_h / 2)
     for net, (x, _), cents in (a.rows[0], a.rows[3]):
         pl.vwire(s, "Metal1", x, cents[0][1], y_vdd)
-    # ---- band B: keepers, centred; rows 0..2 = BL, VDD, BLB; gates 0 (BLB) and 1 (BL)
+    # ---- band B: the keepers as two strips mirrored about the cell centre, each with its own VDDC source row
+    # (sourced from VDDC, not VDD: ipmarg/cells/precharge.py): L = BL | g(BLB) | VDDC, R = VDDC | g(BL) | BLB
     yb0 = up(y_vdd + vdd_h / 2 + R.m1_s + 0.07)
-    items_b = ["BL", Gate("BLB", wk, p.keeper.l_um), "VDD", Gate("BL", wk, p.keeper.l_um), "BLB"]
-    probe = pl.strip(lu.Shapes(), items_b, 0, 0, vertical=False)
-    len_b = probe.box[2] - probe.box[0]
-    xb0 = up((w_cell - len_b) / 2)
-    b = pl.strip(s, items_b, xb0, yb0, vertical=False, p_type=True)
-    bx0, _, bx1, yb1 = b.box
+    items_l = ["BL", Gate("BLB", wk, p.keeper.l_um), "VDDC"]
+    items_r = ["VDDC", Gate("BL", wk, p.keeper.l_um), "BLB"]
+    probe = pl.strip(lu.Shapes(), items_l, 0, 0, vertical=False)
+    len_k = probe.box[2] - probe.box[0]
+    xl0 = KEEPER_X0
+    xr0 = up(w_cell - xl0 - len_k)
+    kl = pl.strip(s, items_l, xl0, yb0, vertical=False, p_type=True)
+    kr = pl.strip(s, items_r, xr0, yb0, vertical=False, p_type=True)
+    if xr0 - (xl0 + len_k) < R.act_s:
+        raise IpmargError("precharge layout: the keeper strips overlap")
+    _, _, _, yb1 = kl.box
+    bx0, bx1 = kl.box[0], kr.box[2]
     # one pSD over both bands (two would sit closer than pSD.b); the NWell tie stays outside it
     s.rect("pSD", bx0 - R.psd_enc_pgate, ya1, bx1 + R.psd_enc_pgate, yb0)
-    pl.vwire(s, "Metal1", b.rows[1][1][0], y_vdd, b.rows[1][2][-1][1])
+    s.rect("pSD", kl.box[2], yb0 - R.psd_enc_pgate, kr.box[0], yb1 + R.psd_enc_pgate)   # between the strips
     ym_b = (yb0 + yb1) / 2
-    for (net, (x, _), _), xr in zip((b.rows[0], b.rows[2]), (xbl, xblb)):
-        lu.via_pad(s, x, ym_b, "Metal2", below_along_x=True, above_along_x=True)
-        pl.hwire(s, "Metal2", x, xr, ym_b)
-    # keeper gates: pads above the strip; g0 (BLB) strapped on Metal2 at y1, g1 (BL) on Metal2 at y2 > y1
-    pb0 = pl.gate_pad(s, b, 0, "t")
-    pb1 = pl.gate_pad(s, b, 1, "t")
+    # BL / BLB rows: Via1 on the contact, the Metal2 wire to the rail is its landing (towards the rail only)
+    for (net, (x, _), _), xr in ((kl.rows[0], xbl), (kr.rows[1], xblb)):
+        lu.via_pad(s, x, ym_b, "Metal2", below_along_x=True, pad_above=False)
+        ext = R.via / 2 + R.via_endcap
+        pl.hwire(s, "Metal2", xr, x + (ext if xr < x else -ext), ym_b)
+    # VDDC rows: Via1 + Via2 on the contact up to the Metal3 VDDC rail (pin) across the cell
+    for net, (x, _), _ in (kl.rows[1], kr.rows[0]):
+        lu.via_pad(s, x, ym_b, "Metal2")
+        lu.via_pad(s, x, ym_b, "Metal3", pad_above=False)
+    lu.pin(s, "Metal3", "VDDC", 0, ym_b - R.mx_w / 2, w_cell, ym_b + R.mx_w / 2)
+    # keeper gates: pads above the strips; g0 (BLB) strapped on Metal2 at y1, g1 (BL) on Metal3 at y2 > y1
+    # (raised by GATE_PAD_RAISE: their Metal1 clears the VDDC rows' Via1 landings by M1.b)
+    d_pad = R.cnt_gat_act_s + HC + 0.08 + GATE_PAD_RAISE
+    pb0 = pl.gate_pad(s, kl, 0, "t", dist=d_pad)
+    pb1 = pl.gate_pad(s, kr, 0, "t", dist=d_pad)
     # g0 (BLB) strapped on Metal2 to the BLB rail, g1 (BL) on Metal3 to the BL rail (Via2 down onto it)
     y1 = up(pb0[1] + 0.25)
     pl.vwire(s, "Metal1", pb0[0], pb0[1], y1)
-    lu.via_pad(s, pb0[0], y1, "Metal2", above_along_x=True)
-    pl.hwire(s, "Metal2", pb0[0], xblb, y1)
+    ext = R.via / 2 + R.via_endcap
+    lu.via_pad(s, pb0[0], y1, "Metal2", pad_above=False)
+    pl.hwire(s, "Metal2", pb0[0] - ext, xblb, y1)     # the strap is the landing (clear of the BL rail)
     # (its via stack sits above the Metal2 strap: the stack's Metal2 landing must not touch it)
     y2 = up(y1 + R.via + 2 * R.via_endcap + R.mx_s)
     pl.vwire(s, "Metal1", pb1[0], pb1[1], y2)
-    pl.via_stack(s, pb1[0], y2, "Metal3", along_x=True)
+    # Via1 + Via2; the Metal2 landing grows towards BL only (clear of the BLB rail)
+    lu.via_pad(s, pb1[0], y2, "Metal2", below_along_x=True, pad_above=False)
+    m2_len = pl.up(R.mx_area / R.mx_w + 0.005)
+    s.rect("Metal2", pb1[0] + ext - m2_len, y2 - R.mx_w / 2, pb1[0] + ext, y2 + R.mx_w / 2)
+    lu.via_pad(s, pb1[0], y2, "Metal3", pad_below=False, above_along_x=True)
     pl.hwire(s, "Metal3", pb1[0], xbl, y2)
     lu.via_pad(s, xbl, y2, "Metal3", pad_below=False, above_along_x=True)
     h = up(y2 + R.via / 2 + R.via_endcap + R.mx_s / 2 + 0.1, 0.01)

@@ -13,10 +13,11 @@ Ports: BL, BLB, D, DB, WE, BOOST (in), NBL, KICK (shared), VDD, VSS.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..config import load_yaml, need
+from ..errors import IpmargError
 from . import devices as dv
 
 CELL_NAME = "write_driver"
@@ -27,15 +28,21 @@ POST_LAYOUT_COMMANDS = [["periph", "--cell", "write_driver", "--post-layout", "-
 PORTS = ("BL", "BLB", "D", "DB", "WE", "BOOST", "NBL", "KICK", "VDD", "VSS")
 DEFAULT_YAML = Path(__file__).resolve().parents[2] / "cells" / "write_driver.yaml"
 MOS_KEYS = ("sel", "we", "clamp", "kick_inv_p", "kick_inv_n")
+# MOS capacitor beside the MIM (optional, `kick_mos` + `kick_mos_fingers` in the YAML): NMOS, gate KICK,
+# source/drain NBL. While KICK is high its channel holds an inversion charge, which leaves into NBL when KICK falls:
+# a second kick capacitor, 8x denser than the MIM, whose charge follows the MOS corner and not the MIM's, so the
+# kick's spread over the cap_cmim corners shrinks (docs/periphery.md, "Sizing the capacitor").
+CAP_KEYS = ("kick_mos",)
 
 
 @dataclass(frozen=True)
 class WriteDriverParams:
     name: str
-    dev: dict            # key -> Mos (MOS_KEYS)
+    dev: dict            # key -> Mos (MOS_KEYS, and the optional MOS capacitors of CAP_KEYS)
     boost_cap: dv.Mim
     open_boost_cap: bool = False   # planted fault: the layout leaves the cap's top plate unconnected
     source: str = ""
+    fingers: dict = field(default_factory=dict)   # CAP_KEYS key -> number of gates (0: not drawn)
 
     def with_fault(self) -> "WriteDriverParams":
         return replace(self, open_boost_cap=True)
@@ -45,10 +52,19 @@ def load(path) -> WriteDriverParams:
     data = load_yaml(path)
     where = str(path)
     devs = need(data, "devices", where)
-    return WriteDriverParams(
-        name=str(data.get("cell", CELL_NAME)),
-        dev={k: dv.mos(devs, k, where + ".devices") for k in MOS_KEYS},
-        boost_cap=dv.mim(data, "boost_cap", where), source=str(path))
+    dev = {k: dv.mos(devs, k, where + ".devices") for k in MOS_KEYS}
+    fingers = {}
+    for k in CAP_KEYS:
+        if k in devs:
+            dev[k] = dv.mos(devs, k, where + ".devices")
+            try:
+                fingers[k] = int(data.get(f"{k}_fingers", 1))
+            except (TypeError, ValueError):
+                raise IpmargError(f"{where}: {k}_fingers must be a whole number") from None
+            if not 1 <= fingers[k] <= 8:
+                raise IpmargError(f"{where}: {k}_fingers {fingers[k]} outside 1..8")
+    return WriteDriverParams(name=str(data.get("cell", CELL_NAME)), dev=dev,
+                             boost_cap=dv.mim(data, "boost_cap", where), source=str(path), fingers=fingers)
 
 
 def default_params() -> WriteDriverParams:
@@ -63,7 +79,8 @@ def device_lines(p: WriteDriverParams) -> list[str]:
             dv.nmos_line("CLAMP", "NBL", "KICK", "VSS", "VSS", d["clamp"]),
             dv.pmos_line("KIP", "KICK", "BOOST", "VDD", "VDD", d["kick_inv_p"]),
             dv.nmos_line("KIN", "KICK", "BOOST", "VSS", "VSS", d["kick_inv_n"]),
-            dv.cmim_line("CB", "NBL", "KICK", p.boost_cap)]
+            dv.cmim_line("CB", "NBL", "KICK", p.boost_cap)] + [
+        dv.nmos_line(f"CK{i}", "NBL", "KICK", "NBL", "VSS", d["kick_mos"]) for i in range(p.fingers.get("kick_mos", 0))]
 
 
 def subckt(p: WriteDriverParams | None = None, name: str | None = None) -> str:

@@ -20,6 +20,8 @@ Pins: BL, BLB (Metal2), D, DB, VSS, VDD (Metal1), WE, BOOST (Metal3), KICK (Meta
 """
 from __future__ import annotations
 
+import math
+
 import klayout.db as kdb
 
 from .. import layout_util as lu
@@ -64,6 +66,63 @@ def _cap_frame(w_cell: float, cap) -> dict:
     return dict(mim=(mim_x0, mim_y0, mim_x0 + cap.w_um, mim_y1), plate_y1=plate_y1, y_is=y_is, isl=isl, top=top)
 
 
+def _m1_square(s: lu.Shapes, x: float, y: float, w: float = LAND, h: float = LAND) -> None:
+    """Metal1 on a contact/Via1 as a near-square w x h (area M1.d without a long end in either direction)."""
+    s.add("Metal1", lu.cbox(x, y, w, h))
+
+
+def _kick_cap(s: lu.Shapes, p, x_nw: float, y_vdd: float, pwe: tuple):
+    """The NMOS kick capacitor (gate KICK, source/drain NBL) in the free band left of the NWell, under the DB/D
+    gate pads: one horizontal strip NBL | KICK | NBL | ... The gates are joined by a poly strap under the strip and
+    a poly riser right of it to a contact, a via stack up to the KICK plate (Metal5); the NBL rows by a Metal1 bar,
+    then Metal2 to a riser (Via2, Via3) whose Metal4 joins the NBL strap. Returns the riser's (x, y), or None when
+    the cell has no kick capacitor."""
+    nf = p.fingers.get("kick_mos", 0)
+    if not nf:
+        return None
+    dev = p.dev["kick_mos"]
+    items = ["NBL"]
+    for _ in range(nf):
+        items += [Gate("KICK", dev.w_um, dev.l_um), "NBL"]
+    # Activ top: the gates' end caps a poly space below the DB/D/WE gate pads
+    y0 = round(pwe[1] - LAND / 2 - R.gat_s - R.gat_endcap - dev.w_um, 3)
+    y0 = math.floor(y0 / 0.005 + 1e-6) * 0.005
+    if y0 - R.gat_endcap - R.gat_l < 0.05:
+        raise IpmargError("write_driver layout: the kick capacitor is too wide for the band under the gate pads")
+    ck = pl.strip(s, items, EDGE_ACT, y0, vertical=False)
+    bx0, by0, bx1, by1 = ck.box
+    if bx1 + R.nw_s_nact > x_nw + 1e-6:
+        raise IpmargError(f"write_driver layout: the kick capacitor ({bx1:.2f} um) runs into the NWell ({x_nw:.2f} um)")
+    if ck.rows[0][2][0][1] - HC - pl.M1_CAP < y_vdd + 0.12 + R.m1_s - 1e-6:
+        raise IpmargError("write_driver layout: the kick capacitor's contact rows run into the VDD rail")
+    # poly: strap under the strip joining the gates' end caps, riser right of the strip to the contact pad
+    y_st = by0 - R.gat_endcap
+    s.rect("GatPoly", ck.gates[0][2][0], y_st - R.gat_l, ck.gates[-1][2][2], y_st)
+    rows = [r[1][0] for r in ck.rows]
+    x_pad = up(rows[-1] + HC + R.m1_s + LAND / 2)                           # its Metal1 square clear of the last row
+    y_pad = up(pwe[1] - LAND / 2 - R.gat_s - LAND / 2 - 0.005)
+    s.rect("GatPoly", ck.gates[-1][2][0], y_st - R.gat_l, x_pad + R.gat_l / 2, y_st)
+    s.rect("GatPoly", x_pad - R.gat_l / 2, y_st - R.gat_l, x_pad + R.gat_l / 2, y_pad)
+    _poly_pad(s, x_pad, y_pad)
+    _m1_square(s, x_pad, y_pad)
+    lu.via_pad(s, x_pad, y_pad, "Metal2", pad_below=False, above_along_x=True)
+    lu.via_pad(s, x_pad, y_pad, "Metal3", pad_below=False, above_along_x=True)
+    lu.via_pad(s, x_pad, y_pad, "Metal4", pad_below=False)                  # Metal4 landing along y
+    lu.via_pad(s, x_pad, y_pad, "Metal5", pad_below=False, pad_above=False)  # onto the KICK plate
+    # NBL: Metal1 bar across the rows' feet, Metal2 to the riser right of the KICK stack
+    y_bar = up(y_vdd + 0.12 + R.m1_s + R.m1_w / 2)
+    pl.hwire(s, "Metal1", rows[0] - HC, rows[-1] + HC, y_bar, R.m1_w)
+    for xr in rows:
+        pl.vwire(s, "Metal1", xr, y_bar, ck.rows[0][2][0][1], R.cnt)
+    y_nm2 = up(y_vdd + 0.12 + R.m1_s + R.via / 2 + R.via_enc_below)       # its Metal1 landing clear of VDD
+    x_r = up(x_pad + R.via / 2 + R.via_endcap + R.mx_s + R.mx_w / 2 + 0.05)
+    lu.via_pad(s, rows[-1], y_nm2, "Metal2", below_along_x=True, above_along_x=True)
+    pl.hwire(s, "Metal2", rows[-1], x_r + R.via / 2 + R.via_endcap, y_nm2)
+    lu.via_pad(s, x_r, y_nm2, "Metal3", pad_below=False, above_along_x=True)
+    lu.via_pad(s, x_r, y_nm2, "Metal4", pad_below=False)
+    return x_r, y_nm2
+
+
 def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     w_cell, _, xbl, xblb = pl.bitcell_pitch()
     d = p.dev
@@ -94,7 +153,8 @@ def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
         raise IpmargError("write_driver layout: the NWell tie runs into the KIP pSD")
     pl.ntie(s, x_nt, y_vdd, along_x=True)
     nt_half = up(R.act_area / LAND + 0.005) / 2
-    s.rect("NWell", min(kp.box[0] - R.nw_enc_pact, x_nt - nt_half - R.nw_enc_ntie),
+    x_nw = min(kp.box[0] - R.nw_enc_pact, x_nt - nt_half - R.nw_enc_ntie)
+    s.rect("NWell", x_nw,
            y_vdd - LAND / 2 - R.nw_enc_ntie, kp.box[2] + R.nw_enc_pact, yp1 + R.nw_enc_pact)
     # BOOST: its gate poly runs down past KIP to a contact right of the P strip, then Metal1 to the stack
     x_bp = up(kp.box[2] + R.cnt_gat_act_s + HC + 0.05)
@@ -103,8 +163,8 @@ def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     _poly_pad(s, x_bp, y_bp)
     pl.hwire(s, "Metal1", x_bp - HC - pl.M1_CAP, x_stack + HC + pl.M1_CAP, y_bp, R.cnt)
     lu.via_pad(s, x_stack, y_bp, "Metal2", below_along_x=True)
-    lu.via_pad(s, x_stack, y_bp, "Metal3", pad_below=False, pad_above=False)
-    lu.pin(s, "Metal3", "BOOST", 0, y_bp - 0.1, w_cell, y_bp + 0.1)
+    lu.via_pad(s, x_stack, y_bp, "Metal3", pad_below=False)                # Metal3 landing along y
+    lu.via_pad(s, x_stack, y_bp, "Metal4", pad_below=False)                # Metal4 riser to the BOOST rail
     # ---------------- band N: strips A and B ---------------------------------------------------------------
     yn0 = up(yp1 + R.nw_enc_pact + R.nw_s_nact)
     sa = pl.strip(s, ["BL", Gate("DB", d["sel"].w_um, d["sel"].l_um), "X", Gate("D", d["sel"].w_um, d["sel"].l_um),
@@ -120,21 +180,31 @@ def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     # gate contacts below the strips: DB, D (pins), WE (to the Metal3 rail), clamp gate (KICK)
     pdb = pl.gate_pad(s, sa, 0, "b")
     pd = pl.gate_pad(s, sa, 1, "b")
-    pwe = pl.gate_pad(s, sb, 0, "b")
+    pwe = _gate_pad_bare(s, sb, 0, yn0 - (R.cnt_gat_act_s + HC + 0.08))
+    _m1_square(s, *pwe, 0.33, 0.28)                 # 0.18 below strip B's rows, 0.18 left of the KICK wire
     pcl = _gate_pad_bare(s, sb, 1, pwe[1])          # its Metal1 is the KICK wire below
     for net, (px, py) in (("DB", pdb), ("D", pd)):
         lu.pin(s, "Metal1", net, px - HC, py - 0.3, px + HC, py, draw_metal=False)
-    y_we = up(y_bp + 0.1 + R.mx_s + 0.1 + 0.05)
-    pl.vwire(s, "Metal1", pwe[0], y_we - HC, pwe[1], R.cnt)
-    pl.via_stack(s, pwe[0], y_we, "Metal3", along_x=True)   # landings along x: clear of the BOOST rail
+    # WE and BOOST rails (Metal3, across the cell) over the N strips: the band below the strips stays free of
+    # Metal3 for the kick capacitor's via stacks
+    y_we = up(yn0 + 0.16)
+    y_bst = up(y_we + 0.2 + R.mx_s)
+    lu.via_pad(s, pwe[0], pwe[1], "Metal2", pad_below=False, above_along_x=True)
+    lu.via_pad(s, pwe[0], pwe[1], "Metal3", pad_below=False, above_along_x=True)
+    pl.vwire(s, "Metal3", pwe[0], pwe[1], y_we)
     lu.pin(s, "Metal3", "WE", 0, y_we - 0.1, w_cell, y_we + 0.1)
+    pl.vwire(s, "Metal4", x_stack, y_bp, y_bst)
+    lu.via_pad(s, x_stack, y_bst, "Metal4", pad_below=False)
+    lu.pin(s, "Metal3", "BOOST", 0, y_bst - 0.1, w_cell, y_bst + 0.1)
     # KICK in Metal1: KIP drain up to the KIN drain, the clamp gate across to it
     pl.vwire(s, "Metal1", xb[3], kp.rows[1][2][0][1], row_lo(sb, 3), R.cnt)
     pl.hwire(s, "Metal1", pcl[0] - HC - pl.M1_CAP, xb[3], pcl[1], R.cnt)
     # KICK up to the Metal5 plate: a stub right of the BLB rail and a via stack
-    y_ks = up((yn0 + yn1) / 2)
+    # above the BOOST rail's Metal4 landing (both landings along y, R.mx_area / R.mx_w long)
+    y_ks = up(y_bst + R.mx_area / R.mx_w + R.mx_s + 0.01)
     pl.hwire(s, "Metal1", xb[3], x_stack + HC + pl.M1_CAP, y_ks, R.cnt)
     pl.via_stack(s, x_stack, y_ks, "Metal5")
+    kc = _kick_cap(s, p, x_nw, y_vdd, pwe)
     # BL and BLB rows onto their rails (Metal2 stubs low in the band, clear of the NBL stack's landing)
     y_bl = up(yn0 + 0.45)
     lu.via_pad(s, xa[0], y_bl, "Metal2", pad_above=False)
@@ -165,6 +235,11 @@ def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     y_ns = up(yn1 - 0.45)
     pl.via_stack(s, x_is, y_ns, "Metal4")
     pl.vwire(s, "Metal4", x_is, y_ns, y_is + R.via / 2 + R.via_endcap)
+    if kc is not None:                    # the kick capacitor's NBL riser joins the strap below the stack
+        x_r, y_r = kc
+        pl.vwire(s, "Metal4", x_r, y_r, y_ns)
+        land = (R.mx_area / R.mx_w) / 2          # the strap's Metal4 landing half-length: join it without a notch
+        s.rect("Metal4", x_is - R.mx_w / 2, y_ns - land - 0.01, x_r + R.mx_w / 2, y_ns + R.mx_w / 2)
     lu.via_pad(s, x_is, y_is, "Metal5", pad_below=False, pad_above=False)
     s.add("Metal5", lu.cbox(x_is, y_is, cap["isl"]))
     s.add("TopVia1", lu.cbox(x_is, y_is, pl.TV1))

@@ -1,17 +1,51 @@
-"""ipmarg check: one line per specification row; exit 0 all pass, 1 any FAIL, 4 incomplete (rows not yet measured)."""
+"""ipmarg check: one line per specification row, then the list of rows not yet met (failing, not measured, or
+not measured at every condition asked), each with its reason. Exit 0 all pass, 1 any FAIL, 4 incomplete.
+
+`--unmet` prints only the single list of rows not yet met over both views: every row pre-layout and the cell-level
+rows also post-layout (a row is met only when it passes in every view it is held in). The list is also written to
+<results>/check/unmet.json (`.ci/run` prints it at its end; no release is cut while it holds a row).
+"""
 from __future__ import annotations
 
+import json
 import math
 from pathlib import Path
 
-from .. import results, spec as specmod
+from .. import atomic, results, spec as specmod
 
 EXIT_FAIL, EXIT_INCOMPLETE = 1, 4
+
+
+def _exit(statuses) -> int:
+    statuses = list(statuses)
+    if "FAIL" in statuses:
+        return EXIT_FAIL
+    return EXIT_INCOMPLETE if statuses else 0
+
+
+def save_unmet(results_dir: Path, items: list, **meta) -> Path:
+    path = Path(results_dir) / "check" / "unmet.json"
+    atomic.write_text(path, json.dumps(dict(meta, unmet=[u.as_dict() for u in items]), indent=1) + "\n")
+    return path
+
+
+def print_unmet(items: list, title: str) -> None:
+    print(f"{title}: {len(items)} row(s)" + ("" if items else " — every row is met"))
+    for u in items:
+        print(f"  {u.row.id:22s} {u.status:17s} {u.reason}")
 
 
 def run(args) -> int:
     sp = specmod.load(args.spec)
     df = results.load_all(Path(args.results))
+    form = "short form (tt/27, ss/125, ff/-40 + each row's worst corner)" if args.short else "full corner matrix"
+    if getattr(args, "unmet", False):
+        items = specmod.unmet(sp, df, args.short, post_layout=True)
+        print(f"ipmarg check --unmet: {sp.path}  results: {args.results}  {form}; every row pre-layout, "
+              f"cell-level rows also post-layout")
+        print_unmet(items, "not yet met")
+        save_unmet(Path(args.results), items, spec=str(sp.path), short=bool(args.short), views="pre+post")
+        return _exit(u.status for u in items)
     view = "post" if args.post_layout else "pre"
     rows = [r for r in sp.rows if (r.level == "cell" or not args.post_layout)]
     verdicts = [specmod.evaluate(r, df, view, args.short) for r in rows]
@@ -20,7 +54,6 @@ def run(args) -> int:
         pre = {v.row.id: specmod.evaluate(v.row, df, "pre", args.short) for v in verdicts}
     head = (f"{'figure':52s} {'brief':>24s} {'limit in force':>16s} {'measured':>19s}"
             + (f" {'pre-layout':>12s}" if args.post_layout else "") + f"  {'worst condition':44s} {'margin':>9s}  verdict")
-    form = "short form (tt/27, ss/125, ff/-40 + each row's worst corner)" if args.short else "full corner matrix"
     print(f"ipmarg check: {sp.path}  results: {args.results}  view: {view}-layout  {form}")
     if args.post_layout:
         print(f"post-layout: the {len(rows)} cell-level rows; every other row: ipmarg check")
@@ -37,6 +70,8 @@ def run(args) -> int:
     n = {s: sum(v.status == s for v in verdicts) for s in ("PASS", "FAIL", "NOT YET MEASURED", "INCOMPLETE")}
     print("-" * len(head))
     print("* limit revised at milestone 1 from hand analysis; reason in spec file and docs/hand_analysis.md")
+    items = [specmod.Unmet(v.row, v.status, specmod.why(v)) for v in verdicts if v.status != "PASS"]
+    print_unmet(items, f"not yet met ({view}-layout)")
     todo = [v.row.id for v in verdicts if v.status in ("NOT YET MEASURED", "INCOMPLETE")]
     summary = f"{n['PASS']} pass, {n['FAIL']} fail, {n['NOT YET MEASURED']} not yet measured, {n['INCOMPLETE']} incomplete"
     if n["FAIL"]:

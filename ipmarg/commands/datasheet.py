@@ -44,6 +44,18 @@ def _command(row: specmod.SpecRow) -> str:
     return ROW_COMMAND.get(row.id, RERUN["cell"] + " [--post-layout]")
 
 
+def _next_release(df):
+    """Rows of the next-release blocks' datasheet section (issue 14), empty when none were measured."""
+    from ..next.datasheet import section
+    return section(df)
+
+
+def _read_path(df):
+    """The read-yield section (issue 9 item 4: ipmarg/periph/readpath.py), empty when not measured."""
+    from ..periph.readpath import datasheet_section
+    return datasheet_section(df)
+
+
 def run(args) -> int:
     sp = specmod.load(args.spec)
     df = results.load_all(Path(args.results))
@@ -89,7 +101,7 @@ def run(args) -> int:
         title=sp.title, date=time.strftime("%Y-%m-%d"), spec_path=args.spec, results=args.results,
         temperature_note="all at 27 °C unless noted; worst corner over tt, ss, ff, sf, fs and −40..125 °C",
         cell=bit6t.default_params().describe(), verdicts=verdicts, corners=corners, corner_table=table,
-        plots=plots, todo=todo)
+        plots=plots, todo=todo, next_release=_next_release(df), read_path=_read_path(df))
     atomic.write_text(out, text)
     print(f"wrote {out} ({len(verdicts)} spec rows, {len(todo)} not yet measured)")
     return 0

@@ -15,7 +15,7 @@ from ..cells import bit6t
 from ..characterize import CellView
 from ..config import parse_range
 from ..errors import IpmargError
-from ..mc import bench, plots, report, selftest, stats, tail
+from ..mc import bench, cluster, report, selftest, stats, tail, tasks
 from ..mc.variables import Space
 
 ASSIST_FIGURES = {"vddc_raise": ["read_snm", "iread"], "negbl": ["wl_write_margin"],
@@ -46,13 +46,15 @@ def chunk_for(n: int, workers: int) -> int:
     return int(min(50, max(5, math.ceil(n / max(1, workers)))))
 
 
-def tail_estimate(cell, cond, space, f, limit, seed, workers, n_max, rel) -> list:
+def tail_estimate(runner, cell, cond, space, f, limit, seed, n_max, rel, method="fast", pred=None) -> list:
+    """The importance-sampling tail estimator; its simulations run as jobs on the runner (same benches, same
+    method as the plain samples)."""
     analysis = bench.FIGURES[f][0]
 
     def evaluate(z):
-        s = bench.run_explicit(cell, cond, space, z, [analysis], workers, chunk=chunk_for(len(z), workers),
-                               tag=f"is_{f}")
-        return s.figures[f]
+        smp, _ = tasks.run(runner, cell, [cond], space, [analysis], z=z, method=method,
+                           preds=[pred] if pred is not None else None, tag=f"is_{f}")
+        return smp[0].figures[f]
 
     return tail.estimate(evaluate, space.dim, limit.value, limit.fails_low, mirror=space.mirror(), states=2,
                          seed=seed, n_max=n_max, rel_target=rel)
@@ -88,49 +90,62 @@ def run(args) -> int:
     limits = report.parse_limits(args.limit, report.default_limits(params))
     conds = [bench.Conditions(args.corner, args.temp, args.vdd, args.hold_vdd, assist, b).check() for b in biases]
     workers = _workers(args)
+    method = getattr(args, "method", "fast") or "fast"
     pdk.pdk_root()
     cell, space = CellView.schematic(params), Space.of(params)
     out = Path(args.out)
     spice.progress(params.describe())
-
-    # 1. mismatch self-test: the kit must really vary each instance by its Pelgrom coefficient
-    st = selftest.run(params, args.corner, args.temp, args.seed)
-    for r in st:
-        spice.progress("self-test " + r.line())
-    selftest.require(st)
-
     analyses = [bench.FIGURES[f][0] for f in figures]
     rows, fits_by_bias, samples_by_bias, tails_by_bias = [], [], [], []
-    for r in st:
-        rows.append(dict(figure=f"mc_selftest_sigma_dvt_{r.pair.role.lower()}_mv", value=r.sigma_dvgs_mv, unit="mV",
-                         corner=args.corner, temp_c=args.temp, vdd_v=math.nan, view="pre", bench="mc",
-                         assist="none", bias_v=0.0, detail=f"pair {r.pair.w_um:g}/{r.pair.l_um:g} um, n={r.n}, Pelgrom "
-                                f"{r.pair.expected_sigma_dvt_mv:.2f} mV, ratio {r.ratio:.3f}"))
-    # 2. samples, one batch of chunks per bias; per-sample seeds make every bias see the same draws
-    for cond in conds:
-        smp = bench.run_kit(cell, cond, space, args.seed, range(args.runs), analyses, workers,
-                            chunk=chunk_for(args.runs, workers))
-        selftest.check_draws(smp.z)
-        fits = report.fits_of(smp, figures, limits)
-        print(report.table(fits, args.bits, cond, limits, args.seed), flush=True)
-        rows += report.rows_of(fits, args.bits, cond, args.seed, smp)
-        fits_by_bias.append(fits)
-        samples_by_bias.append(smp)
-        # 3. tail estimator at the failure limit
-        tails = {}
-        for f in tail_figs:
-            spice.progress(f"tail estimator: {f} at {limits[f].why}, {cond.label}")
-            res = tail_estimate(cell, cond, space, f, limits[f], args.seed, workers, args.is_max, args.is_rel)
-            tails[f] = res
-            print(f"tail ({bench.describe_conditions(cond)}):")
-            print("\n".join(report.tail_lines(f, res, args.bits, limits[f])), flush=True)
-            rows += report.tail_rows(f, res, args.bits, cond, limits[f], args.seed)
-        tails_by_bias.append(tails)
+    with cluster.Runner(workers, getattr(args, "scheduler", None),
+                        warm=tasks.warm if method == "fast" else None) as runner:
+        spice.progress(f"workers: {runner.kind}; method {method}")
+        # 1. mismatch self-test (the kit must really vary each instance by its Pelgrom coefficient): jobs queued with
+        #    the samples (after the calibration); nothing is reported unless it passes
+        st_futs = []
+        # 2. samples of every bias (per-sample draws: every bias sees the same draws)
+        t1 = time.monotonic()
+        smps, info = tasks.run(runner, cell, conds, space, analyses, seed=args.seed, indices=range(args.runs),
+                               method=method, before_samples=lambda: st_futs.extend(
+                                   selftest.submit(runner, params, args.corner, args.temp, args.seed)))
+        t_smp = time.monotonic() - t1
+        n_all = args.runs * len(conds)
+        spice.progress(f"{n_all} samples in {t_smp:.1f} s ({n_all / t_smp:.1f} samples/s; calibration "
+                       f"{info['seconds_calibration']:.1f} s; {info['jobs']} jobs of {info['chunk']})")
+        st = selftest.collect(runner, st_futs, params)
+        for r in st:
+            spice.progress("self-test " + r.line())
+        selftest.require(st)
+        for r in st:
+            rows.append(dict(figure=f"mc_selftest_sigma_dvt_{r.pair.role.lower()}_mv", value=r.sigma_dvgs_mv,
+                             unit="mV", corner=args.corner, temp_c=args.temp, vdd_v=math.nan, view="pre", bench="mc",
+                             assist="none", bias_v=0.0, detail=f"pair {r.pair.w_um:g}/{r.pair.l_um:g} um, n={r.n}, "
+                             f"Pelgrom {r.pair.expected_sigma_dvt_mv:.2f} mV, ratio {r.ratio:.3f}"))
+        for k, (cond, smp) in enumerate(zip(conds, smps)):
+            selftest.check_draws(smp.z)
+            fits = report.fits_of(smp, figures, limits)
+            print(report.table(fits, args.bits, cond, limits, args.seed), flush=True)
+            rows += report.rows_of(fits, args.bits, cond, args.seed, smp)
+            fits_by_bias.append(fits)
+            samples_by_bias.append(smp)
+            # 3. tail estimator at the failure limit
+            tails = {}
+            for f in tail_figs:
+                spice.progress(f"tail estimator: {f} at {limits[f].why}, {cond.label}")
+                pred = info["preds"][k] if info.get("preds") else None
+                res = tail_estimate(runner, cell, cond, space, f, limits[f], args.seed, args.is_max, args.is_rel,
+                                    method, pred)
+                tails[f] = res
+                print(f"tail ({bench.describe_conditions(cond)}):")
+                print("\n".join(report.tail_lines(f, res, args.bits, limits[f])), flush=True)
+                rows += report.tail_rows(f, res, args.bits, cond, limits[f], args.seed)
+            tails_by_bias.append(tails)
     print("\n".join(report.convention_lines(args.bits)))
     if "drv" in figures:
         d = [r for r in rows if r["figure"] == "drv_mean3sigma_mv"]
         print(f"DRV mean + 3 sigma: {d[0]['value']:.1f} mV ({d[0]['detail']})")
 
+    from ..mc import plots   # (matplotlib: imported only when plotting)
     # 4. assist summary: sigma against bias (Fig. 9) and the bias a 99 % yield needs (Fig. 11)
     plot_dir = out / "mc" / "plots"
     if assist != "none" and len(biases) > 1:
@@ -171,6 +186,7 @@ def run(args) -> int:
     folder = results.save(out, "mc", rows, meta=dict(
         runs=args.runs, seed=args.seed, corner=args.corner, temp_c=args.temp, vdd_v=args.vdd, hold_vdd_v=args.hold_vdd,
         assist=assist, biases=biases, bits=args.bits, figures=figures, tail=tail_figs, cell=params.describe(),
+        method=method, draws="numpy SeedSequence(seed, spawn_key=(sample,)), PCG64", workers=runner.kind,
         rerun=_command_line(args), seconds=round(time.monotonic() - t0, 1)))
     for cond, smp in zip(conds, samples_by_bias):
         atomic.write_csv(folder / f"samples_{cond.label}.csv", bench.samples_table(smp))
@@ -187,5 +203,7 @@ def _command_line(args) -> str:
         parts.append(f"--figures {args.figures}")
     if args.tail:
         parts.append(f"--tail {args.tail}")
+    if getattr(args, "method", "fast") not in (None, "fast"):
+        parts.append(f"--method {args.method}")
     return " ".join(parts)
 

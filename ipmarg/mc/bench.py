@@ -2,8 +2,10 @@
 chunk, a `.control` loop over its samples), run the chunks in parallel, and turn the appended wrdata tables into
 per-sample figures.
 
-Reproducibility: every sample has its own ngspice seed, derived from (--seed, sample index) by numpy's
-SeedSequence, so a sample's draws do not depend on the chunking or on the number of workers.
+Reproducibility: every sample has its own draws, a function of (--seed, sample index) only (tasks.draws for
+explicit draws, sample_seeds for the kit's), so a sample's draws do not depend on the chunking or on the number
+of workers. This batch bench is the reference ("--method reference") the fast benches (fast.py) are checked
+against, on the same explicit draws.
 """
 from __future__ import annotations
 
@@ -89,15 +91,32 @@ class Conditions:
         )
 
 
-SEED_SPACE = 999983  # a prime; ngspice prints '$&s' of integers above 999999 as 1.23457E+09, and setseed then
-# reads 1: every seed must stay below 1e6 (TOOLFLOW "Seeds"; a trap found while building this bench)
+SEED_SPACE = 999983  # ngspice prints '$&s' of integers above 999999 as 1.23457E+09, and setseed then reads 1:
+# every ngspice seed must stay below 1e6 (TOOLFLOW "Seeds"; a trap found while building this bench)
 
 
 def sample_seeds(seed: int, indices) -> list[int]:
-    """ngspice seed of each sample, a function of (seed, index) only: distinct for up to SEED_SPACE samples."""
+    """ngspice seeds for the kit's own draws (mc_source; the self-test and the kit-draw checks): numpy's
+    SeedSequence of --seed picks them without replacement from 1..SEED_SPACE, so they are distinct within a run
+    and unrelated between --seed values (the former 1 + (seed * 100003 + i) mod 999983 made --seed 21 sample k
+    the --seed 11 sample k + 47). ngspice's 20-bit seeds cannot promise that two runs share no seed; the cell
+    samples of `ipmarg mc` therefore draw their variables in numpy (tasks.draws), one stream per sample."""
     if seed < 0:
         raise IpmargError(f"--seed must be >= 0, got {seed}")
-    return [1 + (seed * 100003 + int(i)) % SEED_SPACE for i in indices]
+    indices = [int(i) for i in indices]
+    if not indices:
+        return []
+    n = max(indices) + 1
+    if n > SEED_SPACE:
+        raise IpmargError(f"at most {SEED_SPACE} kit-seeded samples per run")
+    rng = np.random.Generator(np.random.PCG64(np.random.SeedSequence(entropy=int(seed), spawn_key=(0x5EED,))))
+    pool, seen = [], set()
+    while len(pool) < n:     # the stream's values in order, repeats skipped: the first k are the same for any n
+        for v in rng.integers(1, SEED_SPACE + 1, size=1024).tolist():
+            if v not in seen:
+                seen.add(v)
+                pool.append(v)
+    return [pool[i] for i in indices]
 
 
 def _files(analyses) -> dict:

@@ -8,6 +8,7 @@ from ..cells import bit6t
 from ..errors import IpmargError
 from . import stats
 from .bench import FIGURES, STATE_MEANING, Conditions
+from . import tail
 from .tail import BETA_SKIP
 
 UNITS = {f: u for f, (_, u) in FIGURES.items()}
@@ -157,9 +158,16 @@ def tail_rows(f: str, res: list, bits: float, cond: Conditions, limit: Limit, se
                f"mean-shift IS: 95% CI {r.ci_low:.3g}..{r.ci_high:.3g}, {r.n_is} IS samples")
         d = (f"state {s} ({STATE_MEANING[f][s]}), limit {limit.value:g} {UNITS[f]}, {how}, "
              f"{r.sims_total} simulations, beta(FORM) {r.beta_form:.2f}, seed {seed}")
+        if r.regions:
+            d += "; further failure regions (beta, degrees from the first): " + ", ".join(
+                f"({b:.2f}, {a:.0f})" for b, a in r.regions)
+        if r.ess_warning:
+            d += "; WARNING " + r.ess_warning
         rows += [row(f"mc_{f}_pf_is", r.pf, "1", cond, f, d),
                  row(f"mc_{f}_pf_is_ci_high", r.ci_high, "1", cond, f, d),
-                 row(f"mc_{f}_eta_is", r.eta_equivalent, "1", cond, f, d)]
+                 row(f"mc_{f}_eta_is", r.eta_equivalent, "1", cond, f, d),
+                 row(f"mc_{f}_ess_is", r.ess, "1", cond, f, d),
+                 row(f"mc_{f}_regions_is", 1 + len(r.regions), "1", cond, f, d)]
     lam, y = stats.yield_of(res[0].pf, res[1].pf, bits)
     _, y_lo = stats.yield_of(res[0].ci_high, res[1].ci_high, bits)
     d = f"N={bits:.0f} bits, Eq. 5-6 from the IS Pf; yield at the upper CI of Pf: {y_lo:.5f}"
@@ -176,7 +184,16 @@ def tail_lines(f: str, res: list, bits: float, limit: Limit) -> list[str]:
             continue
         out.append(f"  {f} state {s}: Pf = {r.pf:.3g} (95% CI {r.ci_low:.3g}..{r.ci_high:.3g}), eta-equivalent "
                    f"{r.eta_equivalent:.2f}, FORM beta {r.beta_form:.2f} (Phi(-beta) {r.pf_form:.3g}), "
-                   f"{r.fails} failing of {r.n_is} IS samples")
+                   f"{r.fails} failing of {r.n_is} IS samples, effective sample size {r.ess:.0f}")
+        if r.ess_warning:
+            out.append(f"  WARNING {f} state {s}: {r.ess_warning}")
+        if r.regions:
+            out.append(f"  {f} state {s}: {len(r.regions)} further failure region(s) found by the restarted "
+                       "design-point search (beta, angle to the first): "
+                       + ", ".join(f"{b:.2f} at {a:.0f} deg" for b, a in r.regions) + "; sampled as well")
+        elif not r.form_only:
+            out.append(f"  {f} state {s}: one failure region (the design-point search restarted from "
+                       f"{tail.STARTS - 1} other directions came back to it or found none closer)")
     lam, y = stats.yield_of(res[0].pf, res[1].pf, bits)
     r = res[0]
     pf = max(x.pf for x in res)

@@ -92,12 +92,16 @@ def ratio_band(n: int, conf: float = 0.999) -> tuple[float, float]:
 
 
 def build_job(params: bit6t.Bit6tParams, corner: str, temp_c: float, seed: int, n: int,
-              mos_lib: str | None = None) -> spice.Job:
-    """mos_lib overrides the library line (tests use it to plant 'mismatch off')."""
+              mos_lib: str | None = None, indices=None) -> spice.Job:
+    """mos_lib overrides the library line (tests use it to plant 'mismatch off'); indices: a part of the n
+    draws (every draw has its own kit seed, so parts run in parallel and pool into the same n draws)."""
+    seeds = sample_seeds(seed + SEED_OFFSET, range(n))
+    if indices is not None:
+        seeds = [seeds[i] for i in indices]
     deck = spice.render(
         "mc_pairs.cir.j2", corner=corner, temp_c=temp_c, vdd=pdk.VDD_NOMINAL, i_per_square=I_PER_SQUARE,
         mos_lib=mos_lib or pdk.mos_lib_line(corner, mismatch=True), pairs=pairs_of(params),
-        seeds=sample_seeds(seed + SEED_OFFSET, range(n)), outfile="pairs.txt")
+        seeds=seeds, outfile="pairs.txt")
     return spice.Job(f"mc_selftest_{corner}_{temp_c:g}C", deck, ["pairs.txt"])
 
 
@@ -116,6 +120,26 @@ def run(params: bit6t.Bit6tParams, corner: str, temp_c: float, seed: int, n: int
         mos_lib: str | None = None) -> list[PairResult]:
     job = build_job(params, corner, temp_c, seed, n, mos_lib)
     return analyse(spice.run_job(job)["pairs.txt"], params)
+
+
+def run_part(params, corner, temp_c, seed, n, indices, mos_lib=None) -> dict:
+    """The pair table of a part of the n draws (a job for cluster.Runner)."""
+    return spice.run_job(build_job(params, corner, temp_c, seed, n, mos_lib, indices))["pairs.txt"]
+
+
+def submit(runner, params, corner, temp_c, seed, n: int = SELFTEST_SAMPLES, parts: int | None = None) -> list:
+    """The self-test as `parts` jobs on the runner, at low priority (the samples first: the self-test only has
+    to be done before anything is reported); `collect` pools and analyses them."""
+    parts = max(1, min(parts or runner.workers, 6))
+    size = -(-n // parts)
+    return [runner.submit(run_part, params, corner, temp_c, seed, n, list(range(i, min(n, i + size))),
+                          label="self-test", priority=-10) for i in range(0, n, size)]
+
+
+def collect(runner, futs, params) -> list[PairResult]:
+    tables = runner.gather(futs, "self-test", progress=False, on_result=lambda i, r: None)
+    pooled = {k: np.concatenate([t[k] for t in tables]) for k in tables[0]}
+    return analyse(pooled, params)
 
 
 def require(results: list[PairResult]) -> None:

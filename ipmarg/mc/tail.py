@@ -9,9 +9,13 @@ Plain Monte Carlo needs about 100/Pf samples for a 10 % relative error: 1e11 at 
    Pf = mean(1[g(z) < 0] w) is unbiased for any proposal. With the FORM hyperplane as a control variate (its Pf
    is Phi(-beta) exactly), Pf = Phi(-beta) + mean(w (1[g < 0] - 1[u.z > beta])), still unbiased, and far less
    noisy when the limit surface is nearly flat near z*. The 95 % confidence interval is the normal interval of
-   the sample mean. Sampling stops when its half width is below the target relative error or at the limit.
+   the sample mean. Sampling stops when its half width is below the target relative error and the effective
+   sample size of every state's failing weights, (sum w)^2 / sum w^2, is at least ESS_MIN = 200; or at the limit
+   (then the result carries a warning).
+3. The design-point search is restarted from further directions (multi_start); a second failure region it finds
+   is reported and joins the mixture.
 
-`evaluate(z) -> array (n, states)` is any function of standard normals: the circuit (bench.run_explicit) or, for
+`evaluate(z) -> array (n, states)` is any function of standard normals: the circuit (ipmarg.mc.tasks.run) or, for
 tests, an analytic limit-state function with a known answer.
 """
 from __future__ import annotations
@@ -26,6 +30,10 @@ from scipy import special
 from ..errors import IpmargError
 
 Z95 = 1.959963984540054
+ESS_MIN = 200      # effective sample size below which an estimate is flagged (issue 13)
+STARTS = 4         # design-point searches: from the origin and from STARTS - 1 other directions
+REGION_ANGLE = 30.0   # design points further apart than this (degrees) are different failure regions
+REGION_BETA = 1.5     # ... that count when their beta is within this of the smallest (Phi ratio < ~e^-(b dbeta))
 BETA_SKIP = 10.0  # Phi(-10) = 7.6e-24 per state: lambda < 1e-15 for any array below 1e8 bits; beyond it the
 # sampled estimate rests on a few enormous weights (seen at 17.6 sigma: a 95 % interval of 0..1.7e-61 around FORM 8.6e-70)
 
@@ -52,6 +60,17 @@ class TailResult:
     pf_form: float                # Phi(-beta) of the design point (first-order estimate)
     pf_plain_is: float = math.nan  # the same samples without the control variate
     form_only: bool = False        # design point beyond BETA_SKIP: Phi(-beta) reported, not sampled
+    regions: list = field(default_factory=list)   # (beta, angle to the first design point in degrees) of every
+    # further failure region the multi-start search found (they join the importance-sampling mixture)
+
+    @property
+    def ess_warning(self) -> str:
+        """A warning when the effective sample size of the failing weights is below ESS_MIN (the interval then
+        rests on a few large weights and may be too narrow)."""
+        if self.form_only or self.ess >= ESS_MIN:
+            return ""
+        return (f"effective sample size {self.ess:.0f} < {ESS_MIN}: the interval rests on few weights; "
+                f"raise --is-max or check the design point")
 
     @property
     def rel_halfwidth(self) -> float:
@@ -134,7 +153,8 @@ def design_point(g: LimitState, dim: int, state: int = 0, h: float = 1.0, iters:
 
 
 def importance_sample(g: LimitState, shifts: list[np.ndarray], rng: np.random.Generator, batch: int = 200,
-                      n_max: int = 2000, rel_target: float = 0.2, n_min: int = 200, control: bool = True):
+                      n_max: int = 2000, rel_target: float = 0.2, n_min: int = 200, control: bool = True,
+                      owners: list[int] | None = None, states: int | None = None):
     """Mixture mean-shift IS, one mixture component per state (its design point). Returns (per-state estimates
     (pf, ci_low, ci_high, rel, fails, ess), info).
 
@@ -143,28 +163,31 @@ def importance_sample(g: LimitState, shifts: list[np.ndarray], rng: np.random.Ge
     surface; where the limit is nearly flat the two indicators agree on most samples and the variance collapses.
     It is used once at least MIN_DISAGREE samples fall between surface and plane, the plain estimate before."""
     S = np.array(shifts)
-    k, dim = S.shape
-    betas = np.linalg.norm(S, axis=1)
-    U = S / betas[:, None]
+    m, dim = S.shape
+    k = states if states is not None else m           # states estimated; shifts beyond them are extra regions
+    owners = owners if owners is not None else list(range(m))
+    betas = np.linalg.norm(S[:k], axis=1)
+    U = S[:k] / betas[:, None]
     base = np.array([_phi_tail(b) for b in betas]) if control else np.zeros(k)
     ws, fs, ls = [], [], []
     n = 0
     start = g.sims
     while True:
-        m = min(batch, n_max - n)
-        comp = rng.integers(0, k, m)
-        z = S[comp] + rng.standard_normal((m, dim))
+        mm = min(batch, n_max - n)
+        comp = rng.integers(0, m, mm)
+        z = S[comp] + rng.standard_normal((mm, dim))
         # w = phi(z) / mean_j phi(z - s_j) = 1 / mean_j exp(z.s_j - |s_j|^2/2)
         expo = z @ S.T - 0.5 * np.sum(S * S, axis=1)
         mx = expo.max(axis=1, keepdims=True)
         ws.append(1.0 / (np.exp(mx[:, 0]) * np.mean(np.exp(expo - mx), axis=1)))
         fs.append(g(z)[:, :k] < 0)
-        ls.append((z @ U.T > betas) if control else np.zeros((m, k), bool))
-        n += m
+        ls.append((z @ U.T > betas) if control else np.zeros((mm, k), bool))
+        n += mm
         W, F, L = np.concatenate(ws), np.concatenate(fs), np.concatenate(ls)
         est = [_choose(F[:, s], L[:, s], W, base[s]) for s in range(k)]
         worst = max(e[3] for e in est)
-        if n >= n_max or (n >= n_min and worst <= rel_target):
+        ess = min(e[5] for e in est)
+        if n >= n_max or (n >= n_min and worst <= rel_target and ess >= ESS_MIN):
             break
     return est, dict(n=n, sims=g.sims - start, plain=[_estimate(F[:, s], np.zeros(n, bool), W, 0.0)[0]
                                                       for s in range(k)])
@@ -192,28 +215,77 @@ def _estimate(fail: np.ndarray, lin: np.ndarray, w: np.ndarray, base: float):
     return pf, max(pf - Z95 * se, 0.0), pf + Z95 * se, rel, int(fail.sum()), ess
 
 
+def multi_start(g: LimitState, dim: int, first: DesignPoint, state: int = 0, starts: int = STARTS, h: float = 1.0,
+                seed: int = 0) -> list[DesignPoint]:
+    """Further design-point searches of one state, started at the first point's distance along STARTS - 1 other
+    directions (random, orthogonal to the first point, seeded): a second failure region shows as a converged
+    point (on the limit) at an angle to the first. Returns the distinct further regions that matter (angle >
+    REGION_ANGLE, beta within REGION_BETA of the first)."""
+    if starts <= 1 or not np.isfinite(first.beta) or first.beta > BETA_SKIP:
+        return []
+    rng = np.random.default_rng(np.random.SeedSequence([seed, 0x3D, state]))
+    u0 = first.z / first.beta
+    found = []
+    for _ in range(starts - 1):
+        v = rng.standard_normal(dim)
+        v -= (v @ u0) * u0
+        v /= np.linalg.norm(v)
+        try:
+            dp = design_point(g, dim, state=state, h=h, z0=first.beta * v)
+        except IpmargError:
+            continue
+        if not np.isfinite(dp.beta) or dp.beta > BETA_SKIP or dp.beta > first.beta + REGION_BETA:
+            continue
+        gz = g(dp.z)[0, state]
+        if not np.isfinite(gz) or abs(gz) > 0.05 * max(abs(first.g0), 1e-12):
+            continue          # did not reach the limit: no region there
+        ang = _angle(dp.z, first.z)
+        if ang > REGION_ANGLE and all(_angle(dp.z, f.z) > REGION_ANGLE for f in found):
+            found.append(dp)
+    return found
+
+
+def _angle(a: np.ndarray, b: np.ndarray) -> float:
+    c = float(a @ b / (np.linalg.norm(a) * np.linalg.norm(b)))
+    return math.degrees(math.acos(max(-1.0, min(1.0, c))))
+
+
 def estimate(evaluate: Callable[[np.ndarray], np.ndarray], dim: int, limit: float, fails_low: bool = True,
              mirror: np.ndarray | None = None, states: int = 2, seed: int = 0, n_max: int = 2000,
-             rel_target: float = 0.2, batch: int = 200, h: float = 1.0, control: bool = True) -> list[TailResult]:
+             rel_target: float = 0.2, batch: int = 200, h: float = 1.0, control: bool = True,
+             starts: int = STARTS) -> list[TailResult]:
     """Pf per state at the limit. With `mirror` (an index permutation mapping state 0 onto state 1) the state-1
-    design point is the mirror of state 0's and costs no search; otherwise each state gets its own search."""
+    design point is the mirror of state 0's and costs no search; otherwise each state gets its own search.
+    The design-point search is restarted from `starts` - 1 further directions; further failure regions it finds
+    are reported (TailResult.regions) and join the importance-sampling mixture (one shift per region, so the
+    estimate counts them). The control variate uses the first design point's plane of each state."""
     g = LimitState(evaluate, limit, fails_low)
     dps = [design_point(g, dim, state=0, h=h)]
+    extra = [multi_start(g, dim, dps[0], 0, starts, h, seed)]
     for s in range(1, states):
         if mirror is not None:
             z1 = dps[0].z[mirror]
             dps.append(DesignPoint(z1, dps[0].beta, dps[0].g0, 0))
+            extra.append([DesignPoint(d.z[mirror], d.beta, d.g0, 0) for d in extra[0]])
         else:
             dps.append(design_point(g, dim, state=s, h=h))
+            extra.append(multi_start(g, dim, dps[s], s, starts, h, seed))
+    regions = [[(d.beta, _angle(d.z, dps[s].z)) for d in extra[s]] for s in range(states)]
     if min(d.beta for d in dps) > BETA_SKIP:
         return [TailResult(_phi_tail(d.beta), _phi_tail(d.beta), _phi_tail(d.beta), 0, g.sims, 0, 0.0, d.beta,
-                           _phi_tail(d.beta), form_only=True) for d in dps]
+                           _phi_tail(d.beta), form_only=True, regions=regions[s]) for s, d in enumerate(dps)]
     rng = np.random.default_rng(np.random.SeedSequence([seed, 0x15]))
-    est, info = importance_sample(g, [d.z for d in dps], rng, batch=batch, n_max=n_max, rel_target=rel_target,
-                                  control=control)
+    shifts = [d.z for d in dps]
+    owners = list(range(states))
+    for s in range(states):
+        for d in extra[s]:
+            shifts.append(d.z)
+            owners.append(s)
+    est, info = importance_sample(g, shifts, rng, batch=batch, n_max=n_max, rel_target=rel_target,
+                                  control=control, owners=owners, states=states)
     out = []
     for s in range(states):
         pf, lo, hi, _, fails, ess = est[s]
         out.append(TailResult(pf, lo, hi, info["n"], g.sims, fails, ess, dps[s].beta, _phi_tail(dps[s].beta),
-                              info["plain"][s]))
+                              info["plain"][s], regions=regions[s]))
     return out

@@ -1,13 +1,16 @@
-"""Real-circuit check of the tail estimator against brute force, where brute force can reach.
+"""`make mc-validate`: the importance-sampling tail estimator checked against plain Monte Carlo where plain Monte
+Carlo reaches: read SNM and write margin at one corner, limits at mean - 3 sigma and mean - 4 sigma.
 
-  python -m ipmarg.mc.validate --figure read_snm --runs 10000 --seed 11 --out build
+  python -m ipmarg.mc.validate --runs 100000 --seed 11 --figures read_snm,wl_write_margin --k-sigma 3,4 --out build
 
-Brute force: `runs` plain Monte Carlo samples with the kit's own mismatch draws (mc_source per sample). The limit
-is put at mean - 3 sigma of the brute-force fit (about 1.3e-3 per state, 13 failures per state in 1e4 samples).
-Tail estimator: mean-shift importance sampling with explicit draws on the nominal library (tail.py) at the same
-limit. Agreement: |Pf_IS - Pf_BF| within the combined 95 % interval, 1.96 sqrt(se_IS^2 + se_BF^2), per state.
-Writes <out>/mc_validate/results.csv (rows mc_validate_*) and prints one line per state and PASS/FAIL; exit 1 on
-disagreement.
+1. Plain Monte Carlo: `runs` samples (per-sample draws of --seed, the fast benches, both figures in one pass).
+2. Limits: mean - k sigma of the Gaussian fit of the plain samples (both states pooled), for each k.
+3. At each limit and state: plain MC failures k/n (95 % Wilson interval) against the tail estimator (mean-shift
+   importance sampling, explicit draws, same benches, design-point search restarted from several directions,
+   effective sample size with a warning below 200). Agreement: |Pf_IS - Pf_MC| within the combined 95 %
+   interval, 1.96 sqrt(se_IS^2 + se_MC^2).
+Writes <out>/mc_validate/results.csv (rows mc_validate_*), validation.md (the table) and the plain samples
+(samples_<condition>.csv, reused with --reuse); prints the table and PASS/FAIL; exit 1 on disagreement.
 """
 from __future__ import annotations
 
@@ -24,9 +27,11 @@ from .. import atomic, pdk, results, spice
 from ..cells import bit6t
 from ..characterize import CellView
 from ..errors import IpmargError
-from . import bench, report, stats, tail
+from . import bench, cluster, report, stats, tail, tasks
 from .tail import Z95
 from .variables import Space
+
+FIGS = ("read_snm", "wl_write_margin")
 
 
 def wilson(k: int, n: int) -> tuple[float, float]:
@@ -45,89 +50,119 @@ def agree(pf_a: float, se_a: float, pf_b: float, se_b: float) -> tuple[bool, flo
     return abs(z) <= Z95, z
 
 
-def run(figure: str, runs: int, seed: int, out: Path, corner: str = "tt", temp_c: float = 27.0, vdd: float = 0.9,
-        k_sigma: float = 3.0, workers: int | None = None, is_max: int = 4000, is_rel: float = 0.15,
-        reuse: bool = False) -> bool:
-    if figure not in bench.FIGURES or figure in report.CELL_LEVEL:
-        raise IpmargError(f"validate: figure must be one of hold_snm, read_snm, wl_write_margin, iread")
+def plain_samples(runner, cell, cond, space, figures, runs, seed, cache: Path, reuse: bool):
+    cols = {f: [f"{f}_{s}_{report.UNITS[f].lower()}" for s in (0, 1)] for f in figures}
+    if reuse and cache.is_file():
+        df = pd.read_csv(cache)
+        if len(df) >= runs and all(c in df for cc in cols.values() for c in cc):
+            spice.progress(f"plain MC: {runs} samples reused from {cache}")
+            df = df.iloc[:runs]
+            return {f: df[cols[f]].to_numpy() for f in figures}, None, 0.0
+    t0 = time.monotonic()
+    analyses = [bench.FIGURES[f][0] for f in figures]
+    smps, info = tasks.run(runner, cell, [cond], space, analyses, seed=seed, indices=range(runs), tag="plain MC")
+    dt = time.monotonic() - t0
+    atomic.write_csv(cache, bench.samples_table(smps[0]))
+    spice.progress(f"plain MC: {runs} samples in {dt:.0f} s ({runs / dt:.1f} samples/s)")
+    return {f: smps[0].figures[f] for f in figures}, info["preds"][0], dt
+
+
+def run(figures, runs: int, seed: int, out: Path, corner: str = "tt", temp_c: float = 27.0, vdd: float = 0.9,
+        ks=(3.0, 4.0), workers: int | None = None, scheduler: str | None = None, is_max: int = 4000,
+        is_rel: float = 0.15, reuse: bool = False) -> bool:
+    for f in figures:
+        if f not in bench.FIGURES or f in report.CELL_LEVEL:
+            raise IpmargError("validate: figures must be among hold_snm, read_snm, wl_write_margin, iread")
     params = bit6t.default_params()
     cell, space = CellView.schematic(params), Space.of(params)
     cond = bench.Conditions(corner, temp_c, vdd).check()
-    workers = workers or spice.default_workers()
-    analysis = bench.FIGURES[figure][0]
-    t0 = time.monotonic()
-    cache = Path(out) / "mc_validate" / f"bf_{figure}_{cond.label}_n{runs}_seed{seed}.csv"
-    cols = [f"{figure}_{s}_{report.UNITS[figure].lower()}" for s in (0, 1)]
-    if reuse and cache.is_file():
-        m = pd.read_csv(cache)[cols].to_numpy()
-        spice.progress(f"brute force: {runs} samples reused from {cache}")
-    else:
-        bf = bench.run_kit(cell, cond, space, seed, range(runs), [analysis], workers, chunk=200, tag="bf")
-        atomic.write_csv(cache, bench.samples_table(bf))
-        m = bf.figures[figure]
-    t_bf = time.monotonic() - t0
-    fit = stats.fit(m[:, 0], 0.0)  # (Shapiro-Wilk's p is approximate above 5000 samples; only mean/sigma used)
-    limit = fit.mean - k_sigma * fit.sigma
-    spice.progress(f"brute force: {runs} samples in {t_bf:.0f} s; limit = mean {fit.mean:.2f} - {k_sigma:g} x sigma "
-                   f"{fit.sigma:.3f} = {limit:.2f} {report.UNITS[figure]}")
+    folder = Path(out) / "mc_validate"
+    cache = folder / f"samples_{cond.label}_n{runs}_seed{seed}.csv"
+    rows, lines, ok_all = [], [], True
+    with cluster.Runner(workers, scheduler, warm=tasks.warm) as runner:
+        spice.progress(f"mc-validate: {runs} plain samples of {', '.join(figures)} at {bench.describe_conditions(cond)}"
+                       f"; {runner.kind}")
+        plain, pred, t_plain = plain_samples(runner, cell, cond, space, figures, runs, seed, cache, reuse)
+        for f in figures:
+            m = plain[f]
+            fit = stats.fit(m.ravel(), 0.0)    # both states pooled (symmetric cell); only mean and sigma used
+            analysis = bench.FIGURES[f][0]
 
-    def evaluate(z):
-        s = bench.run_explicit(cell, cond, space, z, [analysis], workers, chunk=max(5, math.ceil(len(z) / workers)),
-                               tag=f"is_{figure}")
-        return s.figures[figure]
+            def evaluate(z, _a=analysis, _f=f):
+                smp, _ = tasks.run(runner, cell, [cond], space, [_a], z=z, preds=[pred] if pred else None,
+                                   tag=f"is_{_f}")
+                return smp[0].figures[_f]
 
-    t1 = time.monotonic()
-    res = tail.estimate(evaluate, space.dim, limit, True, mirror=space.mirror(), states=2, seed=seed,
-                        n_max=is_max, rel_target=is_rel)
-    t_is = time.monotonic() - t1
-    rows, ok_all = [], True
-    for s in (0, 1):
-        k = int(np.sum(m[:, s] < limit))
-        pf_bf = k / runs
-        se_bf = math.sqrt(max(pf_bf * (1 - pf_bf), 1.0 / runs) / runs)
-        lo_bf, hi_bf = wilson(k, runs)
-        r = res[s]
-        se_is = (r.ci_high - r.pf) / Z95
-        ok, z = agree(r.pf, se_is, pf_bf, se_bf)
-        ok_all &= ok
-        line = (f"{figure} state {s} at {limit:.2f} {report.UNITS[figure]}: brute force {k}/{runs} = {pf_bf:.3g} "
-                f"(95% {lo_bf:.3g}..{hi_bf:.3g}); IS {r.pf:.3g} (95% {r.ci_low:.3g}..{r.ci_high:.3g}), "
-                f"Gaussian fit {stats.pf_of_eta(k_sigma):.3g}; difference {z:+.2f} combined sigma: "
-                f"{'agree' if ok else 'DISAGREE'}")
-        print(line, flush=True)
-        base = dict(unit="1", corner=corner, temp_c=temp_c, vdd_v=vdd, view="pre", bench="mc_validate",
-                    assist="none", bias_v=0.0, detail=line)
-        rows += [dict(base, figure=f"mc_validate_{figure}_pf_bf", value=pf_bf),
-                 dict(base, figure=f"mc_validate_{figure}_pf_is", value=r.pf),
-                 dict(base, figure=f"mc_validate_{figure}_z", value=z)]
-    sims_is = res[0].sims_total
-    print(f"simulations: brute force {runs} ({t_bf:.0f} s), tail estimator {sims_is} ({t_is:.0f} s: "
-          f"{res[0].n_is} importance samples + design-point search)", flush=True)
-    rows.append(dict(figure=f"mc_validate_{figure}_sims_is", value=sims_is, unit="1", corner=corner, temp_c=temp_c,
-                     vdd_v=vdd, view="pre", bench="mc_validate", assist="none", bias_v=0.0,
-                     detail=f"brute force {runs} samples"))
-    results.save(out, "mc_validate", rows, meta=dict(figure=figure, runs=runs, seed=seed, limit=limit,
-                                                      agree=bool(ok_all)))
-    print("PASS" if ok_all else "FAIL: the tail estimator disagrees with brute force")
+            for k in ks:
+                limit = fit.mean - k * fit.sigma
+                t1 = time.monotonic()
+                res = tail.estimate(evaluate, space.dim, limit, True, mirror=space.mirror(), states=2, seed=seed,
+                                    n_max=is_max, rel_target=is_rel)
+                t_is = time.monotonic() - t1
+                for s in (0, 1):
+                    n_f = int(np.sum(m[:, s] < limit))
+                    pf_bf = n_f / runs
+                    lo_bf, hi_bf = wilson(n_f, runs)
+                    se_bf = (hi_bf - lo_bf) / (2 * Z95)     # (Wilson: sound down to a handful of failures)
+                    r = res[s]
+                    se_is = (r.ci_high - r.pf) / Z95
+                    ok, z = agree(r.pf, se_is, pf_bf, se_bf)
+                    ok_all &= ok
+                    regions = (f"{1 + len(r.regions)} regions" if r.regions else "1 region")
+                    line = (f"| {f} | {s} | {k:g} | {limit:.2f} | {n_f}/{runs} = {pf_bf:.3g} ({lo_bf:.3g}..{hi_bf:.3g}) "
+                            f"| {r.pf:.3g} ({r.ci_low:.3g}..{r.ci_high:.3g}) | {stats.pf_of_eta(k):.3g} | {r.ess:.0f}"
+                            f"{' (LOW)' if r.ess_warning else ''} | {regions} | {r.sims_total} | {z:+.2f} "
+                            f"{'agree' if ok else 'DISAGREE'} |")
+                    lines.append(line)
+                    print(line, flush=True)
+                    if r.ess_warning:
+                        print(f"  WARNING {f} state {s} at {k:g} sigma: {r.ess_warning}", flush=True)
+                    base = dict(unit="1", corner=corner, temp_c=temp_c, vdd_v=vdd, view="pre", bench="mc_validate",
+                                assist="none", bias_v=float(k), detail=line)
+                    tag = f"{f}_{int(k)}sigma_s{s}"
+                    rows += [dict(base, figure=f"mc_validate_{tag}_pf_mc", value=pf_bf),
+                             dict(base, figure=f"mc_validate_{tag}_fails_mc", value=n_f),
+                             dict(base, figure=f"mc_validate_{tag}_pf_is", value=r.pf),
+                             dict(base, figure=f"mc_validate_{tag}_ess", value=r.ess),
+                             dict(base, figure=f"mc_validate_{tag}_regions", value=1 + len(r.regions)),
+                             dict(base, figure=f"mc_validate_{tag}_z", value=z)]
+                spice.progress(f"{f} at {k:g} sigma: tail estimator {res[0].sims_total} simulations in {t_is:.0f} s")
+    head = ("| figure | state | k | limit | plain MC failures (95 % Wilson) | tail estimator Pf (95 %) | Phi(-k) | "
+            "ESS | failure regions | IS simulations | difference (combined sigma) |\n"
+            "|---|---|---|---|---|---|---|---|---|---|---|")
+    table = head + "\n" + "\n".join(lines)
+    info = (f"\n\n{runs} plain samples (seed {seed}) at {bench.describe_conditions(cond)}"
+            + (f", {t_plain:.0f} s" if t_plain else " (reused)") + f"; {runner.kind}.\n")
+    atomic.write_text(folder / "validation.md", table + info)
+    results.save(Path(out), "mc_validate", rows, meta=dict(figures=list(figures), runs=runs, seed=seed,
+                                                           k_sigma=list(ks), agree=bool(ok_all),
+                                                           seconds_plain=round(t_plain, 1)))
+    print(table)
+    print("PASS" if ok_all else "FAIL: the tail estimator disagrees with plain Monte Carlo")
     return ok_all
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ipmarg.mc.validate", description=__doc__.splitlines()[0])
-    ap.add_argument("--figure", default="read_snm")
-    ap.add_argument("--runs", type=int, default=10000)
+    ap.add_argument("--figures", default=",".join(FIGS))
+    ap.add_argument("--runs", type=int, default=100000)
     ap.add_argument("--seed", type=int, default=11)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float, default=27.0)
     ap.add_argument("--vdd", type=float, default=0.9)
-    ap.add_argument("--k-sigma", type=float, default=3.0)
+    ap.add_argument("--k-sigma", default="3,4")
     ap.add_argument("--out", default="build")
     ap.add_argument("--jobs", type=int, default=None)
-    ap.add_argument("--reuse", action="store_true", help="reuse the brute-force samples of an earlier run")
+    ap.add_argument("--scheduler", default=None)
+    ap.add_argument("--is-max", type=int, default=4000)
+    ap.add_argument("--reuse", action="store_true", help="reuse the plain samples of an earlier run")
     a = ap.parse_args(argv)
     try:
         pdk.pdk_root()
-        ok = run(a.figure, a.runs, a.seed, Path(a.out), a.corner, a.temp, a.vdd, a.k_sigma, a.jobs, reuse=a.reuse)
+        ks = [float(k) for k in a.k_sigma.split(",")]
+        figs = [f.strip() for f in a.figures.split(",") if f.strip()]
+        ok = run(figs, a.runs, a.seed, Path(a.out), a.corner, a.temp, a.vdd, ks, a.jobs, a.scheduler,
+                 is_max=a.is_max, reuse=a.reuse)
     except IpmargError as exc:
         print(f"ipmarg mc validate: error: {exc}", file=sys.stderr)
         return exc.exit_code

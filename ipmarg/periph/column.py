@@ -224,8 +224,9 @@ class BenchContext:
 
 # The CI short form: tt/27, ss/125, ff/-40 (pdk.EXTREME_CORNERS) plus the corners where the periphery figures are
 # worst in the full matrix (docs/periphery.md): ss/-40 (slowest edges, largest negative level), sf/-40 (write
-# margin), ff/125 (smallest negative level).
-SHORT_PAIRS = {"tt": [27.0], "ss": [-40.0, 125.0], "ff": [-40.0, 125.0], "sf": [-40.0]}
+# margin), ff/125 (smallest negative level), and ff/27 (the retention row is specified at 27 C; its worst corner is
+# ff). Every condition `ipmarg check --short` asks of a periphery row is here (tests/test_00_spec.py).
+SHORT_PAIRS = {"tt": [27.0], "ss": [-40.0, 125.0], "ff": [-40.0, 27.0, 125.0], "sf": [-40.0]}
 
 
 def spec_limits(row_id: str, spec_path: Path | None = None) -> tuple:

@@ -45,7 +45,7 @@ def column_netlist(ctx: BenchContext) -> tuple[str, str, str]:
     for i in range(N_ROWS):
         one, zero = ("s1", "s0") if i % 2 == 0 else ("s0", "s1")
         lines += [f"Sq{i} q_{i} {one} setctl 0 swset", f"Sqb{i} qb_{i} {zero} setctl 0 swset"]
-    lines.append(v.cells[CELL].inst("pre", dict(BL="bl_0", BLB="blb_0", PCB="pcb", VDD="vdd")))
+    lines.append(v.cells[CELL].inst("pre", dict(BL="bl_0", BLB="blb_0", PCB="pcb", VDD="vdd", VDDC="vdd")))
     lines.append(v.cells["write_driver"].inst("wd", dict(BL="bl_0", BLB="blb_0", D="d", DB="db", WE="we", BOOST="boost",
                                                         NBL="nbl", KICK="kick", VDD="vdd", VSS="vss")))
     return "\n".join(lines) + "\n", far_bl, far_blb

@@ -1,17 +1,22 @@
-"""Bench of the write driver with capacitive negative-BL boost (`ipmarg periph --cell write_driver`).
+"""Bench of the write driver with the negative-BL boost (`ipmarg periph --cell write_driver`).
 
-Method (docs/periphery.md, "Write driver"):
- 1. Transient, one ngspice process per (MOS corner, cap_cmim corner), every temperature and supply inside: a
-    column of 16 real cells with its wire RC, the precharge cell and the write driver at row 0. The far-end cell is
-    written with its word line at VDD - 250 mV (the write-margin limit, spec row write_margin_negbl), the unselected
-    cells holding the data that leaks into the boosted bitline. negbl_level_mv = the lowest voltage the written
-    bitline reaches at the far-end cell between the kick and the word line's fall. Whether the cell was written in
-    this transient is reported too (negbl_write_at_limit_ok, 1 or 0): a direct transient check of the same row.
- 2. DC: the WL-sweep write margin of the cell (ipmarg/measure/write_margin.py) with the written bitline held at the
-    level measured in step 1 for the same corner, temperature and supply, BL side and BLB side; the smaller is the
-    wl_write_margin_mv row with assist negbl_boost. The same sweep at 0 V (no boost) is reported in the detail.
-A WL sweep is a DC method; the boost is a transient. Holding the bitline at the measured level is what the cell
-would see if the boost lasted; the transient at the limit word line confirms the boost lasts long enough.
+Method (docs/periphery.md, "Write driver"): one ngspice process per (MOS corner, cap_cmim corner), every
+temperature and supply inside. A column of 16 real cells with its wire RC, the precharge cell and the write driver
+at row 0; BOOST comes from the drawn boost_timing cell (driven by the write enable, as the block's control drives
+it), which also drives the other 15 columns' write drivers. The far-end cell (row 15) is written, the 15 unselected
+cells hold the data that leaks into the boosted bitline. The word line is a pulse of the width the block uses
+(TIMING: WL_PULSE_NS) at a level vwl, the bench's only swept quantity. For each temperature, supply and side (BL
+written with D = 0, BLB with D = 1):
+  * a write at WL = VDD (the array's write) and one at WL = VDD - 250 mV (the write-margin row's limit):
+    negbl_level_mv = the lowest voltage of the written bitline at the far-end cell while the word line is high
+    (both writes are rows; the spec row's window holds for both); flags write_ok_nominal and
+    negbl_write_at_limit_ok (1 if the cell was written and stays written after the word line fell);
+  * wl_write_margin_mv (assist negbl_boost, the spec row write_margin_negbl) = VDD - the lowest WL level at
+    which the write completes (written, and still written 0.4 ns and 1.4 ns after the word line fell), found by
+    bisection inside ngspice (N_BISECT steps over WL_SPAN_V: resolution WL_SPAN_V / 2**N_BISECT).
+  * information: boost_delay_ps (WE 50 % -> BOOST 50 %), bl_at_kick_mv (far-end bitline when KICK crosses
+    VDD/2), write_bl_fall_ps, negbl_nbl_node_mv, and wl_write_margin_dc_peak_mv: the old DC figure, a WL sweep
+    with the bitline held at the peak level of the limit write (never the row: the boost decays, DC holds it).
 """
 from __future__ import annotations
 
@@ -26,31 +31,55 @@ from ..measure import write_margin
 from .column import CAP_CORNERS, BenchContext, column_lines, row, spec_limits, tfile, worst_text
 
 CELL = "write_driver"
+BOOST_CELL = "boost_timing"
 BENCH = "periph_write_driver"
 N_ROWS = 16
-WL_BELOW_VDD_V = 0.25     # the written cell's WL high level = VDD - 250 mV (limit of spec row write_margin_negbl)
+N_COLS = 16
+WL_BELOW_VDD_V = 0.25     # the limit write: WL at VDD - 250 mV (limit of spec row write_margin_negbl)
+WL_SPAN_V = 0.60          # bisection of the WL level over [VDD - 0.6 V, VDD]
+N_BISECT = 8              # 0.6 V / 2**8 = 2.3 mV resolution
+OK_FRAC = 0.8             # written: the written node below the other by more than 0.8 VDD
+C_LOAD_BL_F = 25e-15      # the other columns' bitlines, lumped, on the BOOST load drivers (their kick is not measured)
+FLAGS = ("write_ok_nominal", "negbl_write_at_limit_ok")
 
 
 @dataclass(frozen=True)
 class Timing:
-    """Write cycle of the bench (ns). The kick comes once the bitline is near 0 V at the slowest corner."""
+    """The write cycle (ns) at 0.9 V, as the block's control gives it (/work: docs/periphery.md "Timing contract").
+    WE rises at we_on; the word line rises 0.1 ns later and stays high WL_PULSE_NS; WE falls after the word line,
+    the precharge after WE. BOOST is not a bench source: boost_timing makes it from WE."""
 
-    edge: float = 0.03
+    edge: float = 0.05
+    wl_edge: float = 0.10
     set_end: float = 0.1
     pre_off: float = 0.3
     we_on: float = 0.4
     wl_on: float = 0.5
-    boost: float = 1.2
-    wl_off: float = 2.2
-    boost_off: float = 2.4
-    we_off: float = 2.4
-    pre_on: float = 2.6
-    stop: float = 3.4
+    wl_off: float = 2.7
+    we_off: float = 2.8
+    pre_on: float = 2.9
+    check_a: float = 3.1      # written here (0.4 ns after the WL fell) ...
+    check_b: float = 4.1      # ... and still here (1.4 ns after, precharge done)
+    stop: float = 4.15
     step: float = 0.002
-    max_step: float = 0.005
+    max_step: float = 0.01
+
+    @property
+    def level_from(self) -> float:
+        return self.we_on + 0.1
+
+    @property
+    def wl_pulse_ns(self) -> float:
+        return self.wl_off - self.wl_on
 
 
 TIMING = Timing()
+WL_PULSE_NS = TIMING.wl_pulse_ns
+
+SIDES = (  # side, data, selected cell's initial Q, unselected cells' Q (the state leaking into the boosted line), sign
+    ("bl", 0, 1, 1, 1),
+    ("blb", 1, 0, 0, -1),
+)
 
 
 def column_netlist(ctx: BenchContext) -> tuple[str, str, str]:
@@ -65,58 +94,64 @@ def column_netlist(ctx: BenchContext) -> tuple[str, str, str]:
         q, qb, s, sb = (("q_sel", "qb_sel", "sqs", "sqbs") if i == sel else (f"q_{i}", f"qb_{i}", "squ", "sqbu"))
         lines += [f"Sset{i} {q} {s} setctl 0 swset", f"Ssetb{i} {qb} {sb} setctl 0 swset"]
     lines.append("* periphery at row 0")
-    lines.append(v.cells["precharge"].inst("pre", dict(BL="bl_0", BLB="blb_0", PCB="pcb", VDD="vdd")))
+    lines.append(v.cells["precharge"].inst("pre", dict(BL="bl_0", BLB="blb_0", PCB="pcb", VDD="vdd", VDDC="vddc")))
     lines.append(v.cells[CELL].inst("wd", dict(BL="bl_0", BLB="blb_0", D="d", DB="db", WE="we", BOOST="boost", NBL="nbl",
                                                KICK="kick", VDD="vdd", VSS="vss")))
     return "\n".join(lines) + "\n", far_bl, far_blb
 
 
-SIDES = (  # side, data, selected cell's initial Q, unselected cells' Q (the state leaking into the boosted line)
-    ("bl", 0, 1, 1),
-    ("blb", 1, 0, 0),
-)
+def boost_lines(ctx: BenchContext) -> tuple[str, str]:
+    """The boost_timing instance (WE -> BOOST) and the other columns' write drivers loading BOOST."""
+    v = ctx.views
+    bt = v.cells[BOOST_CELL].inst("bt", dict(WE="we", NBLEN="nblen", BOOST="boost", VDD="vdd", VSS="vss"))
+    load = v.cells[CELL].inst("wdload", dict(BL="ld_bl", BLB="ld_blb", D="d", DB="db", WE="we", BOOST="boost",
+                                             NBL="ld_nbl", KICK="ld_kick", VDD="vdd", VSS="vss")) + f" m={N_COLS - 1}"
+    return bt, load
 
 
 def _tran_job(ctx: BenchContext, corner: str, cap_corner: str):
     col, far_bl, far_blb = column_netlist(ctx)
+    level_only = ctx.extra.get("level_only", set())
     runs = []
     for t, v in itertools.product(ctx.temps_for(corner), ctx.vdds):
-        for side, dat, qsel, qun in SIDES:
-            runs.append(dict(temp_c=t, vdd=v, vwl=v - WL_BELOW_VDD_V, side=side, dat=dat, qsel=qsel, qun=qun,
-                             file=tfile(f"wd_{side}", t, v)))
+        for side, dat, qsel, qun, sgn in SIDES:
+            runs.append(dict(idx=len(runs), temp_c=t, vdd=v, side=side, dat=dat, qsel=qsel, qun=qun, sgn=sgn,
+                             far=far_bl if side == "bl" else far_blb,
+                             bisect=(corner, float(t)) not in level_only))
+    bt, load = boost_lines(ctx)
+    out = "wd_res.txt"
     deck = spice.render("periph_write_driver.cir.j2", view=ctx.views.view, corner=corner, cap_corner=cap_corner,
-                        n_rows=N_ROWS, mos_lib=pdk.mos_lib_line(corner), cap_lib=pdk.cap_lib_line(cap_corner),
-                        t=asdict(TIMING), runs=runs, far_bl=far_bl, far_blb=far_blb)
-    cells = ctx.views.netlist_text(["precharge", CELL])
+                        n_rows=N_ROWS, n_load=N_COLS - 1, mos_lib=pdk.mos_lib_line(corner),
+                        cap_lib=pdk.cap_lib_line(cap_corner), t=dict(asdict(TIMING), level_from=TIMING.level_from),
+                        runs=runs, wl_below=WL_BELOW_VDD_V, wl_span=WL_SPAN_V, n_bisect=N_BISECT, ok_frac=OK_FRAC,
+                        boost_inst=bt, load_inst=load, c_load_bl=C_LOAD_BL_F, out=out)
+    cells = ctx.views.netlist_text(["precharge", CELL, BOOST_CELL])
     label = f"wd_{ctx.views.view}_{corner}_{cap_corner}"
-    return spice.Job(label, deck, [r["file"] for r in runs], extra_files={"cells.sp": cells, "column.sp": col}), runs
+    return spice.Job(label, deck, [out], extra_files={"cells.sp": cells, "column.sp": col}), runs
 
 
-def _analyse_tran(res: dict, r: dict) -> dict:
-    d = res[r["file"]]
-    tt = d["time"] * 1e9
-    side = r["side"]
-    line = d[f"v(bl_{N_ROWS})"] if side == "bl" else d[f"v(blb_{N_ROWS})"]
-    win = (tt >= TIMING.boost) & (tt <= TIMING.wl_off)
-    level = float(np.min(line[win]))
-    nbl = float(np.min(d["v(nbl)"][win]))
-    before = float(line[np.searchsorted(tt, TIMING.boost)])
-    end = np.searchsorted(tt, TIMING.pre_on)
-    q, qb = float(d["v(q_sel)"][end]), float(d["v(qb_sel)"][end])
-    written = (q < qb) if side == "bl" else (qb < q)
-    # bitline fall: WE at 50 % to the far-end bitline at 10 % of VDD
-    t_we = TIMING.we_on + TIMING.edge / 2
-    k = np.nonzero((tt > t_we) & (line <= 0.1 * r["vdd"]))[0]
-    fall_ps = 1e3 * (tt[k[0]] - t_we) if k.size else math.nan
-    return dict(level=level, nbl=nbl, before=before, written=bool(written), fall_ps=fall_ps)
+def _parse(res: dict, runs: list) -> dict:
+    """run index -> {'nominal': {...}, 'limit': {...}, 'lowest_ok_v': V or None}."""
+    d = res["wd_res.txt"]
+    out = {r["idx"]: {} for r in runs}
+    for i in range(len(d["run"])):
+        idx, kind = int(round(d["run"][i])), int(round(d["kind"][i]))
+        if kind == 2:
+            out[idx]["lowest_ok_v"] = float(d["vwl"][i])
+            out[idx]["highest_bad_v"] = float(d["ok"][i])      # the bisection's lo in the 'ok' column
+            continue
+        out[idx]["nominal" if kind == 0 else "limit"] = dict(
+            vwl=float(d["vwl"][i]), ok=bool(d["ok"][i] > 0.5), level=float(d["level"][i]), nbl=float(d["nbl"][i]),
+            tboost=float(d["tboost"][i]), blkick=float(d["blkick"][i]), dq=float(d["dq"][i]))
+    return out
 
 
 def _wm_job(ctx: BenchContext, corner: str, cap_corner: str, levels: dict):
+    """DC WL sweep with the bitline held at the limit write's peak level (information, not the row)."""
     runs = []
     for t, v in itertools.product(ctx.temps_for(corner), ctx.vdds):
-        for tag, lb, lbb in (("boost", levels[(t, v, "bl")], levels[(t, v, "blb")]), ("zero", 0.0, 0.0)):
-            runs.append(dict(temp_c=t, vdd=v, lvl_bl=lb, lvl_blb=lbb, wl_max=v + 0.4, tag=tag,
-                             file_q=tfile(f"wm_{tag}_q", t, v), file_qb=tfile(f"wm_{tag}_qb", t, v)))
+        runs.append(dict(temp_c=t, vdd=v, lvl_bl=levels[(t, v, "bl")], lvl_blb=levels[(t, v, "blb")], wl_max=v + 0.4,
+                         tag="boost", file_q=tfile("wm_q", t, v), file_qb=tfile("wm_qb", t, v)))
     bc = ctx.views.bitcell
     deck = spice.render("periph_write_driver_wm.cir.j2", view=ctx.views.view, corner=corner, cap_corner=cap_corner,
                         mos_lib=pdk.mos_lib_line(corner), runs=runs, wl_step=0.002,
@@ -133,48 +168,76 @@ def _wm(res: dict, r: dict):
     return min((wq, "write 0 into Q"), (wqb, "write 0 into QB"), key=lambda x: x[0].margin)
 
 
+def margin_of(p: dict, vdd: float) -> tuple[float, str]:
+    """Transient write margin (V) from one side's parsed runs, and a note. NaN when the nominal write fails."""
+    nom = p.get("nominal", {})
+    if not nom.get("ok", False):
+        return math.nan, "the write at WL = VDD fails"
+    lowest = p.get("lowest_ok_v")
+    if lowest is None:
+        return math.nan, "no bisection"
+    if lowest >= vdd - 1e-9:
+        return 0.0, "the bisection found no WL level below VDD that writes"
+    note = f"lowest WL that writes {1e3 * lowest:.1f} mV (resolution {1e3 * WL_SPAN_V / 2 ** N_BISECT:.1f} mV)"
+    if lowest <= vdd - WL_SPAN_V + WL_SPAN_V / 2 ** N_BISECT + 1e-9:
+        note += f"; at least {1e3 * WL_SPAN_V:.0f} mV (the span's end)"
+    return vdd - lowest, note
+
+
 def bench(ctx: BenchContext) -> list[dict]:
     view = ctx.views.view
     keys = list(itertools.product(ctx.corners, CAP_CORNERS))
     jobs, metas = zip(*[_tran_job(ctx, c, cc) for c, cc in keys])
     tran = spice.run_jobs(jobs, ctx.workers, keep_dir=ctx.keep_dir)
-    rows, levels_by_key, tr_by_key = [], {}, {}
+    rows, peak_levels = [], {}
     for (corner, cc), res, runs in zip(keys, tran, metas):
-        lv, trs = {}, {}
+        parsed = _parse(res, runs)
+        lv = {}
         for r in runs:
-            a = _analyse_tran(res, r)
-            lv[(r["temp_c"], r["vdd"], r["side"])] = a["level"]
-            trs[(r["temp_c"], r["vdd"], r["side"])] = a
+            p = parsed[r["idx"]]
+            t, v = r["temp_c"], r["vdd"]
             label = "BL" if r["side"] == "bl" else "BLB"
-            cond = (f"{label}, cap {cc}, far-end cell, WL at VDD-{1e3 * WL_BELOW_VDD_V:.0f} mV")
-            rows.append(row("negbl_level_mv", 1e3 * a["level"], "mV", corner, r["temp_c"], r["vdd"], cond, view, BENCH))
-            rows.append(row("negbl_nbl_node_mv", 1e3 * a["nbl"], "mV", corner, r["temp_c"], r["vdd"],
-                            f"NBL node, {label} write, cap {cc}", view, BENCH))
-            rows.append(row("negbl_write_at_limit_ok", 1.0 if a["written"] else 0.0, "1", corner, r["temp_c"], r["vdd"],
-                            f"transient write of the far-end cell through the boost, {cond}", view, BENCH))
-            rows.append(row("write_bl_fall_ps", a["fall_ps"], "ps", corner, r["temp_c"], r["vdd"],
-                            f"{label}: WE 50 % to far-end {label} at 10 % VDD, cap {cc}", view, BENCH))
-        levels_by_key[(corner, cc)] = lv
-        tr_by_key[(corner, cc)] = trs
-        worst = max(lv.values())
-        spice.progress(f"  {corner}/{cc}: negative-BL level {1e3 * min(lv.values()):.0f} .. {1e3 * worst:.0f} mV")
-    wjobs, wmetas = zip(*[_wm_job(ctx, c, cc, levels_by_key[(c, cc)]) for c, cc in keys])
+            for kind, wl_text in (("nominal", "WL = VDD"), ("limit", f"WL = VDD-{1e3 * WL_BELOW_VDD_V:.0f} mV")):
+                a = p[kind]
+                cond = f"{label}, cap {cc}, far-end cell, {wl_text}"
+                rows.append(row("negbl_level_mv", 1e3 * a["level"], "mV", corner, t, v, cond, view, BENCH))
+                rows.append(row("negbl_nbl_node_mv", 1e3 * a["nbl"], "mV", corner, t, v,
+                                f"NBL node, {label} write, cap {cc}, {wl_text}", view, BENCH))
+            nom, lim = p["nominal"], p["limit"]
+            rows.append(row("write_ok_nominal", 1.0 if nom["ok"] else 0.0, "1", corner, t, v,
+                            f"{label} write at WL = VDD written and kept after the WL fell, cap {cc}", view, BENCH))
+            rows.append(row("negbl_write_at_limit_ok", 1.0 if lim["ok"] else 0.0, "1", corner, t, v,
+                            f"{label} write at WL = VDD-{1e3 * WL_BELOW_VDD_V:.0f} mV written and kept, cap {cc}",
+                            view, BENCH))
+            rows.append(row("boost_delay_ps", 1e12 * (nom["tboost"] - 1e-9 * (TIMING.we_on + TIMING.edge / 2)), "ps",
+                            corner, t, v, f"WE 50 % to BOOST 50 % (boost_timing), cap {cc}", view, BENCH))
+            rows.append(row("bl_at_kick_mv", 1e3 * nom["blkick"], "mV", corner, t, v,
+                            f"far-end {label} when the kick starts (BOOST at 10 % VDD), cap {cc}", view, BENCH))
+            if r["bisect"]:
+                m, note = margin_of(p, v)
+                rows.append(row("wl_write_margin_mv", 1e3 * m, "mV", corner, t, v,
+                                f"transient, {label} written, cap {cc}, WL pulse {WL_PULSE_NS:g} ns; {note}",
+                                view, BENCH, assist="negbl_boost", bias_v=0.0))
+            lv[(t, v, r["side"])] = lim["level"]
+        peak_levels[(corner, cc)] = lv
+        spice.progress(f"  {corner}/{cc}: negative-BL level {1e3 * min(lv.values()):.0f} .. "
+                       f"{1e3 * max(lv.values()):.0f} mV (limit write)")
+    # information: the DC figure with the bitline held at the limit write's peak level
+    wjobs, wmetas = zip(*[_wm_job(ctx, c, cc, peak_levels[(c, cc)]) for c, cc in keys])
     wres = spice.run_jobs(wjobs, ctx.workers, keep_dir=ctx.keep_dir)
     for (corner, cc), res, runs in zip(keys, wres, wmetas):
-        by = {(r["temp_c"], r["vdd"], r["tag"]): _wm(res, r) for r in runs}
-        for t, v in itertools.product(ctx.temps_for(corner), ctx.vdds):
-            (w, which), (w0, _) = by[(t, v, "boost")], by[(t, v, "zero")]
-            lv = levels_by_key[(corner, cc)]
-            detail = (f"{which}; cap {cc}; BL {1e3 * lv[(t, v, 'bl')]:.0f} mV / BLB {1e3 * lv[(t, v, 'blb')]:.0f} mV "
-                      f"(measured boost levels); no boost {1e3 * w0.margin:.0f} mV" + ("" if w.flipped else " (no flip)"))
-            rows.append(row("wl_write_margin_mv", 1e3 * w.margin, "mV", corner, t, v, detail, view, BENCH,
-                            assist="negbl_boost", bias_v=0.0))
+        for r in runs:
+            w, which = _wm(res, r)
+            rows.append(row("wl_write_margin_dc_peak_mv", 1e3 * w.margin, "mV", corner, r["temp_c"], r["vdd"],
+                            f"information, not the row: DC WL sweep, {which}, bitline held at its peak "
+                            f"(BL {1e3 * r['lvl_bl']:.0f} / BLB {1e3 * r['lvl_blb']:.0f} mV), cap {cc}",
+                            view, BENCH, assist="negbl_boost_dc_peak", bias_v=0.0))
     return rows
 
 
 def verdict(rows: list) -> tuple[bool, str]:
-    """The negative-BL level inside the spec window (row negbl_level) and the write margin with the measured boost
-    above the spec limit (row write_margin_negbl), over every condition benched."""
+    """Every figure this bench judges: the negative-BL level inside the spec window (row negbl_level) for both
+    writes, the transient write margin above the spec limit (row write_margin_negbl), and every flag (FLAGS) 1."""
     lo, hi = spec_limits("negbl_level")
     wm_lo, _ = spec_limits("write_margin_negbl")
     vmin, cmin = worst_text(rows, "negbl_level_mv", min)
@@ -182,5 +245,17 @@ def verdict(rows: list) -> tuple[bool, str]:
     wm = [r for r in rows if r["figure"] == "wl_write_margin_mv" and r["assist"] == "negbl_boost"]
     wmin, cw = worst_text(wm, "wl_write_margin_mv", min)
     ok = (vmin >= lo) and (vmax <= hi) and (wmin >= wm_lo)
-    return ok, (f"negative-BL level {vmin:.0f} ({cmin}) .. {vmax:.0f} mV ({cmax}), window {lo:g}..{hi:g} mV; "
-                f"write margin with the boost >= {wmin:.0f} mV ({cw}), limit {wm_lo:g} mV")
+    text = (f"negative-BL level {vmin:.0f} ({cmin}) .. {vmax:.0f} mV ({cmax}), window {lo:g}..{hi:g} mV; "
+            f"transient write margin >= {wmin:.1f} mV ({cw}), limit {wm_lo:g} mV")
+    for flag in FLAGS:
+        sel = [r for r in rows if r["figure"] == flag]
+        bad = [r for r in sel if not r["value"] == 1.0]
+        if not sel:
+            ok, text = False, text + f"; {flag}: not measured"
+        elif bad:
+            ok = False
+            b = bad[0]
+            text += f"; {flag} = 0 at {len(bad)} of {len(sel)} ({b['corner']}/{b['temp_c']:g}C, {b['detail']})"
+        else:
+            text += f"; {flag} 1 at all {len(sel)}"
+    return ok, text

@@ -1,5 +1,6 @@
-"""KLayout DRC with the kit's full deck: the main rule tables and the extra deck (Gat.c, NW.c/d, pSD.i/j live only
-there), density off (it only applies to a finished, filled tile). The kit's run_drc.py merges both into
+"""KLayout DRC with the kit's full deck: the main rule tables, the extra deck (Gat.c, NW.c/d, pSD.i/j live only
+there) and the antenna deck (`--antenna`: Ant.a-f, gate-area ratios of poly, contact, each metal and via), density
+off (it only applies to a finished, filled tile). The kit's run_drc.py merges both into
 <run_dir>/*_full.lyrdb; the verdict and the per-rule counts are read from that database."""
 from __future__ import annotations
 
@@ -51,9 +52,12 @@ def deck() -> Path:
 _XY = re.compile(r"(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)")
 
 
-def read_lyrdb(path: Path, split_x: float | None = None) -> tuple[dict, dict]:
+def read_lyrdb(path: Path, split_x: float | None = None, bands: list | None = None) -> tuple[dict, dict]:
     """Per-rule marker counts from a KLayout report database; with split_x, also which side of x = split_x
-    (the lone cell left, the tile right) each marker lies on."""
+    (the lone cell left, the tile right) each marker lies on; with bands [(name, x0, x1), ...] (um), which band
+    (a cell placed side by side with others in one run) each marker's first point lies in ("?" outside all);
+    a band (name, x0, x1, zones) with zones [(x0, y0, x1, y1), ...] counts only the markers inside a zone, the
+    others go to "<name> (beyond its focus)"."""
     try:
         root = ET.parse(path).getroot()
     except (ET.ParseError, OSError) as exc:
@@ -69,21 +73,43 @@ def read_lyrdb(path: Path, split_x: float | None = None) -> tuple[dict, dict]:
             m = _XY.search(text)
             where = "?" if not m else ("cell" if float(m.group(1)) < split_x else "tile")
             regions[rule][where] += 1
+        elif bands:
+            text = " ".join(v.text or "" for v in it.iter("value"))
+            m = _XY.search(text)
+            x, y = (float(m.group(1)), float(m.group(2))) if m else (None, None)
+            where = "?"
+            for n, x0, x1, *zones in bands:
+                if x is not None and x0 <= x < x1:
+                    z = zones[0] if zones else None
+                    inside = not z or any(a <= x <= c and b <= y <= d for a, b, c, d in z)
+                    where = n if inside else f"{n} (beyond its focus)"
+                    break
+            regions[rule][where] += 1
     return dict(counts), {k: dict(v) for k, v in regions.items()}
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, split_x: float | None = None, jobs: int | None = None) -> DrcResult:
-    """The kit's full deck (main + extra rules, no density) on `top` in `gds`."""
+def rules_checked(path: Path) -> list[str]:
+    """Every rule (category) the report database lists, violated or not: shows which decks ran."""
+    try:
+        root = ET.parse(path).getroot()
+    except (ET.ParseError, OSError) as exc:
+        raise IpmargError(f"DRC report {path} unreadable: {exc}") from None
+    return sorted({(c.findtext("name") or "").strip().strip("'") for c in root.iter("category")} - {""})
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, split_x: float | None = None, jobs: int | None = None,
+            bands: list | None = None) -> DrcResult:
+    """The kit's full deck (main + extra + antenna rules, no density) on `top` in `gds`."""
     t = flow.Timer()
     jobs = jobs or max(1, min(4, len(os.sched_getaffinity(0)), int(os.environ.get("IPMARG_JOBS", "4"))))
     cmd = [sys.executable, deck(), f"--path={Path(gds).resolve()}", f"--topcell={top}",
-           f"--run_dir={Path(run_dir).resolve()}", "--no_density", f"--mp={jobs}"]
+           f"--run_dir={Path(run_dir).resolve()}", "--no_density", "--antenna", f"--mp={jobs}"]
     proc = flow.run_tool(cmd, run_dir, Path(run_dir) / "drc.log", what="KLayout DRC")
     dbs = sorted(Path(run_dir).glob("*_full.lyrdb"))
     if not dbs:
         tail = (proc.stdout + proc.stderr).strip().splitlines()[-3:]
         raise IpmargError(f"KLayout DRC produced no report (exit {proc.returncode}): {' | '.join(tail)}")
-    counts, regions = read_lyrdb(dbs[0], split_x)
+    counts, regions = read_lyrdb(dbs[0], split_x, bands)
     if proc.returncode not in (0, 1):  # run_drc.py: 0 clean, 1 violations; anything else is a crash
         raise IpmargError(f"KLayout DRC failed (exit {proc.returncode}); log {Path(run_dir) / 'drc.log'}")
     if proc.returncode == 1 and not counts:
@@ -110,17 +136,34 @@ def check_layout(ly: kdb.Layout, top: kdb.Cell, name: str, run_dir: Path,
 
 
 def drc_cell(name: str, out: Path) -> tuple[DrcResult, str]:
-    """`make drc CELL=name`: returns the result and its one-line verdict."""
+    """`make drc CELL=name`: the cell alone, its mirrored tile (DRC_TILE) and, for a cell the block places, the
+    cell among its real neighbours as the tiler places it (ipmarg.signoff.context), in one run of the kit's deck.
+    Returns the result and its one-line verdict (per-part marker counts when it fails)."""
+    from . import faults
     src = flow.CellSource.get(name)
-    ly, top = src.layout()
-    tile = getattr(src.mod, "DRC_TILE", None)
+    parts = faults.clean_parts(name)
+    cly, ctop = parts[0][2], parts[0][1]
+    ly, top, bands = faults.combined_layout(parts)
     d = flow.run_dir(out, name, "drc")
-    res = check_layout(ly, top, name, d, tile)
-    w, h = flow.save_area(out, src, ly, top)
-    scope = f"cell {w:g} x {h:g} um" + (f" + {tile[0]}x{tile[1]} mirrored tile" if tile else "")
-    if res.clean:
-        verdict = f"DRC {name}: PASS  0 errors ({scope}; kit deck main + extra rules, no density) [{res.seconds:.0f} s]"
+    gds = flow.write_gds(ly, top, d / f"{name}_drc.gds")
+    res = run_drc(gds, top.name, d, bands=bands)
+    w, h = flow.save_area(out, src, cly, ctop)
+    scope = "; ".join([f"cell {w:g} x {h:g} um"] + [p[3] if len(p) > 3 else p[0] for p in parts[1:]])
+    per_part = {b[0]: {r: reg[b[0]] for r, reg in res.regions.items() if reg.get(b[0])} for b in bands}
+    bad = {k: v for k, v in per_part.items() if v}
+    stray = {r: reg["?"] for r, reg in res.regions.items() if reg.get("?")}
+    if stray:
+        bad["?"] = stray
+    counted: dict = {}
+    for v in bad.values():
+        for r, k in v.items():
+            counted[r] = counted.get(r, 0) + k
+    res = DrcResult(counted, res.seconds, res.lyrdb, res.regions)   # the markers that count (focus applied)
+    if not bad:
+        verdict = (f"DRC {name}: PASS  0 errors ({scope}; kit deck main + extra + antenna rules, no density) "
+                   f"[{res.seconds:.0f} s]")
     else:
-        top_rules = ", ".join(f"{r} {n}" for r, n in sorted(res.counts.items(), key=lambda kv: -kv[1]))
-        verdict = f"DRC {name}: FAIL  {res.total} errors: {top_rules} ({scope}) report {res.lyrdb}"
+        n = sum(sum(v.values()) for v in bad.values())
+        where = "; ".join(f"{b}: " + ", ".join(f"{r} {k}" for r, k in sorted(v.items())) for b, v in bad.items())
+        verdict = f"DRC {name}: FAIL  {n} errors: {where} ({scope}) report {res.lyrdb}"
     return res, verdict

@@ -34,6 +34,30 @@ Worst value over −40/27/125 °C for each corner; supply as given.
 
 {% endfor %}
 
+{% if read_path is defined and read_path %}
+## Read yield: sense-amplifier offset against the BL swing at sense enable
+
+**{{ read_path.headline }}** (`{{ read_path.command }}`). {{ read_path.method }}
+
+| view | condition | BL swing at SE, Q=0 / Q=1 (mV, mean ± σ) | sense-amp offset in situ (mV, mean ± σ) | read yield (σ, per bit) | 256-bit tile (σ) |
+|---|---|---|---|---|---|
+{% for r in read_path.rows %}
+| {{ r.view }} | {{ r.condition }} | {{ r.swing }} | {{ r.offset }} | {{ r.z }} | {{ r.z_tile }} |
+{% endfor %}
+
+{% endif %}
+{% if next_release is defined and next_release %}
+## Next-release blocks (issue 14: docs/next_release.md, docs/cell_comparison.md)
+
+Worst value over the rows measured (post-layout where extracted); rerun with the command in the row.
+
+| block | figure | value | condition | view | rows | command |
+|---|---|---|---|---|---|---|
+{% for r in next_release %}
+| {{ r.block }} | {{ r.label }} | {{ r.value }} | {{ r.condition }} | {{ r.view }} | {{ r.n }} | `{{ r.command }}` |
+{% endfor %}
+
+{% endif %}
 {% if plots %}
 ## Plots
 {% for p in plots %}

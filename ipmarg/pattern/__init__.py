@@ -1,0 +1,1 @@
+"""The transistor-level pattern test (issue 11): pattern files, stimulus, bench, result reader, wake bisection."""

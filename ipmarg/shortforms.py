@@ -1,0 +1,139 @@
+"""The short form of every command a specification row names (spec/sg13g2_6t.yaml `command`), at the conditions
+`ipmarg check --short` asks for, into one results folder; then the single list of rows not yet met.
+
+`python -m ipmarg.shortforms --out build/ci` (`make short-forms`; `.ci/run` runs it after `make test` and prints
+the list at its end). Each step writes a log <out>/logs/<step>.log. A step whose own verdict fails goes on (its rows
+show in the list with their reason); a step that crashes (a Python traceback, or an exit code other than 0, 1, 4)
+is named in <out>/crashed.txt and makes the exit code 3. Exit 0 otherwise: the list is a report, the release gate
+(no release is cut while it holds a row), not a CI failure.
+
+The periphery benches run one cell at a time so that one cell's crash does not hide the others' rows; only those a
+spec row names (the others' short forms are in the test suite).
+"""
+from __future__ import annotations
+
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import atomic
+
+REPO = Path(__file__).resolve().parents[1]
+CONDITIONS = ["--corners", "tt,ss,ff,sf,fs", "--temp", "-40,27,125"]
+
+
+def spec_periph_cells(spec_path: Path | None = None) -> list[str]:
+    """The periphery cells whose bench a specification row names (`command: ipmarg periph --cell X`), in the
+    spec's order. The other periphery benches are not spec rows: their short forms run in the test suite
+    (tests/test_04_periph_*.py, each asserting its own verdict), not again here."""
+    from . import spec as specmod
+    sp = specmod.load(spec_path or REPO / "spec" / "sg13g2_6t.yaml")
+    cells = []
+    for r in sp.rows:
+        w = r.command.split()
+        if w[:2] == ["ipmarg", "periph"] and "--cell" in w:
+            c = w[w.index("--cell") + 1]
+            if c not in cells:
+                cells.append(c)
+    return cells
+
+
+def steps(out: str) -> list[tuple[str, list[str]]]:
+    """(step name, argv after `python -m`) in order. Pre-layout first, then the extraction and the cell-level rows
+    after it (the rows `ipmarg check --post-layout` holds)."""
+    ip = ["ipmarg.cli"]
+    periph = spec_periph_cells()
+    s = [("cell", ip + ["cell", "cells/bit6t.yaml", *CONDITIONS, "--vdd", "0.9,1.2", "--no-plots", "--out", out]),
+         ("sweep_vddc_raise", ip + ["sweep", "--assist", "vddc_raise", "--bias", "0:0.1:0.1", "--vdd", "0.9",
+                                    *CONDITIONS, "--no-plots", "--out", out]),
+         ("mc", ip + ["mc", "--runs", "40", "--seed", "11", "--no-plots", "--out", out])]
+    s += [(f"periph_{c}", ip + ["periph", "--cell", c, "--short", "--out", out]) for c in periph]
+    s += [("pex_bit6t", ["ipmarg.signoff", "pex", "--cell", "bit6t", "--no-benches", "--out", out]),
+          ("cell_post", ip + ["cell", "cells/bit6t.yaml", "--post-layout", *CONDITIONS, "--vdd", "0.9,1.2",
+                              "--no-plots", "--out", out]),
+          ("sweep_vddc_raise_post", ip + ["sweep", "--assist", "vddc_raise", "--bias", "0:0.1:0.1", "--vdd", "0.9",
+                                          *CONDITIONS, "--post-layout", "--no-plots", "--out", out])]
+    # the periphery benches that feed cell-level rows (write margin, negative-BL level, retention), extracted
+    s += [(f"periph_{c}_post", ip + ["periph", "--cell", c, "--short", "--post-layout", "--out", out])
+          for c in ("write_driver", "vddc_header") if c in periph]
+    return s
+
+
+def _status(out: Path) -> dict:
+    import json
+    f = out / "steps.json"
+    try:
+        return json.loads(f.read_text()) if f.is_file() else {}
+    except (OSError, ValueError):
+        return {}
+
+
+def run_steps(out: Path, only: list | None = None) -> list[str]:
+    """Run every step (or those in `only`); each step's exit and time go to <out>/steps.json (merged with earlier
+    runs into the same folder), the crashed ones to <out>/crashed.txt. Returns the crashed ones (one line each)."""
+    logs = out / "logs"
+    logs.mkdir(parents=True, exist_ok=True)
+    names = [n for n, _ in steps(str(out))]
+    if only:
+        unknown = [n for n in only if n not in names]
+        if unknown:
+            raise SystemExit(f"python -m ipmarg.shortforms: unknown step(s) {', '.join(unknown)}; see --list")
+    for name, argv in steps(str(out)):
+        if only and name not in only:
+            continue
+        t0 = time.monotonic()
+        log = logs / f"{name}.log"
+        with open(log, "w") as fh:
+            rc = subprocess.call([sys.executable, "-m", *argv], cwd=REPO, stdout=fh, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        crash = rc not in (0, 1, 4) or "Traceback (most recent call last)" in text
+        secs = time.monotonic() - t0
+        print(f"short-forms: {name:24s} exit {rc}{' CRASHED' if crash else ''} in {secs:5.0f} s"
+              f"  ({' '.join(argv[1:])})", flush=True)
+        last = [l for l in text.strip().splitlines() if l.strip()][-1:] or [""]
+        st = _status(out)
+        st[name] = dict(rc=rc, crashed=crash, seconds=round(secs, 1), last=last[0][:200])
+        atomic.write_json(out / "steps.json", st)
+    st = _status(out)
+    crashed = [f"{n}: exit {v['rc']}: {v['last'][:160]} (log {logs / (n + '.log')})" for n, v in st.items()
+               if v.get("crashed")]
+    atomic.write_text(out / "crashed.txt", "".join(c + "\n" for c in crashed))
+    return crashed
+
+
+def ensure(out: Path, name: str) -> Path:
+    """The results folder `out` holding step `name` run to its end (run now if it has not run there yet); a step
+    that crashed raises. For the tests: they read the short forms' rows instead of running the same bench again."""
+    out = Path(out)
+    if name not in _status(out):
+        run_steps(out, [name])
+    v = _status(out)[name]
+    if v.get("crashed"):
+        raise RuntimeError(f"short form {name} crashed (exit {v['rc']}): {v['last']} (log {out / 'logs' / (name + '.log')})")
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m ipmarg.shortforms", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--out", default="build/ci")
+    ap.add_argument("--only", default=None, help="comma list of step names (default all)")
+    ap.add_argument("--list", action="store_true", help="print the steps and exit")
+    args = ap.parse_args(argv)
+    out = Path(args.out)
+    if args.list:
+        for name, a in steps(str(out)):
+            print(f"{name:24s} python -m {' '.join(a)}")
+        return 0
+    t0 = time.monotonic()
+    crashed = run_steps(out, args.only.split(",") if args.only else None)
+    print(f"short-forms: done in {time.monotonic() - t0:.0f} s; results in {out}", flush=True)
+    if crashed:
+        print("short-forms: CRASHED steps:\n  " + "\n  ".join(crashed), flush=True)
+        return 3
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+# The transistor-level pattern test of the block (issue 11; docs/pattern.md). Outputs under $(BUILD)/pattern*/.
+#   make pattern          the brief's command on the extracted 8x8 block, with the behavioural Verilog beside it
+#   make pattern-wake     the spec row wake_time: 16x16, 5 corners x -40/27/125 C, schematic and extracted
+#   make pattern-march    March C- on the extracted 8x8 block at the CI corners
+#   make pattern-faults   the four planted faults of issue 11 (each must fail)
+#   make pattern-full     all of the above plus the 16x16 pattern over the full corner matrix, pre and post
+PATTERN_CORNERS ?= tt,ss,ff,sf,fs
+PATTERN_TEMPS ?= -40,27,125
+PATTERN_JOBS ?= 2
+
+.PHONY: pattern pattern-wake pattern-march pattern-faults pattern-full
+
+pattern: $(STAMP)
+	$(IPMARG) pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read --post-layout --verilog --out $(BUILD)
+
+pattern-wake: $(STAMP)
+	$(IPMARG) pattern --array 16x16 --cycles 32 --seq write,sleep,wake,read --wake --corners $(PATTERN_CORNERS) \
+	  --temp $(PATTERN_TEMPS) --jobs $(PATTERN_JOBS) --out $(BUILD)
+	$(IPMARG) pattern --array 16x16 --cycles 32 --seq write,sleep,wake,read --wake --corners $(PATTERN_CORNERS) \
+	  --temp $(PATTERN_TEMPS) --jobs $(PATTERN_JOBS) --post-layout --out $(BUILD)
+
+pattern-march: $(STAMP)
+	$(IPMARG) pattern --array 8x8 --seq write,read --data march --post-layout --corners tt,ss,ff \
+	  --temp 27 --jobs $(PATTERN_JOBS) --out $(BUILD)
+
+pattern-faults: $(STAMP)
+	for f in stuck_cell swap_decoder boost_open no_clamp; do \
+	  if $(IPMARG) pattern --array 8x8 --seq write,sleep,wake,read --data march --fault $$f --out $(BUILD) \
+	       --corners sf --temp -40 --no-plots; then echo "fault $$f NOT caught"; exit 1; else echo "fault $$f caught"; fi; \
+	done
+
+pattern-full: pattern pattern-wake pattern-march pattern-faults
+	$(IPMARG) pattern --array 16x16 --cycles 64 --seq write,sleep,wake,read,write,read --data checker \
+	  --corners $(PATTERN_CORNERS) --temp $(PATTERN_TEMPS) --vdd 1.2 --jobs $(PATTERN_JOBS) --verilog --out $(BUILD)
+	$(IPMARG) pattern --array 16x16 --cycles 64 --seq write,sleep,wake,read,write,read --data checker \
+	  --corners $(PATTERN_CORNERS) --temp $(PATTERN_TEMPS) --vdd 1.2 --jobs $(PATTERN_JOBS) --post-layout --out $(BUILD)

@@ -1,0 +1,58 @@
+"""Sign-off of the whole 16x16 block (`make drc lvs pex CELL=sram16x16`): the kit's full DRC deck with its extra,
+antenna and density rules on the filled block, flat LVS against the netlister's netlist, Magic R+C extraction --
+and the three block-level faults, each of which its check must catch.
+CI budget (2 cores): about 10 minutes, the full DRC run most of it."""
+import re
+
+import pytest
+
+from conftest import ROOT
+
+
+def _run(*args, timeout=3000):
+    import subprocess
+    import sys
+    return subprocess.run([sys.executable, "-m", "ipmarg.signoff", *args], cwd=ROOT, capture_output=True, text=True,
+                          timeout=timeout)
+
+
+@pytest.fixture(scope="module")
+def out(tmp_path_factory):
+    return tmp_path_factory.mktemp("block")
+
+
+def test_drc_full_deck_density_clean(out):
+    r = _run("drc", "--cell", "sram16x16", "--out", str(out))
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "PASS  0 errors" in r.stdout and "density" in r.stdout and "antenna" in r.stdout
+
+
+def test_lvs_flat_clean(out):
+    r = _run("lvs", "--cell", "sram16x16", "--out", str(out))
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "circuits match uniquely" in r.stdout and "no black box" in r.stdout
+    report = (out / "signoff" / "sram16x16" / "lvs" / "sram16x16.lvs.txt").read_text()
+    assert "Final result: Circuits match uniquely." in report
+    assert "Flattening unmatched subcell" not in report.split("Subcircuit summary")[-1]
+
+
+def test_pex_rc_extraction(out):
+    r = _run("pex", "--cell", "sram16x16", "--out", str(out))
+    assert r.returncode == 0, r.stdout + r.stderr
+    m = re.search(r"(\d+) devices, (\d+) R, (\d+) C", r.stdout)
+    assert m and int(m.group(1)) > 1900 and int(m.group(2)) > 100 and int(m.group(3)) > 1000, r.stdout
+    spice = (out / "signoff" / "sram16x16" / "pex" / "sram16x16.pex.spice").read_text()
+    assert ".subckt sram16x16" in spice
+
+
+@pytest.mark.parametrize("fault, signature", [
+    ("wl_vddc_short", "text short: vddcol8 = wl8"),   # the array VDDC behind column 8's droop switch
+    ("swap_wl", "text short: wl"),
+    ("poly_space", "Gat.b"),
+])
+def test_block_fault_caught(out, fault, signature):
+    from pathlib import Path
+    from ipmarg.tile import signoff
+    caught, verdict = signoff.fault_block("sram16x16", fault, Path(out))
+    assert caught, verdict
+    assert signature in verdict, verdict

@@ -26,9 +26,13 @@ venv's Python is the only one the project uses.
 | `ipmarg sweep --assist negbl,vddc_droop,wl_boost,vddc_raise --bias 0:0.3:0.05` | each assist as a bias sweep: margins with the assist applied, margin sensitivity (Mann Eq. 1, own least-squares fit), read/write delay, margin/delay paths. See `docs/assist_study.md`. |
 | `ipmarg mc --runs 40 --seed 11` (`make mc-long`: 500) | mismatch Monte Carlo with the kit's mismatch libraries, Gaussian fit, η, Pf, yield (Mann Eq. 4–6), importance-sampled tail. See `docs/monte_carlo.md`. |
 | `ipmarg periph --cell all [--post-layout] [--short]` (`make periph`) | benches of the periphery leaf cells (WL driver, precharge, negative-BL write driver on cap_cmim, VDDc header with retention clamp, replica bitline with self-timed sense enable, sense amplifier), schematic or extracted. See `docs/periphery.md`. |
-| `make drc lvs pex CELL=<cell>` (`make signoff CELL=<cell>`) | sign-off with the kit's decks: KLayout DRC (full deck incl. extra rules, the cell and a mirrored tile), Magic extraction + netgen LVS (verdict read from netgen's report, pins and sizes), extraction with parasitics and the post-layout benches/check. Cells: bit6t, wl_driver, precharge, write_driver, vddc_header, replica_column, sense_amp. The bitcell is 4.21 × 1.19 µm = 5.01 µm² with its well and substrate taps inside. See `docs/signoff.md`. |
+| `make drc lvs pex CELL=<cell>` (`make signoff CELL=<cell>`) | sign-off with the kit's decks: KLayout DRC (full deck incl. extra and antenna rules: the cell, its mirrored tile and, for every cell the block places, the cell among its real neighbours as the tiler places it — `docs/signoff.md`), Magic extraction + netgen LVS (verdict read from netgen's report, pins and sizes), extraction with parasitics and the post-layout benches/check. Cells: every cell of `ipmarg.cells.REGISTRY` with a layout (bit6t, the periphery, the logic cells, the next-release cells) and the blocks `sram<R>x<C>`. The bitcell is 4.21 × 1.19 µm = 5.01 µm² with its well and substrate taps inside. See `docs/signoff.md`. |
 | `ipmarg datasheet` | `docs/datasheet.md` from the spec and the latest results (post-layout beside pre-layout). |
-| `ipmarg tile`, `ipmarg pattern` | the 16×16 tiler and the transistor-level pattern test: not built yet (the CLI says so and exits non-zero). |
+| `ipmarg tile --rows 16 --cols 16 --assist negbl,vddc_droop,sleep` (`make tile`, `make tile32`) | the block laid out whole by our own klayout.db tiler and netlister: array, row decoder with the WL drivers, control with the boost timing, column periphery (bl_sleep, precharge, write driver with its boost cap, sense amplifier, data latches), VDDc droop switches, replica column, VDDc header, power straps, fill; schematic and RC netlists. `make tile` adds its sign-off: DRC (full deck, antenna, density on the filled block), flat LVS against the netlister's netlist, Magic R+C extraction. Rows and columns powers of two from 4 to 32; assists any subset of `negbl, vddc_droop, sleep` or `none`. See `docs/tile.md`. |
+| `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` | the transistor-level write/sleep/wake/read pattern on the whole block in ngspice (`--wake`: the wake-to-first-read search of the spec row). **Does not run to its end on the 8×8 or 16×16 block yet** (see *What does not hold yet*). See `docs/pattern.md`. |
+| `ipmarg views --array 16x16 --no-liberty --check --install views` | the block's LEF (from its layout; OpenROAD reads it) and behavioural Verilog (iverilog plays the pattern file, yosys `read_slang` parses it), committed in `views/sram16x16/`. Liberty is **not** produced yet: it is characterized through the pattern bench. See `docs/views.md`. |
+| `make faults` | every signed-off cell's planted DRC fault (a spacing cut), edge fault (a shape grown toward its placed neighbour), mis-sized gate and short; each must be caught with its signature. |
+| `make next` | the next-release cells (`rd_assist`, `wl_driver_ud`, `bit8t`): sign-off, benches, sweeps, comparison. See `docs/next_release.md`, `docs/cell_comparison.md`. |
 
 Valid ranges: corners `tt ss ff sf fs` (MOS corners of `cornerMOSlv.lib`; `_mismatch` variants for Monte Carlo);
 temperatures −55…150 °C; supplies 0…1.452 V (1.32 V + 10 %); device W 0.15…5 µm, L 0.13…2 µm. Anything else

@@ -10,7 +10,7 @@ Reproduce every number on this page:
 ```
 make sweep            # = ipmarg sweep --assist negbl,vddc_droop,wl_boost,vddc_raise,vssc_raise,vssc_neg,wl_underdrive \
                       #                --bias 0:0.3:0.05 --out build   (5 corners x -40/27/125 C, VDD 0.9 V)
-make bench-sweep      # batched against one-deck-per-point timing
+make bench-sweep      # the batch reference deck against the fast benches, same table
 ipmarg check          # the two assisted specification rows
 ```
 
@@ -227,13 +227,46 @@ CI (`tests/test_03_bench_sweep.py`) runs the short form — tt 27, ss 125, ff �
 the bitline (BL stays at 0 V). The negative-BL level here is an ideal source; the periphery's capacitive boost
 (cap_cmim) replaces it in `wl_write_margin_mv` with `assist=negbl_boost`.
 
-## 8. Speed (`make bench-sweep`)
+## 8. Speed (`make bench-sweep`, issue 13)
 
-The 4-assist × 7-bias × 5-corner sweep (27 C, 140 points) batched in 20 ngspice processes took 47.6 s; one deck per
-point (140 processes) took 53.6 s: **1.13×**, identical results (max difference 3e-7 mV), 3 parallel processes on a
-shared 8-core machine. The gain is small because ngspice starts in 0.11 s with the PSP OSDI models while one point
-costs 0.5–0.7 s of analyses (two 850-point WL sweeps, six 300-point butterflies, two transients). The full
-`make sweep` (7 assists × 7 biases × 5 corners × 3 temperatures, 735 points) took 204 s with 3 processes.
+`ipmarg sweep` runs the fast benches (`ipmarg/assist/fast.py`) on Dask workers by default; `--method reference`
+runs the batch deck `benches/sweep_assist.cir.j2` as before, on the same workers. What changed:
+
+* The deck held the static bench and the transient bench in one netlist, so every DC point also solved the
+  transient bench's cell and its array load (16 devices instead of 6). The two benches are now two circuits,
+  loaded once per worker and corner (the assist and supply only set sources).
+* Butterflies (read, read with droop, half-selected, column hold): windows of the deck's 301-node grid around the
+  four corners (a coarse pass on every 10th node finds them for the first bias of a job, the previous bias after);
+  the SNM is the deck's value (the same nodes, the same interpolation).
+* WL-sweep write margin: the fold is located without crossing it (0.5 mV continuation and the fold's square-root
+  law, as in the Monte Carlo benches), then the deck's own two 2 mV points around it are simulated (the held one by
+  continuation, the flipped one in the written state) and interpolated exactly as `write_trip` does.
+* Iread: the held point at WL high only.
+* Transients: reads with a 30 ps step limit and tighter truncation-error control (trtol 0.25), writes with 10 ps
+  (the deck: 5 ps, trtol 7): read delays within 0.45 %, write delays within 0.15 %, droop bitline levels within
+  0.003 mV (7 assists at tt 27, sf −40, ff 125, ss −40 °C).
+
+Every figure within 1 mV / 1 % of the deck (`tests/test_03_sweep_fast.py`: a read and a write assist at tt and fs
+125 °C; margins within 0.03 mV; a planted 10 mV write grid fails). Per job (one assist, one corner, 7 biases) the
+fast benches need 1.0–1.2 s of CPU against 7–17 s for the deck.
+
+`ipmarg sweep --assist negbl,vddc_droop,wl_boost,vddc_raise --bias 0:0.3:0.05 --corners tt,ss,ff,sf,fs --temp 27
+--jobs 3` (140 points, plots included) against the same command with `--method reference`, timed as whole
+processes in turn (A B A B …, one warm-up, three counted runs each, medians, ratios pair by pair) on the shared
+8-core machine, 2026-12-16, load average 26–35 from other agents:
+
+| run | reference: wall / CPU | fast: wall / CPU | ratio wall (min–max) | ratio CPU |
+|---|---|---|---|---|
+| pinned to CPUs 0–2, 12:06–12:20 | 108.0 s / 239.2 s | 36.0 s / 50.0 s | **2.95×** (2.85–3.00) | 4.80× |
+| pinned to CPUs 0–2, 12:25–12:37 (corner-major jobs, loads measured beside the sweep) | 102.5 s / 217.0 s | 42.5 s / 51.3 s | 2.50× (2.19–3.58) | 4.23× |
+| not pinned, 11:54–12:06 | 120.3 s / 236.3 s | 60.1 s / 52.1 s | 2.00× (1.66–2.06) | 4.58× |
+
+The CPU ratio (4.2–4.8×) is what the work shrank by; the wall ratio falls short of the issue's 3× on this
+machine: the fast run's wall is 9 s of fixed Python work (imports 4.4 s, Dask start, tables, plots) plus ~25 s of
+jobs on three workers, and on a saturated machine each of its three single-threaded workers gets a fraction of a
+core while every reference ngspice process runs two OpenMP threads (ngspice's default), so the reference takes more
+of the shared CPUs per worker. An estimate, not a measurement: on three free cores the same CPU figures would give about (217/3 + 6) / (29/3 + 6) ≈ 5×.
+
 
 ## 9. Limits of this study
 

@@ -6,11 +6,12 @@ kit's own decks. Generated GDS, extraction files and reports go to `build/signof
 
 | command | what it runs | verdict |
 |---|---|---|
-| `make drc CELL=bit6t` | KLayout, the kit's full deck (`run_drc.py`: main tables **and** the extra deck, `--no_density`) on one GDS holding the lone cell and a 2×2 tile mirrored in X and Y | one line; per-rule table on stderr and exit 1 on any marker |
+| `make drc CELL=bit6t` | KLayout, the kit's full deck (`run_drc.py`: main tables, the extra deck **and** the antenna deck `--antenna`, `--no_density`) on one GDS holding the lone cell, its mirrored tile (`DRC_TILE`, 2×2 for the bitcell) and, for every cell the block places, the cell **among its real neighbours as the tiler places it** (below) | one line naming the part each marker lies in; exit 1 on any marker |
 | `make lvs CELL=bit6t` | Magic extraction with the kit magicrc (`signoff/extract.tcl`, `ext2spice lvs`), netgen with the kit setup (`signoff/lvs.tcl`) against `bit6t.subckt(default_params())` | one line; exit 1 unless the final result is "Circuits match uniquely.", no property error, both pin lists equal and the extracted ports are exactly the schematic's, and no black box other than kit devices |
 | `make pex CELL=bit6t` | Magic extraction with coupling + ground C and R (`extresist`), area row, then `ipmarg cell cells/bit6t.yaml --post-layout` and `ipmarg check --post-layout` | one line; exit 1 if extraction or any post-layout command fails |
 | `make signoff CELL=bit6t` | the three above | |
 | `python -m ipmarg.signoff fault NAME` | plants one bitcell fault and runs the check that must catch it | exit 0 only if caught |
+| `make faults` (`python -m ipmarg.signoff faults`) | every signed-off cell's DRC, mis-size and short faults: one DRC run for all cells, netgen per LVS fault | the fault table; exit 0 only if every fault is caught with its signature |
 | `python -m ipmarg.signoff png --cell bit6t` | redraws `docs/bit6t_layout.png` and `docs/bit6t_tile_2x2.png` | |
 
 netgen exits 0 whatever it finds and prints "Circuits match uniquely." even when it then reports "Property errors
@@ -23,6 +24,31 @@ The flow is generic over `CELL=<name>` (any cell of `ipmarg.cells.REGISTRY` with
 lines `make pex` runs after extraction. cap_cmim devices are compared by area and perimeter (kit setup, 1 %):
 `tests/test_02_lvs_bit6t.py::test_lvs_handles_cap_cmim` draws a 5 × 5 µm MIM and checks both a match and a 10 %
 size error.
+
+## Each cell where it is placed (issue 21)
+
+A cell that is clean alone and in a mirrored copy of itself can still break where the block puts it: next to a
+copy of itself at the column pitch (sense amplifier, write driver, precharge, ...), next to a different cell (the
+replica column beside the array, the header under the replica, the decoder against the control), or inside another
+cell's drawing (the WL drivers in the row decoder, the boost timing in the control). `ipmarg/signoff/context.py`
+builds the 16×16 block with every assist (the tiler itself, once a process, ~26 s) and, for cell X, a check
+layout: one instance of X for every distinct neighbourhood it has in the block (neighbours within 2.5 µm, each
+with its cell and transform: an X mirrored, an X at the end of its row and an X next to another cell are different
+neighbourhoods; at least two adjacent copies where X repeats), every leaf instance within 2.5 µm of those, whole
+and in its real transform with the tiler's access stacks, the tile's wires and implant patches that touch them. A
+marker counts when it lies within 2.5 µm of a kept instance of X (the far edges of its neighbours meet cells left
+out of the check layout; their own checks cover them). 2.5 µm is above every spacing rule between the layers the
+cells draw (NW.b1 1.8, TM1.b 1.64, TM2.b 2.0 µm).
+
+`make drc CELL=X` runs the lone cell, its tile and this placement in one run of the deck; `tests/test_01_drc_cells.py`
+puts every cell's placement into the one batch run and plants an **edge fault** in each placed cell
+(`plant.edge_cut`: a Metal1–3 shape grown toward its placed neighbour, the next copy of itself first, to the space
+rule − 0.04 µm, while the lone cell keeps every rule): the lone faulted cell must be clean and its placement must
+fail with the layer's space rule. The issue's own case — the sense amplifier's outer SBL track moved from x = 0.30
+to 0.12 µm — gives `DRC sense_amp: FAIL 54 errors: sense_amp in block: Cnt.b 6, M1.b 30, M2.b 3, V1.b 12, V2.b 3`
+(lone cell clean). Cells the block does not place (the next-release cells) are checked in their own mirrored tile.
+The whole block's DRC (`make drc CELL=sram16x16`, `tests/test_05_tile_signoff.py`) is the final check of every
+placement, with the tile's wiring and fill.
 
 ## The bitcell layout
 
@@ -61,7 +87,7 @@ What sets the size (µm, rule names of the kit deck):
 
 `make drc CELL=bit6t` (20 s on a quiet 8-core machine, 60 s on 2 loaded cores):
 
-    DRC bit6t: PASS  0 errors (cell 4.21 x 1.19 um + 2x2 mirrored tile; kit deck main + extra rules, no density) [19 s]
+    DRC bit6t: PASS  0 errors (cell 4.21 x 1.19 um + 2x2 mirrored tile; kit deck main + extra + antenna rules, no density) [19 s]
 
 `make lvs CELL=bit6t` (0.3 s):
 
@@ -109,8 +135,36 @@ by more than 50 µV (1 Ω × 50 µA) and puts DRV back at 60 mV. The raw extract
 | `poly_space` | PG end cap 0.02 µm longer: 0.16 µm from the Q gate pad | DRC | Gat.b 1 |
 | `pd_width` | both pull-downs drawn 0.65 µm (schematic 0.70 µm) | LVS | "Circuits match uniquely." then "Property errors were found": w 6.5e-07 vs 7e-07 (delta 7.4 %, cutoff 1 %) |
 
-Tests: `tests/test_01_drc_bit6t.py` (area/pins, geometry hash golden in `tests/cases/bit6t_layout.sha256`, DRC of
-cell + tile, `poly_space`), `tests/test_02_lvs_bit6t.py` (LVS, `wl_vddc_short`, `pd_width`, cap_cmim),
-`tests/test_06_pex_bit6t.py` (extraction, bench ports, resistor merge, post-layout rows against the spec and against
-the schematic). Together about 3 min with `IPMARG_JOBS=2` on 2 cores of a loaded machine (two DRC runs of
-~60–75 s dominate; the rest is the 15-job post-layout matrix).
+### Every cell's faults (`make faults`)
+
+Every cell of `ipmarg.cells.REGISTRY` with a layout gets three planted faults, from (first match) the cell module's
+`signoff_fault(kind, params)` hook, the bitcell's named faults above, or the generic generators of
+`ipmarg/signoff/plant.py`, which find their place in the drawn geometry (no per-cell code):
+
+| kind | generic generator | check | signature the tests assert |
+|---|---|---|---|
+| `drc` | `spacing_cut`: two facing shapes on GatPoly (else Metal1, Metal2, Metal3) brought to the space rule − 0.02 µm by growing one of them, away from any third shape (poly: away from Activ and contacts) | DRC | exactly that layer's space rule (Gat.b, M1.b, ...), no other marker in the cell's band |
+| `mis_size` | `lengthen_gate`: the widest gate drawn 0.03 µm longer over its full width | LVS | "Circuits match uniquely." and property errors (delta > 1 %) |
+| `short` | `short_nets`: nets traced by KLayout (diffusion, poly, contacts, metals, vias, pin texts); a via where two ports' metals cross, else a bridge where they run side by side | LVS | "Top level cell failed pin matching" and exactly one of the two ports gone from the extraction |
+
+`drc_batch` puts every cell, its mirrored tile and its placement in the block (as drawn), every cell's DRC-fault variant and edge-fault variant side by side in
+ONE flat layout, 10 µm apart, with an antenna probe (a 15 µm² Metal1 plate on a 0.039 µm² gate, no diode: must
+give Ant.b), and runs the deck once; each marker is attributed to its part by x. The LVS faults run one after the
+other (about 0.5 s each).
+
+| cell | DRC fault → seen | mis-size → seen | short → seen |
+|---|---|---|---|
+| bit6t | `poly_space` → Gat.b 1 | `pd_width` → w 0.65 vs 0.70 µm (7.4 %) | `wl_vddc_short` → pin matching, VDDC lost |
+| precharge | M1 0.21 → 0.16 µm → M1.b 1 | L 0.13 → 0.16 µm (W 0.8) → l 20.7 % | M2 bridge BL–BLB → pin matching, BLB lost |
+| wl_driver | M1 0.215 → 0.16 µm → M1.b 1 | L 0.13 → 0.16 µm (W 1.6) → l 20.7 % | M1 bridge WL–VDD → pin matching, VDD lost |
+| write_driver | poly 0.295 → 0.16 µm → Gat.b 1 | L 0.13 → 0.16 µm (W 2) → l 20.7 % | M2 bridge BL–BLB → pin matching, BLB lost |
+| vddc_header | M1 0.20 → 0.16 µm → M1.b 1 | L 0.13 → 0.16 µm on one 2 µm finger → w 2 vs 4 µm (fingers no longer combine) | M1 bridge VDDC–VDD → pin matching, VDDC lost |
+| sense_amp | poly 0.325 → 0.16 µm → Gat.b 1 | L 0.25 → 0.28 µm (W 0.8) → l 11.3 % | M2 bridge SEI–VDD → pin matching, SEI lost |
+| replica_column | poly 0.39 → 0.16 µm → Gat.b 1 | L 0.13 → 0.16 µm (W 2) → w 10 vs 12 µm | M2 bridge RWL–RBL → pin matching, RBL lost |
+
+Tests: `tests/test_01_drc_bit6t.py` (area/pins, geometry hash golden in `tests/cases/bit6t_layout.sha256`, `make
+drc` of cell + tile), `tests/test_01_drc_cells.py` (the one batch DRC run: every cell and tile clean with the
+antenna deck, every DRC fault with exactly its rule, the antenna probe fails Ant.b, the generators on synthetic
+layouts), `tests/test_02_lvs_bit6t.py` (LVS, `wl_vddc_short`, `pd_width`, cap_cmim), `tests/test_02_lvs_faults.py`
+(every cell's mis-size and short), `tests/test_06_pex_bit6t.py` (extraction, bench ports, resistor merge, post-layout
+rows against the spec and against the schematic).
