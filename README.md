@@ -8,7 +8,7 @@ must wake fast.
 
 ```sh
 make          # venv from pyproject.toml, characterize the cell, assists, Monte Carlo, periphery, post-layout; check the spec; write docs/datasheet.md
-make test     # the test suite CI runs (.ci/run calls exactly this)
+make test     # the test suite CI runs (.ci/run calls it, after the spec rows' short forms)
 ```
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and ngspice, klayout, magic and netgen on
@@ -39,34 +39,58 @@ temperatures −55…150 °C; supplies 0…1.452 V (1.32 V + 10 %); device W 0.1
 is refused with one error line and a non-zero exit; earlier results are left untouched (every result file is
 written to a temp file and renamed).
 
+## What does not hold yet
+
+Said plainly, with what was measured (2026-12-16); each is on the list `ipmarg check --unmet` keeps or in its doc.
+
+* **The brief's block check is not complete.** The 16×16 block *is* laid out whole and signed off in CI
+  (`tests/test_05_tile_signoff.py`: the kit's full DRC deck with extra, antenna and density rules on the filled
+  block, 0 markers; flat LVS against the netlister's netlist, unique match with pins and sizes; Magic R+C
+  extraction; three planted block faults caught). What is missing: the **transistor-level write/sleep/wake/read
+  pattern on the 16×16 block** (ngspice aborts, "timestep too small", on the full block at 7.6 ns, and at 5.9 ns
+  without the VDDc droop switches; the cause is not found), the pattern at the extreme corners (the 8×8
+  block aborts at ss/125, ff/−40 and sf/−40 °C), the pattern on the **extracted** block, and the planted pattern
+  faults (the stuck-cell run aborts before it can fail). CI runs the brief's 8×8 pattern at tt/27 °C, 1.2 V and
+  0.9 V, where it passes (`tests/test_07_pattern_block.py`). Details: `docs/pattern.md`, "What runs today".
+* **Wake from retention to a correct first read (16×16) is not measured**: it needs the pattern on the 16×16
+  block. It stays on the unmet list, which CI prints; CI fails when a row *fails*, not while a row is unmeasured,
+  and no release is cut while the list holds a row. (The header bench's VDDC-and-bitline recovery, ≤ 2.3 ns
+  schematic and ≤ 3.4 ns extracted, is a part of that budget, not the row.)
+* **No Liberty view**: it is characterized through the same block transient (`docs/views.md`); the LEF and the
+  behavioural Verilog (placeholder timing) are committed and checked; `make macro-flow` needs the Liberty.
+* **The assist-periphery share** (10.3 %) is computed from the placed cells' extents in the drawn 16×16 block
+  (`ipmarg/tile/figures.py`), but the block's area, 6491 µm², misses its < 5000 µm² target by 30 % (`docs/tile.md`).
+* Smaller blocks (4×4, 8×8) reuse the 16-row replica column and boost capacitor: on the 8×8 block the BL swing at
+  SE is 440–583 mV and the 0.9 V negative BL −266 mV at tt/27 °C, outside the 16×16 rows' windows. Only the 16×16
+  block is held against the spec.
+
 ## Libraries
 
 All the brief's libraries are served and installed from `pyproject.toml`. Used: numpy, scipy (erfc⁻¹, fits),
-pandas (result tables), matplotlib (plots), jinja2 (benches and the datasheet), klayout (klayout.db layout, the
-kit's DRC/LVS scripts), pytest, plus pyyaml for the YAML inputs. gdstk and spicelib are installed but not used:
-GDS is written with klayout.db (the kit's PCells and DRC deck are KLayout's), and ngspice results are read from
-its `wrdata` text files with numpy (we never write .raw waveforms).
+pandas (result tables), matplotlib (plots), jinja2 (benches, datasheet, views), klayout (klayout.db layout, the
+kit's DRC/LVS scripts), pytest, plus pyyaml for the YAML inputs and dask[distributed] (not in the brief: the
+simulation jobs of `cell`, `sweep` and `mc` run on a Dask LocalCluster, or on an existing scheduler with
+`--scheduler`; `docs/architecture.md`). gdstk and spicelib are installed but not used: GDS is written with
+klayout.db (the kit's PCells and DRC deck are KLayout's), and ngspice results are read from its `wrdata` text
+files with numpy (we never write .raw waveforms).
 
 ## Speed and run times
 
-Measured as whole processes (3 counted runs after a warm-up, medians) on the 8-core development machine:
+Whole processes timed against the naive way in one run, on the shared 8-core development machine (details and
+dates in the docs named):
 
-| what | batched | naive | ratio |
+| what | fast / batched | naive or reference | ratio |
 |---|---|---|---|
 | `make bench-cell`: 5 corners × 3 temperatures × 3 supplies, every cell figure | 6.8 s wall (8 cores); 12.5 s (4 cores) | 41.1 s; 38.4 s (one deck per point, in turn) | 6.2× on 8 cores, 3.1× on 4 |
-| `make bench-sweep`: 4 assists × 7 biases × 5 corners | 47.6 s | 53.6 s | 1.13× (each point's analyses dominate; ngspice start-up is 0.11 s) |
-| `make bench-mc`: samples per second, 3 workers | 9.75 /s | 6.98 /s (one process per sample) | 1.40× |
+| `make bench-sweep`: 4 assists × 7 biases × 5 corners, 3 workers (`docs/assist_study.md` §8) | 36.0 s wall, 50.0 s CPU | 108.0 s wall, 239.2 s CPU (batch reference deck) | 2.95× wall, 4.8× CPU (pinned to 3 CPUs) |
+| `make bench-mc`: `ipmarg mc --runs 500 --jobs 3` (`docs/monte_carlo.md`, "Speed") | 51.4 s, 9.73 samples/s | 305.7 s, 1.64 samples/s (fine-grid reference benches, same draws) | 6.83× wall, 7.45× CPU |
 | importance-sampled tail at Pf 5e-13 | 2053 simulations | 100/Pf = 2e14 samples | |
 
-ngspice 45 links libgomp: every tool process gets `OMP_WAIT_POLICY=passive` (`ipmarg/pdk.py`), without which
-parallel ngspice processes spin-wait and a 3 s deck takes minutes.
+ngspice 45 links libgomp: every tool process gets `OMP_WAIT_POLICY=passive` and `OMP_NUM_THREADS=1`
+(`ipmarg/pdk.py`), without which parallel ngspice processes spin-wait and a 3 s deck takes minutes.
 
-`make` (the main job) took 4 min 50 s on 8 cores. `make test` (149 tests: analytic SNM, spec and check, bad
-input, cell benches and the cell-ratio-1 fault, sweeps, Monte Carlo short form and tail estimator, DRC/LVS/PEX of
-the bitcell and the six periphery cells with their planted faults, post-layout benches) took 11 min 20 s on two
-pinned cores of a clean clone (`.ci/run`); DRC runs (about 50–60 s each on 2 cores, eight of them) are the
-largest part. `make mc-long` (500 samples per figure at each figure's worst corner, with assisted sweeps) takes
-about 30 minutes on 3 workers.
+Run times: see the closing lines of `.ci/run` (short forms, `make test`, cases) for the CI run; `make mc-long`
+took 11.7 min on 3 workers (`docs/monte_carlo.md`).
 
 ## Layout of the repository
 

@@ -90,6 +90,28 @@ Planted in the netlister's own netlist (`ipmarg/pattern/block.py`), each must ma
 | `boost_open` | every write driver's boost capacitor opened | the far-end write at sf/−40 °C, 0.9 V fails |
 | `no_clamp` | the VDDc header's retention clamp removed | data lost after the sleep |
 
-## Speed and run time
+## What runs today, and what does not (2026-12-16)
 
-(filled in from the measured runs; see below)
+Measured with the commands above on the 8-core development machine, pre-layout (the tiler's schematic netlist):
+
+| block, condition | result |
+|---|---|
+| 8x8, tt 27 °C, 1.2 V (the brief's command) | **PASS** 26/26 steps; access 1.47 ns, busy 4.56 ns; 92 s (24 simulated ns/s) |
+| 8x8, tt 27 °C, 0.9 V (NBLEN = 1) | **PASS** 26/26 steps; access 3.23 ns, busy 7.5 ns; negative BL −257 … −266 mV |
+| 8x8, ss 125 °C 1.2 V / ff −40 °C 1.2 V / sf −40 °C 0.9 V | ngspice aborts, "timestep too small" at 28 / 67 / 66 ns (trouble node: a bitcell's storage node) |
+| 8x8, `--fault stuck_cell --data march`, tt 27 °C | aborts at 7 ns: the planted pattern faults are not shown to fail |
+| 16x16, every assist, tt 27 °C 1.2 V | aborts at 7.6 ns (also with trap or Gear, with or without `.ic` power-up states, rshunt 1e10–1e12) |
+| 16x16 without `vddc_droop` (a study: `tiler.build(config.make(16, 16, "negbl,sleep"))`), tt 27 °C 1.2 V | aborts at 5.9 ns (its operating point needed source stepping: every cell starts metastable); the same study on 8x8 runs to its end |
+
+`tests/test_07_pattern_block.py` runs the first two rows in CI (3 min on 2 cores). Where the abort comes from:
+not found. ngspice names the storage node of the first bitcell (`xdut.xr0c0.q`) every time, with every cell at
+the same metastable operating point or with `.ic` power-up states, with or without the VDDc droop switches (the
+RC-ladder netlist failed the same way, see `ipmarg/pattern/block.py`); `gmin=1e-12` and `rshunt=1e12` (1 pA/V on
+each node, far below every current the pattern judges) took the 8x8 block at tt from an abort at 27 ns to the end. The spec row `wake_to_read_ns` needs
+the 16x16 block and stays on the unmet list.
+
+What the 8x8 block shows that the leaf benches do not: the BL swing at SE is 509–583 mV at 1.2 V and 440–499 mV at
+0.9 V (the replica column is the 16-row one, so the 8-row bitline moves twice as fast before SE) and the negative BL
+at 0.9 V reaches −266 mV (the boost capacitor is sized for the 16-row bitline); at 1.2 V (NBLEN = 0) the written
+bitline still undershoots to −67 … −97 mV. Neither is the spec's 16x16 block, so neither is held against the spec
+rows; a block smaller than 16 rows needs its own replica and boost sizing before it is offered.
