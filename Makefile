@@ -12,8 +12,9 @@ export PYTHONPYCACHEPREFIX := $(CURDIR)/$(BUILD)/pycache
 .PHONY: all venv characterize assists post-layout spec spec-report check datasheet test size peer bench-cell clean \
         drc lvs pex signoff sweep mc mc-long bench-sweep bench-mc
 
-# The main job: every bench that feeds the datasheet, then the spec check and the datasheet itself.
-all: characterize assists mc periph post-layout spec-report datasheet
+# The main job: every bench that feeds the datasheet, then the spec check and the datasheet itself. (`make periph`,
+# every periphery bench in both views, is a target of its own: README, What does not hold yet.)
+all: characterize assists mc periph-spec post-layout spec-report datasheet
 
 $(STAMP): pyproject.toml
 	$(PY_SYS) -m venv $(VENV)

@@ -40,6 +40,10 @@ _FAIL_PATTERNS = re.compile(
 )
 
 
+_ABORTED = re.compile(r"^\s*(run simulation\(s\) aborted|doAnalyses: .*(Timestep too small|iteration limit))",
+                      re.IGNORECASE | re.MULTILINE)
+
+
 def render(template: str, **ctx) -> str:
     """Render benches/<template> with ctx; every name in the template must be given."""
     try:
@@ -102,6 +106,12 @@ def run_job(job: Job, keep_dir: Path | None = None) -> dict:
         log = proc.stdout + proc.stderr
         (run_dir / "ngspice.log").write_text(log)
         missing = [o for o in job.outputs if not (run_dir / o).is_file() or (run_dir / o).stat().st_size == 0]
+        # An analysis that aborts (transient "Timestep too small", a DC op that fails) leaves ngspice running the
+        # rest of the .control block: wrdata writes what the aborted run reached and ngspice exits 0. Those
+        # files are not results: a figure read from a truncated waveform is wrong without a word.
+        if _ABORTED.search(log):
+            why = _first_failure(log) or _ABORTED.search(log).group(0)
+            raise SimulationError(f"ngspice did not converge in {job.label} (an analysis aborted): {why}")
         if proc.returncode != 0 or missing:
             why = _first_failure(log) or f"exit code {proc.returncode}"
             what = f"missing {missing[0]}" if missing else "failed"

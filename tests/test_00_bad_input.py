@@ -83,3 +83,16 @@ def test_ngspice_non_convergence(good_out):
 def test_missing_pdk(good_out, tmp_path):
     _bad(good_out, "cell", "cells/bit6t.yaml", "--corners", "tt", "--temp", "27", "--vdd", "0.9",
          env={"PDK_ROOT": str(tmp_path / "no_pdk")}, expect="PDK not found")
+
+
+def test_aborted_transient_is_an_error_not_a_result(monkeypatch):
+    """ngspice exits 0 after an aborted transient and wrdata still writes the part that ran: the runner must not
+    hand that truncated waveform to a bench (tests/cases/ngspice_tran_aborted.sh plays that ngspice)."""
+    from ipmarg import spice
+    from ipmarg.errors import SimulationError
+    exe = CASES / "ngspice_tran_aborted.sh"
+    os.chmod(exe, os.stat(exe).st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("IPMARG_NGSPICE", str(exe))
+    job = spice.Job("aborted_tran", "* deck\n.end\n", ["tran.txt"])
+    with pytest.raises(SimulationError, match="aborted.*Timestep too small"):
+        spice.run_job(job)

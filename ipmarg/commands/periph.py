@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import pdk, periph_benches, periphery_area, results, spice
 from ..config import parse_list
-from ..errors import IpmargError
+from ..errors import IpmargError, SimulationError
 from ..periph.column import SHORT_PAIRS, BenchContext, CellNetlist, schematic_views
 
 
@@ -76,7 +76,13 @@ def run(args) -> int:
         form = (f"short form {', '.join(f'{c}/{t:g}' for c, ts in pairs.items() for t in ts)}" if pairs else
                 f"{len(corners)} corners x {len(temps)} temperatures")
         spice.progress(f"periph {n} ({views.view}-layout): {form} x {len(vdds)} supplies")
-        rows = fn(ctx)
+        try:
+            rows = fn(ctx)
+        except SimulationError as exc:
+            # one cell's bench that cannot be simulated does not hide the other cells' verdicts; it fails the run
+            print(f"periph {n} ({views.view}-layout): ERROR  {exc}", flush=True)
+            status = exc.exit_code if status in (0, 1) else status
+            continue
         command = f"periph_{n}" + ("_post" if args.post_layout else "")
         folder = results.save(out, command, rows, meta=dict(
             cell=n, view=views.view, corners=corners, temps=temps, vdds=vdds,

@@ -144,7 +144,11 @@ write WL pulse ≥ 1.8 ns; WL ≤ 0.1 ns after WEN; WEN falls ≥ 50 ps after WL
 50 ps after it; LE opens after the real sense amplifier's output (≥ 0 ps); WL ≥ 1.0 ns after BOOST (0.9 V);
 setup ≤ 200 ps, hold ≤ 250 ps.
 
-RESULTS_PLACEHOLDER
+Results (`make logic` / `make logic-post`, 2026-12-16): pre-layout, every corner and temperature at 0.9 and 1.2 V
+passes. Post-layout (extracted ctrl, decoder, data latches): tt and ss at 1.2 V pass (clock-to-Q 2.45–3.04 ns);
+**ss at 0.9 V fails at −40/27/125 °C: "sleep: PCB not high"** (clock-to-Q 6.4–7.8 ns), and **the ff 0.9 V run
+aborts** (ngspice "timestep too small" at 74 ns, on the bench's behavioural bitline source `bblb0`): not mended yet
+(README, What does not hold yet).
 
 ## Tests (CI) and make targets
 
