@@ -63,6 +63,7 @@ def test_drc_bitcell_and_tile_clean(tmp_path):
     line = proc.stdout.strip().splitlines()[-1]
     assert proc.returncode == 0, f"{line}\n{proc.stderr[-2000:]}"
     assert line.startswith("DRC bit6t: PASS  0 errors") and "2x2 mirrored tile" in line
+    assert "placed among its neighbours in sram16x16" in line      # issue 21: the cell where the block puts it
     # the area row the spec's cell_area row reads
     df = results.load_all(tmp_path)
     area = df[df.figure == "cell_area_um2"]

@@ -27,7 +27,9 @@ def test_netlist_kit_devices_only():
     assert all(d[1:5] == ["VDDCOL", "DROOPB", "VDDCOL", "VDDCOL"] for d in devs[1:])   # the kick capacitor
 
 
-@pytest.mark.parametrize("step", ["drc", "lvs"])
+# DRC: the one batch run of tests/test_01_drc_cells.py (alone, mirrored tile, placed in the block, planted faults);
+# `make drc` itself is held in tests/test_01_drc_bit6t.py
+@pytest.mark.parametrize("step", ["lvs"])
 def test_signoff_clean(step, tmp_path):
     rc, text = signoff(step, "vddc_droop", tmp_path)
     assert rc == 0 and "PASS" in text, text

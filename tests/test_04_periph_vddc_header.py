@@ -92,7 +92,9 @@ def test_verdict_uses_every_flag(rows):
         assert not bench.verdict(bad)[0], flag
 
 
-@pytest.mark.parametrize("step", ["drc", "lvs"])
+# DRC: the one batch run of tests/test_01_drc_cells.py (alone, mirrored tile, placed in the block, planted faults);
+# `make drc` itself is held in tests/test_01_drc_bit6t.py
+@pytest.mark.parametrize("step", ["lvs"])
 @pytest.mark.parametrize("name", ["vddc_header", "bl_sleep"])
 def test_signoff_clean(step, name, tmp_path):
     """`make drc|lvs CELL=...`: the kit's full DRC deck (no density) and netgen LVS with pins and sizes."""

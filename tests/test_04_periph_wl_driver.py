@@ -18,7 +18,9 @@ def test_netlist_kit_devices_only():
     assert sorted(d[5] for d in devs) == ["sg13_lv_nmos", "sg13_lv_pmos"]
 
 
-@pytest.mark.parametrize("step", ["drc", "lvs"])
+# DRC: the one batch run of tests/test_01_drc_cells.py (alone, mirrored tile, placed in the block, planted faults);
+# `make drc` itself is held in tests/test_01_drc_bit6t.py
+@pytest.mark.parametrize("step", ["lvs"])
 def test_signoff_clean(step, tmp_path):
     rc, text = signoff(step, "wl_driver", tmp_path)
     assert rc == 0 and "PASS" in text, text

@@ -53,7 +53,9 @@ def test_assist_periphery_share_meets_spec():
     assert v.status == "PASS", (v.value_text, sh.table())
 
 
-@pytest.mark.parametrize("step", ["drc", "lvs"])
+# DRC: the one batch run of tests/test_01_drc_cells.py (alone, mirrored tile, placed in the block, planted faults);
+# `make drc` itself is held in tests/test_01_drc_bit6t.py
+@pytest.mark.parametrize("step", ["lvs"])
 def test_signoff_clean(step, tmp_path):
     rc, text = signoff(step, "write_driver", tmp_path)
     assert rc == 0 and "PASS" in text, text
