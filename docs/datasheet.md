@@ -15,16 +15,16 @@ figure stays printed beside it.
 | Hold SNM at 1.2 V, TT | ≥ 300 mV | >= 300 mV | 459.1 mV (post) | 459.1 mV | tt 27C 1.2V lobe Q1 | +159 | PASS | `ipmarg cell cells/bit6t.yaml --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 0.9,1.2,1.32 [--post-layout]` |
 | Hold SNM at 1.2 V, worst corner | ≥ 200 mV | >= 200 mV | 385.6 mV (post) | 385.9 mV | ff 125C 1.2V lobe Q1 | +186 | PASS | `ipmarg cell cells/bit6t.yaml --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 0.9,1.2,1.32 [--post-layout]` |
 | Read SNM at 0.9 V, no assist, worst corner | ≥ 80 mV | >= 155 mV * | 171.3 mV (post) | 171.7 mV | fs 125C 0.9V lobe Q1 | +16.3 | PASS | `ipmarg cell cells/bit6t.yaml --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 0.9,1.2,1.32 [--post-layout]` |
-| Read SNM at 0.9 V, with VDDc raise, worst corner | ≥ 120 mV | >= 195 mV * | 215.6 mV (post) | 216.2 mV | ff 125C 0.9V lobe Q1, BL = BLB = 0.9 V clamped | +20.6 | PASS | `ipmarg sweep --assist vddc_raise --bias 0:0.3:0.05` |
-| Write margin at 0.9 V, with negative BL, worst corner | ≥ 250 mV | >= 250 mV | 311.2 mV (post) | 355.3 mV | sf -40C 0.9V write 0 into QB; cap bcs; BL -160 mV / BLB -159 mV (measured boost levels); no boost 153 mV | +61.2 | PASS | `ipmarg periph --cell write_driver [--post-layout]` |
-| Negative-BL level | between -100 and -250 mV | -250 to -100 mV | -185.5 mV .. -124.6 mV (post) | -231.3 mV .. -172.5 mV | ff 125C 0.9V BLB, cap bcs, far-end cell, WL at VDD-250 mV | +24.6 | PASS | `ipmarg periph --cell write_driver [--post-layout]` |
+| Read SNM at 0.9 V, with VDDc raise, worst corner | ≥ 120 mV | >= 195 mV * | 215.7 mV (post) | 216.3 mV | ff 125C 0.9V lobe Q1, BL = BLB = 0.9 V clamped | +20.7 | PASS | `ipmarg sweep --assist vddc_raise --bias 0:0.3:0.05` |
+| Write margin at 0.9 V, with negative BL, worst corner | ≥ 250 mV | >= 250 mV | 253.1 mV (post) | 302.3 mV | sf -40C 0.9V transient, BL written, cap bcs, WL pulse 2.2 ns; lowest WL that writes 646.9 mV (resolution 2.3 mV) | +3.13 | PASS | `ipmarg periph --cell write_driver [--post-layout]` |
+| Negative-BL level | between -100 and -250 mV | -250 to -100 mV | -189.1 mV .. -126.7 mV (post) | -241.0 mV .. -174.5 mV | ff 125C 0.9V BLB, cap bcs, far-end cell, WL = VDD-250 mV | +26.7 | PASS | `ipmarg periph --cell write_driver [--post-layout]` |
 | Iread at 0.9 V, SS | ≥ 10 µA | >= 10 uA | 16.7 uA (post) | 16.7 uA | ss -40C 0.9V Q=0, BL held at VDD | +6.67 | PASS | `ipmarg cell cells/bit6t.yaml --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 0.9,1.2,1.32 [--post-layout]` |
-| DRV, mean + 3σ | ≤ 0.6 V | <= 600 mV | 118.1 mV |  | tt 27C DRV per sample = max of the two states; mean 78.3 + 3 x sigma 13.27 mV, n=40, seed 11, WL=0, BL=BLB=0 | +482 | PASS | `ipmarg mc --runs 40 --seed 11` |
-| Retention leakage against 1.2 V leakage | ≤ 1/2 | <= 0.5 | 0.464 (post) | 0.464 | ff 27C 1.2V I(sleep, VDDC 534 mV) / I(1.2 V), 16x16 array with header and clamp | +0.036 | PASS | `ipmarg periph --cell vddc_header [--post-layout]` |
+| DRV, mean + 3σ | ≤ 0.6 V | <= 600 mV | 111.5 mV |  | tt 27C DRV per sample = max of the two states; mean 77.4 + 3 x sigma 11.38 mV, n=40, seed 11, WL=0, BL=BLB=0 | +488 | PASS | `ipmarg mc --runs 40 --seed 11` |
+| Retention leakage against 1.2 V leakage | ≤ 1/2 | <= 0.5 | 0.445 (post) | 0.445 | ff 27C 1.2V I(sleep, VDDC 510 mV, BL at VDDC) / I(1.2 V, BL at VDD), 16x16 array (256 instances, post-layout cells) + header + clamp + precharge + bl_sleep | +0.0548 | PASS | `ipmarg periph --cell vddc_header [--post-layout]` |
 | Wake from retention to a correct first read (16x16) | ≤ 20 ns | <= 20 ns | — |  |  |  | NOT YET MEASURED | `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` |
-| BL swing at sense enable, all corners | 100 to 300 mV | 100 to 300 mV | 118.2 mV .. 197.0 mV (post) | 170.0 mV .. 286.6 mV | sf 125C 0.9V read Q=0 (BL falls), far-end cell | +18.2 | PASS | `ipmarg periph --cell replica_column [--post-layout]` |
+| BL swing at sense enable, all corners | 100 to 300 mV | 100 to 300 mV | 158.8 mV .. 233.0 mV (post) | 128.9 mV .. 197.9 mV | sf 125C 0.9V read Q=1 (BLB falls), far-end cell | +58.8 | PASS | `ipmarg periph --cell replica_column [--post-layout]` |
 | Cell area | ≤ 6 µm² | <= 6 um2 | 5.01 um2 |  | bit6t prBoundary 4.21 x 1.19 um | +0.99 | PASS | `make drc lvs pex CELL=bit6t` |
-| Assist periphery, share of 16x16 tile | ≤ 15 % | <= 15 % | 13.2 % (post) | 13.2 % | 335 um2 assist periphery (write_driver, vddc_header) / 2540 um2 16x16 tile (array + all periphery), from prBoundary extents (first estimate) | +1.8 | PASS | `ipmarg periph --cell all` |
+| Assist periphery, share of 16x16 tile | ≤ 15 % | <= 15 % | 10.3 % (post) | 10.3 % | 671 um2 assist periphery (write_driver, boost_timing, vddc_header, bl_sleep, vddc_droop) / 6491 um2 block sram16x16 109.1 x 59.5 um prBoundary (decoder, control, routing included), from the tile's own extents | +4.66 | PASS | `ipmarg periph --cell all` |
 
 Reasons for the limits:
 - **Hold SNM at 1.2 V, TT**: confirmed (hand analysis 3.1): 1 Mb room eta*sigma = 5.74 x 9.0 mV (Monte Carlo) = 52 mV, far below 300 mV
@@ -39,7 +39,7 @@ Reasons for the limits:
 - **Wake from retention to a correct first read (16x16)**: confirmed (hand analysis 3.9): the header recharges ~0.4 pF of VDDc by 0.65 V in well under 1 ns; a first read adds < 1 ns
 - **BL swing at sense enable, all corners**: confirmed (hand analysis 3.10): 100 mV covers ~6 sigma of a latch sense-amplifier offset; 300 mV bounds precharge energy
 - **Cell area**: confirmed (hand analysis 3.11): logic-rule pitch budget 4.2-5.2 um2
-- **Assist periphery, share of 16x16 tile**: confirmed (hand analysis 3.12): numerator = assist periphery only (negative-BL write drivers with their boost capacitors, counted whole, and the VDDc header with retention clamp); denominator = array + all drawn periphery (docs/periphery.md)
+- **Assist periphery, share of 16x16 tile**: confirmed (hand analysis 3.12; issue 10: from the 16x16 block's own extents, ipmarg/tile/figures.py): numerator = assist periphery only, the placed cells' prBoundary extents: negbl = write_driver x16 (counted whole, with its boost capacitor) and boost_timing (inside ctrl); sleep = vddc_header (with retention clamp) and bl_sleep x16; vddc_droop = vddc_droop x16; denominator = the block's prBoundary (array, replica, decoder, control, data latches, routing lanes included) (docs/tile.md)
 
 ## Cell figures per corner (pre-layout, `ipmarg cell`)
 
@@ -57,7 +57,7 @@ Worst value over −40/27/125 °C for each corner; supply as given.
 | iread_ua | uA | 0.9 V | 24.5 | 16.7 | 35 | 20.3 | 29.4 | 
 | drv_mv | mV | — | 70.2 | 67.7 | 70 | 81.7 | 130 | 
 | leakage_na | nA | 1.2 V | 1.56 | 0.19 | 7.99 | 1.1 | 2.98 | 
-| retention_leakage_ratio | 1 | — | 0.641 | 0.613 | 0.671 | 0.742 | 0.62 | 
+| retention_leakage_ratio | 1 | — | 0.641 | 0.614 | 0.671 | 0.742 | 0.62 | 
 
 ## Plots
 ![datasheet_plots/butterfly_tt.png](datasheet_plots/butterfly_tt.png)
