@@ -44,6 +44,35 @@ _ABORTED = re.compile(r"^\s*(run simulation\(s\) aborted|doAnalyses: .*(Timestep
                       re.IGNORECASE | re.MULTILINE)
 
 
+_TRAN_STOP = re.compile(r"^\s*\.?tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+_ABORT_TIME = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix (72n, 0.5u, 1meg, 2.9e-07)."""
+    m = re.match(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def _aborted_at_its_end(log: str, deck: str) -> bool:
+    """True when every abort is a transient's 'Timestep too small' at that transient's stop time: ngspice shrinks
+    the last step to land on tstop and may give up a few 1e-23 s short of it -- the waveform is whole. Any other
+    abort (earlier in time, a DC or iteration-limit failure) is not."""
+    if re.search(r"iteration limit|DC solution failed|singular matrix", log, re.IGNORECASE):
+        return False
+    times = [float(t) for t in _ABORT_TIME.findall(log)]
+    stops = []
+    for t in _TRAN_STOP.findall(deck):
+        try:
+            stops.append(spice_number(t))
+        except ValueError:
+            continue
+    return bool(times) and bool(stops) and all(any(abs(t - s) <= 1e-6 * s for s in stops) for t in times)
+
+
 def render(template: str, **ctx) -> str:
     """Render benches/<template> with ctx; every name in the template must be given."""
     try:
@@ -109,7 +138,7 @@ def run_job(job: Job, keep_dir: Path | None = None) -> dict:
         # An analysis that aborts (transient "Timestep too small", a DC op that fails) leaves ngspice running the
         # rest of the .control block: wrdata writes what the aborted run reached and ngspice exits 0. Those
         # files are not results: a figure read from a truncated waveform is wrong without a word.
-        if _ABORTED.search(log):
+        if _ABORTED.search(log) and not _aborted_at_its_end(log, job.deck):
             why = _first_failure(log) or _ABORTED.search(log).group(0)
             raise SimulationError(f"ngspice did not converge in {job.label} (an analysis aborted): {why}")
         if proc.returncode != 0 or missing:

@@ -96,3 +96,16 @@ def test_aborted_transient_is_an_error_not_a_result(monkeypatch):
     job = spice.Job("aborted_tran", "* deck\n.end\n", ["tran.txt"])
     with pytest.raises(SimulationError, match="aborted.*Timestep too small"):
         spice.run_job(job)
+
+
+def test_a_transient_that_gives_up_on_its_stop_time_is_whole(monkeypatch):
+    """ngspice may give up the last, shrinking step a few 1e-23 s before tstop ("Timestep too small" at tstop):
+    that waveform is whole and is a result; the same message earlier in the run is not (test above)."""
+    from ipmarg import spice
+    exe = CASES / "ngspice_tran_aborted.sh"
+    os.chmod(exe, os.stat(exe).st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("IPMARG_NGSPICE", str(exe))
+    got = spice.run_job(spice.Job("tran_at_its_end", "* deck\n.tran 1p 7.13484n\n.end\n", ["tran.txt"]))
+    assert float(got["tran.txt"]["time"][-1]) == pytest.approx(7.13484e-9)
+    with pytest.raises(spice.SimulationError):
+        spice.run_job(spice.Job("tran_cut_short", "* deck\n.tran 1p 290n\n.end\n", ["tran.txt"]))

@@ -30,8 +30,12 @@ V{{ name }} {{ name | lower }} 0 pwl({{ pwl }})
 * column 0: a real sense amplifier on ideal bitlines 100 mV apart (the bottom of the BL-swing window), the side
 * that is low given by the bench's read data dsa0
 {{ sa_inst }}
-Bbl0 bl0 0 V = {{ vdd | num }} - 0.1 * (1 - v(dsa0) / {{ vdd | num }})
-Bblb0 blb0 0 V = {{ vdd | num }} - 0.1 * v(dsa0) / {{ vdd | num }}
+* (each behavioural source drives its node through 100 ohm: an ideal source straight onto gates and wiring made
+* ngspice abort, "timestep too small" on the source's branch current, at ss and ff 0.9 V)
+Bbl0 bl0_i 0 V = {{ vdd | num }} - 0.1 * (1 - v(dsa0) / {{ vdd | num }})
+Rbl0 bl0_i bl0 100
+Bblb0 blb0_i 0 V = {{ vdd | num }} - 0.1 * v(dsa0) / {{ vdd | num }}
+Rblb0 blb0_i blb0 100
 * loads
 {% for r in range(rows) %}
 Rwl{{ r }} wl{{ r }} wlf{{ r }} {{ r_wl | num }}
@@ -51,8 +55,10 @@ Cdw{{ c }} dw{{ c }} 0 {{ c_dw | num }}
 Cdwb{{ c }} dwb{{ c }} 0 {{ c_dw | num }}
 Cq{{ c }} q{{ c }} 0 {{ c_q | num }}
 {% if c > 0 %}
-Bsa{{ c }} sao{{ c }} 0 V = v(dsa{{ c }}) * 0.5 * (1 + tanh((v(sed) - 0.5 * {{ vdd | num }}) / 0.03))
-Bsab{{ c }} saob{{ c }} 0 V = ({{ vdd | num }} - v(dsa{{ c }})) * 0.5 * (1 + tanh((v(sed) - 0.5 * {{ vdd | num }}) / 0.03))
+Bsa{{ c }} sao{{ c }}_i 0 V = v(dsa{{ c }}) * 0.5 * (1 + tanh((v(sed) - 0.5 * {{ vdd | num }}) / 0.03))
+Rsa{{ c }} sao{{ c }}_i sao{{ c }} 100
+Bsab{{ c }} saob{{ c }}_i 0 V = ({{ vdd | num }} - v(dsa{{ c }})) * 0.5 * (1 + tanh((v(sed) - 0.5 * {{ vdd | num }}) / 0.03))
+Rsab{{ c }} saob{{ c }}_i saob{{ c }} 100
 {% endif %}
 {% endfor %}
 * replica bitline and SE (ideal)
