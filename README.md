@@ -60,13 +60,14 @@ Said plainly, with what was measured (2026-12-16); each is on the list `ipmarg c
   behavioural Verilog (placeholder timing) are committed and checked; `make macro-flow` needs the Liberty.
 * **The assist-periphery share** (10.3 %) is computed from the placed cells' extents in the drawn 16×16 block
   (`ipmarg/tile/figures.py`), but the block's area, 6491 µm², misses its < 5000 µm² target by 30 % (`docs/tile.md`).
-* **`make periph` does not pass**: the control's post-layout bench (`ipmarg periph --cell ctrl --post-layout`,
-  extracted control, decoder and data latches) fails its function at ss, 0.9 V, −40/27/125 °C ("sleep: PCB not
-  high", clock-to-Q 6.4–7.8 ns), and its ngspice run at ff, 0.9 V aborts ("timestep too small" at 74 ns on the
-  bench's behavioural bitline source). The pre-layout control passes at every corner; CI holds it pre-layout at
-  ff/−40 °C/1.2 V and ss/125 °C/0.9 V and extracted at tt/27 °C/1.2 V. `make` (the main job) runs the benches the
-  specification names (`make periph-spec`), not the control's. An aborted ngspice run is now an error of the
-  bench, never a result: before this, ngspice's partial waveform was read as if complete.
+* **`make periph` does not pass**: the control's post-layout bench (`ipmarg periph --cell ctrl --post-layout
+  --corners ss,ff --vdd 0.9`, extracted control, decoder and data latches) aborts at ss and at ff, 0.9 V: ngspice
+  "timestep too small" at 74 ns of its 107 ns (the sleep step), so those conditions have no verdict. Before this
+  change ngspice's partial waveform was read as if whole and gave "sleep: PCB not high" at ss; an aborted run is
+  now an error of the bench, never a result (`ipmarg/spice.py`; a last step given up exactly at the stop time is
+  still a whole waveform). The pre-layout control passes at every corner; CI holds it pre-layout at ff/−40 °C/1.2 V
+  and ss/125 °C/0.9 V and extracted at tt/27 °C/1.2 V. `make` (the main job) runs the benches the specification
+  names (`make periph-spec`), not the control's.
 * Smaller blocks (4×4, 8×8) reuse the 16-row replica column and boost capacitor: on the 8×8 block the BL swing at
   SE is 440–583 mV and the 0.9 V negative BL −266 mV at tt/27 °C, outside the 16×16 rows' windows. Only the 16×16
   block is held against the spec.

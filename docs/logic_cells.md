@@ -145,10 +145,11 @@ write WL pulse ≥ 1.8 ns; WL ≤ 0.1 ns after WEN; WEN falls ≥ 50 ps after WL
 setup ≤ 200 ps, hold ≤ 250 ps.
 
 Results (`make logic` / `make logic-post`, 2026-12-16): pre-layout, every corner and temperature at 0.9 and 1.2 V
-passes. Post-layout (extracted ctrl, decoder, data latches): tt and ss at 1.2 V pass (clock-to-Q 2.45–3.04 ns);
-**ss at 0.9 V fails at −40/27/125 °C: "sleep: PCB not high"** (clock-to-Q 6.4–7.8 ns), and **the ff 0.9 V run
-aborts** (ngspice "timestep too small" at 74 ns, on the bench's behavioural bitline source `bblb0`): not mended yet
-(README, What does not hold yet).
+passes (the bench's behavioural sources now drive through 100 ohm; before, the ss 0.9 V run gave up its last step at
+the stop time). Post-layout (extracted ctrl, decoder, data latches): tt and ss at 1.2 V pass (clock-to-Q
+2.45–3.04 ns); **the ss and ff 0.9 V runs abort** (ngspice "timestep too small" at 74 ns of 107 ns, in the sleep
+step): no verdict there yet (README, What does not hold yet). An earlier reading of "sleep: PCB not high" at ss
+0.9 V came from the truncated waveform.
 
 ## Tests (CI) and make targets
 
