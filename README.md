@@ -29,7 +29,7 @@ venv's Python is the only one the project uses.
 | `make drc lvs pex CELL=<cell>` (`make signoff CELL=<cell>`) | sign-off with the kit's decks: KLayout DRC (full deck incl. extra and antenna rules: the cell, its mirrored tile and, for every cell the block places, the cell among its real neighbours as the tiler places it — `docs/signoff.md`), Magic extraction + netgen LVS (verdict read from netgen's report, pins and sizes), extraction with parasitics and the post-layout benches/check. Cells: every cell of `ipmarg.cells.REGISTRY` with a layout (bit6t, the periphery, the logic cells, the next-release cells) and the blocks `sram<R>x<C>`. The bitcell is 4.21 × 1.19 µm = 5.01 µm² with its well and substrate taps inside. See `docs/signoff.md`. |
 | `ipmarg datasheet` | `docs/datasheet.md` from the spec and the latest results (post-layout beside pre-layout). |
 | `ipmarg tile --rows 16 --cols 16 --assist negbl,vddc_droop,sleep` (`make tile`, `make tile32`) | the block laid out whole by our own klayout.db tiler and netlister: array, row decoder with the WL drivers, control with the boost timing, column periphery (bl_sleep, precharge, write driver with its boost cap, sense amplifier, data latches), VDDc droop switches, replica column, VDDc header, power straps, fill; schematic and RC netlists. `make tile` adds its sign-off: DRC (full deck, antenna, density on the filled block), flat LVS against the netlister's netlist, Magic R+C extraction. Rows and columns powers of two from 4 to 32; assists any subset of `negbl, vddc_droop, sleep` or `none`. See `docs/tile.md`. |
-| `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` | the transistor-level write/sleep/wake/read pattern on the whole block in ngspice (`--wake`: the wake-to-first-read search of the spec row). **Does not run to its end on the 8×8 or 16×16 block yet** (see *What does not hold yet*). See `docs/pattern.md`. |
+| `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` | the transistor-level write/sleep/wake/read pattern on the whole block in ngspice (`--wake`: the wake-to-first-read search of the spec row). Passes on the 8×8 block at tt/27 °C (1.2 V and 0.9 V); **ngspice aborts on the 16×16 block and at the 8×8 block's extreme corners** (see *What does not hold yet*). See `docs/pattern.md`. |
 | `ipmarg views --array 16x16 --no-liberty --check --install views` | the block's LEF (from its layout; OpenROAD reads it) and behavioural Verilog (iverilog plays the pattern file, yosys `read_slang` parses it), committed in `views/sram16x16/`. Liberty is **not** produced yet: it is characterized through the pattern bench. See `docs/views.md`. |
 | `make faults` | every signed-off cell's planted DRC fault (a spacing cut), edge fault (a shape grown toward its placed neighbour), mis-sized gate and short; each must be caught with its signature. |
 | `make next` | the next-release cells (`rd_assist`, `wl_driver_ud`, `bit8t`): sign-off, benches, sweeps, comparison. See `docs/next_release.md`, `docs/cell_comparison.md`. |
