@@ -97,8 +97,9 @@ dates in the docs named):
 ngspice 45 links libgomp: every tool process gets `OMP_WAIT_POLICY=passive` and `OMP_NUM_THREADS=1`
 (`ipmarg/pdk.py`), without which parallel ngspice processes spin-wait and a 3 s deck takes minutes.
 
-Run times: see the closing lines of `.ci/run` (short forms, `make test`, cases) for the CI run; `make mc-long`
-took 11.7 min on 3 workers (`docs/monte_carlo.md`).
+Run times (2026-12-16, fresh clones): `.ci/run` pinned to two cores (`taskset -c 0,1 bash .ci/run`) took 35 min
+(short forms of the spec's commands 12.7 min, `make test` 22.1 min for 375 tests, the shared case 17 s); `make` (the
+main job) took 31.5 min on four cores; `make mc-long` took 11.7 min on 3 workers (`docs/monte_carlo.md`).
 
 ## Layout of the repository
 
