@@ -56,12 +56,30 @@ def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     yd = n.rows[1][1][1]
     x_out = x_nt
     pl.hwire(s, "Metal1", n.rows[1][2][0][0] - HC - pl.M1_CAP, x_out + HC, yd, R.cnt)
-    lu.via_pad(s, x_out, yd, "Metal2", above_along_x=True)   # Metal2 kept off the top edge (the mirrored row's WL)
+    wl_output(s, x_out, yd, w, h)
+    # ---- ties straddling y = 0, their Metal1 up to the source rows; the NWell
+    ties_and_well(s, n, pm, x_pt, x_nt, x_nw, x_nw1)
+    lu.boundary(s, w, h)
+    ly = lu.new_layout()
+    top = ly.create_cell(name or p.name)
+    s.insert(ly, top)
+    return ly, top
+
+
+def wl_output(s, x_out: float, yd: float, w: float, h: float) -> None:
+    """The WL via stack from the drain bar (Metal1 at yd) up to the Metal3 WL pin across the row at h / 2 (Metal2
+    kept off the top edge, where the mirrored row's WL runs). Shared with wl_driver_ud."""
+    lu.via_pad(s, x_out, yd, "Metal2", above_along_x=True)
     y_wl = h / 2
     pl.vwire(s, "Metal2", x_out, y_wl - R.via / 2 - R.via_endcap, yd)
     lu.via_pad(s, x_out, y_wl, "Metal3", pad_below=False, above_along_x=True)
     lu.pin(s, "Metal3", "WL", x_out - 0.1, y_wl - R.mx_w / 2, w, y_wl + R.mx_w / 2)
-    # ---- ties straddling y = 0, their Metal1 up to the source rows
+
+
+def ties_and_well(s, n, pm, x_pt: float, x_nt: float, x_nw: float, x_nw1: float) -> None:
+    """The substrate and NWell ties straddling y = 0 (shared with the mirrored row), their Metal1 up to the source
+    rows of the NMOS strip n and the PMOS strip pm, the VSS / VDD pins on them, and the NWell over the PMOS and the
+    N tie. Shared with wl_driver_ud."""
     ys = n.rows[0][1][1]
     pl.ptie(s, x_pt, 0.0, along_x=True)
     pl.vwire(s, "Metal1", x_pt, 0.0, ys, R.cnt)
@@ -73,8 +91,3 @@ def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     lu.pin(s, "Metal1", "VDD", x_nt - HC, -HC, x_nt + HC, HC, draw_metal=False)
     s.rect("NWell", x_nw, min(-LAND / 2 - R.nw_enc_ntie, pm.box[1] - R.nw_enc_pact), x_nw1,
            pm.box[3] + R.nw_enc_pact)
-    lu.boundary(s, w, h)
-    ly = lu.new_layout()
-    top = ly.create_cell(name or p.name)
-    s.insert(ly, top)
-    return ly, top

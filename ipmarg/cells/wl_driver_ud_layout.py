@@ -15,6 +15,7 @@ from ..errors import IpmargError
 from ..layout_util import R
 from . import periph_layout as pl
 from .periph_layout import HC, LAND, Gate, up
+from .wl_driver_layout import ties_and_well, wl_output
 
 TIE_LONG = up(R.act_area / LAND + 0.005)
 
@@ -67,23 +68,10 @@ def draw(p, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     yd = n.rows[1][1][1]
     x_out = x_nt
     pl.hwire(s, "Metal1", n.rows[1][2][0][0] - HC - pl.M1_CAP, ud.rows[1][2][-1][0] + HC + pl.M1_CAP, yd, R.cnt)
-    lu.via_pad(s, x_out, yd, "Metal2", above_along_x=True)
-    y_wl = h / 2
-    pl.vwire(s, "Metal2", x_out, y_wl - R.via / 2 - R.via_endcap, yd)
-    lu.via_pad(s, x_out, y_wl, "Metal3", pad_below=False, above_along_x=True)
-    lu.pin(s, "Metal3", "WL", x_out - 0.1, y_wl - R.mx_w / 2, w, y_wl + R.mx_w / 2)
-    # ---- ties straddling y = 0 (as wl_driver), sources to them
-    ys = n.rows[0][1][1]
-    pl.ptie(s, x_pt, 0.0, along_x=True)
-    pl.vwire(s, "Metal1", x_pt, 0.0, ys, R.cnt)
-    pl.hwire(s, "Metal1", x_pt - HC, n.rows[0][2][0][0], ys, R.cnt)
-    lu.pin(s, "Metal1", "VSS", x_pt - HC, -HC, x_pt + HC, HC, draw_metal=False)
-    pl.ntie(s, x_nt, 0.0, along_x=True)
-    pl.vwire(s, "Metal1", x_nt, 0.0, ys, R.cnt)
-    pl.hwire(s, "Metal1", pm.rows[0][2][-1][0], x_nt + HC, ys, R.cnt)
-    lu.pin(s, "Metal1", "VDD", x_nt - HC, -HC, x_nt + HC, HC, draw_metal=False)
-    s.rect("NWell", x_nw, min(-LAND / 2 - R.nw_enc_ntie, pm.box[1] - R.nw_enc_pact), x_nw1,
-           pm.box[3] + R.nw_enc_pact)
+    wl_output(s, x_out, yd, w, h)
+    # ---- ties straddling y = 0 (as wl_driver), sources to them; the NWell
+    ties_and_well(s, n, pm, x_pt, x_nt, x_nw, x_nw1)
+    ys = n.rows[0][1][1]       # the NMOS source row (the UD source joins VSS below)
     # UD source -> VSS: Via1 on the bottom edge under the tie and under UD's source contact (Metal1 0.21 um wide
     # down to the edge, no notch), a Metal2 bar along the bottom edge between them (shared with the mirrored row)
     xs_ud = ud.rows[0][2][0][0]
