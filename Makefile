@@ -14,7 +14,7 @@ export PYTHONPYCACHEPREFIX := $(CURDIR)/$(BUILD)/pycache
 
 # The main job: every bench that feeds the datasheet, then the spec check and the datasheet itself. (`make periph`,
 # every periphery bench in both views, is a target of its own: README, What does not hold yet.)
-all: characterize assists mc periph-spec post-layout spec-report datasheet
+all: characterize assists mc periph-spec pattern-spec post-layout spec-report datasheet
 
 $(STAMP): pyproject.toml
 	$(PY_SYS) -m venv $(VENV)
@@ -40,9 +40,10 @@ post-layout: $(STAMP)
 spec check: $(STAMP)
 	$(IPMARG) check --results $(BUILD)
 
-# Same report, but `make` goes on to the datasheet when rows are only incomplete.
+# Same report, but `make` goes on to the datasheet when rows fail or are incomplete (the datasheet shows them;
+# `make check` keeps the exit code: 1 a row fails, 4 rows not yet measured).
 spec-report: $(STAMP)
-	$(IPMARG) check --results $(BUILD) || [ $$? -eq 4 ]
+	$(IPMARG) check --results $(BUILD); rc=$$?; [ $$rc -eq 0 ] || [ $$rc -eq 1 ] || [ $$rc -eq 4 ]
 
 datasheet: $(STAMP)
 	$(IPMARG) datasheet --results $(BUILD)

@@ -22,6 +22,7 @@ from . import atomic
 
 REPO = Path(__file__).resolve().parents[1]
 CONDITIONS = ["--corners", "tt,ss,ff,sf,fs", "--temp", "-40,27,125"]
+PATTERN_CONDITIONS = "tt/27,ss/125,ff/-40"   # spec.SHORT_CONDITIONS: the conditions `ipmarg check --short` holds
 
 
 def spec_periph_cells(spec_path: Path | None = None) -> list[str]:
@@ -50,6 +51,10 @@ def steps(out: str) -> list[tuple[str, list[str]]]:
                                     *CONDITIONS, "--no-plots", "--out", out]),
          ("mc", ip + ["mc", "--runs", "40", "--seed", "11", "--no-plots", "--out", out])]
     s += [(f"periph_{c}", ip + ["periph", "--cell", c, "--short", "--out", out]) for c in periph]
+    # the block: the 16x16 write/sleep/wake/read pattern at the short conditions, and the wake row from it
+    s += [("pattern_wake", ip + ["pattern", "--array", "16x16", "--cycles", "4", "--seq", "write,sleep,wake,read",
+                                 "--sleep-ns", "500", "--wake", "--conditions", PATTERN_CONDITIONS, "--jobs", "2",
+                                 "--no-plots", "--out", out])]
     s += [("pex_bit6t", ["ipmarg.signoff", "pex", "--cell", "bit6t", "--no-benches", "--out", out]),
           ("cell_post", ip + ["cell", "cells/bit6t.yaml", "--post-layout", *CONDITIONS, "--vdd", "0.9,1.2",
                               "--no-plots", "--out", out]),

@@ -1,14 +1,20 @@
 # The transistor-level pattern test of the block (issue 11; docs/pattern.md). Outputs under $(BUILD)/pattern*/.
 #   make pattern          the brief's command on the extracted 8x8 block, with the behavioural Verilog beside it
-#   make pattern-wake     the spec row wake_time: 16x16, 5 corners x -40/27/125 C, schematic and extracted
+#   make pattern-spec     the spec rows of the block (the main job): 16x16 write/sleep/wake/read and the wake search,
+#                         5 corners x -40/27/125 C, schematic; wake_time and the block's retention leakage
+#   make pattern-wake     the same with a 32-cycle pattern, schematic and extracted (long)
 #   make pattern-march    March C- on the extracted 8x8 block at the CI corners
 #   make pattern-faults   the four planted faults of issue 11 (each must fail)
 #   make pattern-full     all of the above plus the 16x16 pattern over the full corner matrix, pre and post
 PATTERN_CORNERS ?= tt,ss,ff,sf,fs
 PATTERN_TEMPS ?= -40,27,125
-PATTERN_JOBS ?= 2
+PATTERN_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: pattern pattern-wake pattern-march pattern-faults pattern-full
+.PHONY: pattern pattern-spec pattern-wake pattern-march pattern-faults pattern-full
+
+pattern-spec: $(STAMP)
+	$(IPMARG) pattern --array 16x16 --cycles 4 --seq write,sleep,wake,read --sleep-ns 500 --wake \
+	  --corners $(PATTERN_CORNERS) --temp $(PATTERN_TEMPS) --jobs $(PATTERN_JOBS) --no-plots --out $(BUILD)
 
 pattern: $(STAMP)
 	$(IPMARG) pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read --post-layout --verilog --out $(BUILD)
@@ -23,10 +29,14 @@ pattern-march: $(STAMP)
 	$(IPMARG) pattern --array 8x8 --seq write,read --data march --post-layout --corners tt,ss,ff \
 	  --temp 27 --jobs $(PATTERN_JOBS) --out $(BUILD)
 
+# a fault is caught when the pattern's own check fails (exit 1); a run that errors out (exit 2 or 3, e.g. ngspice
+# did not converge) has caught nothing. boost_open runs at 0.9 V, the only supply where the boost is used (NBLEN = 1).
 pattern-faults: $(STAMP)
 	for f in stuck_cell swap_decoder boost_open no_clamp; do \
-	  if $(IPMARG) pattern --array 8x8 --seq write,sleep,wake,read --data march --fault $$f --out $(BUILD) \
-	       --corners sf --temp -40 --no-plots; then echo "fault $$f NOT caught"; exit 1; else echo "fault $$f caught"; fi; \
+	  v=1.2; [ $$f = boost_open ] && v=0.9; \
+	  $(IPMARG) pattern --array 8x8 --seq write,sleep,wake,read --data march --fault $$f --out $(BUILD) \
+	       --corners sf --temp -40 --vdd $$v --no-plots; rc=$$?; \
+	  if [ $$rc -eq 1 ]; then echo "fault $$f caught"; else echo "fault $$f NOT caught (exit $$rc)"; exit 1; fi; \
 	done
 
 pattern-full: pattern pattern-wake pattern-march pattern-faults

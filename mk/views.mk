@@ -1,8 +1,8 @@
 # Hand-over views of the block (issue 12; docs/views.md). Outputs under $(BUILD)/views/, the small text views
 # installed into views/<block>/ (committed).
 #   make views         LEF (from the layout) and Verilog, with their checks. Liberty (--corners, without --no-liberty)
-#                      is characterized through the pattern bench, which does not run to its end on the 16x16 block
-#                      yet (README, What does not hold yet): not part of the target until it does
+#                      is characterized through the pattern bench; the characterization has not been run and
+#                      checked on the 16x16 block yet (README, What does not hold yet): not part of the target
 #   make views-check   the tool checks only, on the views already written (no characterization)
 #   make macro-flow    the wrapper design with the block through the OpenROAD flow (floorplan .. route)
 VIEWS_ARRAY ?= 16x16

@@ -115,7 +115,7 @@ rows:
     max: 0.5
     unit: "1"
     level: cell
-    bench: ipmarg periph --cell vddc_header (real 16x16 array, 256 bitcell instances, behind the drawn header and clamp; in sleep the bitlines are clamped to VDDC by the drawn bl_sleep cells and the precharge is off; sleep at the clamp's own level vs active at 1.2 V with the bitlines precharged; pre- and post-layout with the extracted cell, header, precharge and bl_sleep); per-cell figure from ipmarg cell
+    bench: ipmarg periph --cell vddc_header (real 16x16 array, 256 bitcell instances, behind the drawn header and clamp; in sleep the bitlines are clamped to VDDC by the drawn bl_sleep cells and the precharge is off; sleep at the clamp's own level vs active at 1.2 V with the bitlines precharged; pre- and post-layout with the extracted cell, header, precharge and bl_sleep); and the whole 16x16 block (ipmarg pattern --wake, 1.2 V; the block's VDD current at its DC retention steady state over its VDD current in active idle, every cell and periphery cell of the block); per-cell figure from ipmarg cell
     command: ipmarg periph --cell vddc_header
     measure: {figure: array_retention_leakage_ratio, corners: [tt, ss, ff, sf, fs], temps: [27], short_extra: [[ff, 27]]}
     reason: >-
@@ -128,7 +128,7 @@ rows:
     brief: "≤ 20 ns"
     max: 20
     unit: ns
-    bench: ipmarg pattern (transistor-level 16x16 or trimmed array, sleep -> wake -> read)
+    bench: "ipmarg pattern --wake (transistor-level 16x16 block: from the retention steady state (DC operating point in sleep, the end of an arbitrarily long sleep), SLEEP falls, the first read's clock edge searched; SLEEP fall to the last Q bit valid)"
     command: ipmarg pattern
     measure: {figure: wake_to_read_ns, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
     reason: "confirmed (hand analysis 3.9): the header recharges ~0.4 pF of VDDc by 0.65 V in well under 1 ns; a first read adds < 1 ns"

@@ -171,7 +171,7 @@ def test_unmet_list_is_empty_when_every_row_is_met(tmp_path, mini_spec, capsys):
 
 def test_short_form_steps_parse_and_cover_the_spec_commands():
     """Every step `.ci/run` runs for the unmet list is a valid command line, and every spec row's command has a
-    step (the pattern test's short form is added by its owner; until then wake_time stays on the list)."""
+    step."""
     from ipmarg import cli, shortforms
     st = shortforms.steps("build/x")
     for name, argv in st:
@@ -181,4 +181,4 @@ def test_short_form_steps_parse_and_cover_the_spec_commands():
     for r in specmod.load(SPEC).rows:
         words = r.command.split()
         sub = words[1] if words[0] == "ipmarg" else words[1]
-        assert sub in subs or sub == "pattern", (r.id, r.command)
+        assert sub in subs, (r.id, r.command)

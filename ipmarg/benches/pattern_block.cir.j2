@@ -4,6 +4,8 @@
 {{ mos_lib }}
 {{ cap_lib }}
 .include block.sp
+* power-up state of the bitcells (held for the operating point only; ipmarg.pattern.bench.ic_lines)
+{{ ics }}
 .temp {{ temp | num }}
 .options {{ options }}
 VVDD VDD 0 {{ vdd | num }}
@@ -15,24 +17,14 @@ CQ{{ i }} Q{{ i }} 0 {{ cload | num }}
 {% endfor %}
 .save {{ saves }}
 .tran {{ tstep | num }} {{ tstop | num }} 0 {{ tmax | num }}
-{% if control %}
 
 .control
 set wr_vecnames
 set wr_singlescale
 set noaskquit
-{% if snapshot_at %}
-* run to the snapshot time, write what ran, save the state: later decks with other stimulus after this time
-* resume from it (ngspice snload + resume)
-stop when time > {{ snapshot_at | num }}
-{% endif %}
 run
 rusage totiter traniter tranpoints
 wrdata pattern.dat {{ saves }}
-{% if snapshot_at %}
-snsave snap.snp
-{% endif %}
 quit
 .endc
-{% endif %}
 .end

@@ -24,7 +24,7 @@ import pandas as pd
 from .. import atomic, pdk, results, spice
 from ..config import parse_list
 from ..errors import IpmargError
-from ..pattern import bench, block, patfile, plots, wake
+from ..pattern import bench, block, patfile, plots, stimulus, wake
 
 
 def conditions(args) -> list[pdk.Condition]:
@@ -83,7 +83,10 @@ def result_rows(r: bench.RunResult, detail: str, fault: str = "") -> list[dict]:
     c = r.cond
     base = dict(corner=c.corner, temp_c=c.temp_c, vdd_v=c.vdd_v, view=r.view, bench="pattern",
                 detail=detail + (f" fault={fault}" if fault else ""))
+    i_act = bench.mean_current(r, 0.5, stimulus.T_LEAD_NS - 0.1)
     out = [dict(figure="pattern_pass", value=float(r.passed), unit="1", **base),
+           dict(figure="block_idle_current_na", value=1e9 * i_act, unit="nA",
+                **{**base, "detail": "VDD current, active idle (SLEEP = 0, CS = 0, bitlines precharged), DC"}),
            dict(figure="pattern_failed_steps", value=float(len(r.fails)), unit="1", **base),
            dict(figure="sim_speed_ns_per_s", value=r.speed_ns_per_s, unit="ns/s", **base)]
     if math.isfinite(r.access_ns):
@@ -108,14 +111,28 @@ def result_rows(r: bench.RunResult, detail: str, fault: str = "") -> list[dict]:
     return out
 
 
-def wake_rows(w: wake.WakeResult, fault: str = "") -> list[dict]:
+def wake_rows(w: wake.WakeResult, fault: str = "", run: bench.RunResult | None = None,
+              array: tuple[int, int] = (0, 0)) -> list[dict]:
+    """The wake row's figures; with the same condition's pattern run (its active-idle lead-in), the block's
+    retention leakage ratio: VDD current in the retention steady state over VDD current in active idle, the whole
+    16x16 block at 1.2 V (the spec row retention_leakage holds it beside the header bench's array figure)."""
     c = w.cond
     base = dict(corner=c.corner, temp_c=c.temp_c, vdd_v=c.vdd_v, view=w.view, bench="pattern wake",
                 detail=f"first read after sleep; tried {len(w.tried)}" + (f" fault={fault}" if fault else ""))
     big = float("inf")
-    return [dict(figure="wake_to_read_ns", value=w.wake_to_read_ns if w.found else big, unit="ns", **base),
-            dict(figure="wake_clk_ns", value=w.wake_clk_ns if w.found else big, unit="ns", **base),
-            dict(figure="wake_vddc_sleep_mv", value=1e3 * w.vddc_sleep_end_v, unit="mV", **base)]
+    out = [dict(figure="wake_to_read_ns", value=w.wake_to_read_ns if w.found else big, unit="ns", **base),
+           dict(figure="wake_clk_ns", value=w.wake_clk_ns if w.found else big, unit="ns", **base),
+           dict(figure="wake_vddc_sleep_mv", value=1e3 * w.vddc_sleep_end_v, unit="mV", **base),
+           dict(figure="block_sleep_current_na", value=1e9 * w.i_sleep_a, unit="nA",
+                **{**base, "detail": "VDD current in the retention steady state (DC operating point in sleep)"})]
+    if run is not None and not fault and array == (16, 16) and abs(c.vdd_v - 1.2) < 1e-6:
+        i_act = bench.mean_current(run, 0.5, stimulus.T_LEAD_NS - 0.1)
+        if math.isfinite(i_act) and i_act > 0 and math.isfinite(w.i_sleep_a):
+            out.append(dict(figure="array_retention_leakage_ratio", value=w.i_sleep_a / i_act, unit="1",
+                            **{**base, "bench": "pattern wake (16x16 block)",
+                               "detail": f"16x16 block: I(VDD) sleep {1e9 * w.i_sleep_a:.1f} nA, VDDC "
+                                         f"{1e3 * w.vddc_sleep_end_v:.0f} mV / active idle {1e9 * i_act:.1f} nA"}))
+    return out
 
 
 def run(args) -> int:
@@ -173,14 +190,20 @@ def run(args) -> int:
             if diffs:
                 status = 1
     if args.wake:
-        for c in conds:
-            w = wake.measure(view, c, sleep_ns=args.sleep_ns, workers=workers, keep_dir=keep)
-            rows_out += wake_rows(w, args.fault or "")
+        # conditions in parallel, two ngspice runs each (the search's first round is two edges)
+        from concurrent.futures import ThreadPoolExecutor
+        per = 2 if workers >= 2 else 1
+        with ThreadPoolExecutor(max_workers=max(1, workers // per)) as pool:
+            wakes = list(pool.map(lambda c: wake.measure(view, c, workers=per, keep_dir=keep), conds))
+        for c, w in zip(conds, wakes):
+            same = next((r for r in runs if r.cond == c), None)
+            rows_out += wake_rows(w, args.fault or "", same, (rows, cols))
             spice.progress(f"{c.tag}: wake to a correct first read {w.wake_to_read_ns:.3f} ns (first clock edge "
-                           f"{w.wake_clk_ns:.3f} ns after SLEEP falls; VDDC in sleep {1e3 * w.vddc_sleep_end_v:.0f} mV; "
+                           f"{w.wake_clk_ns:.3f} ns after SLEEP falls; VDDC in sleep {1e3 * w.vddc_sleep_end_v:.0f} mV, "
+                           f"VDD current in sleep {1e9 * w.i_sleep_a:.1f} nA; "
                            f"{len(w.tried)} runs, {w.wall_s:.0f} s)")
             if w.last_pass is not None and not args.no_plots:
-                wp = wake.wake_pattern(rows, cols, args.sleep_ns, max(0.0, w.wake_clk_ns - 0.5), setup_ns=0.5)
+                wp = wake.wake_pattern(rows, cols, max(0.0, w.wake_clk_ns - 0.5), setup_ns=0.5)
                 plots.waveform_png(w.last_pass, wp, folder / c.tag / "wake.png",
                                    f"{view.name} {view.view}-layout {c.tag}: earliest correct first read after wake")
             if not w.found:

@@ -20,7 +20,9 @@ from . import stimulus
 from .patfile import Pattern
 
 CAP_CORNER = {"tt": "typ", "sf": "typ", "fs": "typ", "ss": "wcs", "ff": "bcs"}
-DEFAULT_OPTIONS = "method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-5 gmin=1e-12 rshunt=1e12"
+# KLU: the block's matrix (16x16: ~1900 devices) factors several times faster than with Sparse 1.3, and the
+# operating point converges by plain gmin stepping where Sparse fell back to source stepping (docs/pattern.md)
+DEFAULT_OPTIONS = "method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-5 gmin=1e-12 rshunt=1e12 klu"
 TMAX_NS = 5.0  # largest time step: quiet stretches (sleep, idle clock phases) go fast; edges set their own steps
 CLOAD_F = 5e-15  # each Q drives 5 fF (a flop's D pin and some wire)
 LOW_VDD_NBLEN = 1.0  # NBLEN = 1 at supplies below this (the 0.9 V mode, docs/block_interface.md)
@@ -91,6 +93,103 @@ def probes(view: BlockView) -> dict[str, str]:
     return {n: (n if n in ports else f"xdut.{n}") for n in want if n in ports or view.has_node(n)}
 
 
+def _subckt_bodies(view: BlockView) -> dict[str, str]:
+    return {m.group(1).lower(): m.group(2) for m in re.finditer(
+        r"^\s*\.subckt\s+(\S+)(.*?)^\s*\.ends", view.text, re.I | re.M | re.S)}
+
+
+def storage_nodes(view: BlockView) -> dict[tuple[int, int], tuple[str, str]]:
+    """(row, col) -> (Q, QB) ngspice node names of every bitcell of the block.
+
+    Schematic (the netlister's, or any netlist whose top instances are named r<row>c<col>): the bitcell
+    instance's own Q and QB. Extracted (flat) netlists: found from the devices themselves -- the NMOS whose gate
+    is wl<r> and whose one side is bl<c> (blb<c>) is that cell's left (right) pass gate; its other side is Q (QB).
+    Magic's R extraction names the pieces of a net <net>.t<k>: any piece counts.
+    """
+    top = view.top_body()
+    out: dict[tuple[int, int], tuple[str, str]] = {}
+    subckts = _subckt_bodies(view)
+    for m in re.finditer(r"^\s*X(r(\d+)c(\d+))\s+([^\n]*)$", top, re.I | re.M):
+        cell = m.group(4).split()[-1].lower()
+        body = subckts.get(cell, "")
+        if re.search(r"(?<![\w.])Q(?![\w.])", body) and re.search(r"(?<![\w.])QB(?![\w.])", body):
+            inst = f"xdut.x{m.group(1).lower()}"
+            out[(int(m.group(2)), int(m.group(3)))] = (f"{inst}.q", f"{inst}.qb")
+    if out:
+        return out
+    # flat: pass gates by their gate and bitline nets (names of the extraction are case-kept; ngspice lowers them)
+    side: dict[tuple[int, int], dict[str, str]] = {}
+    for m in re.finditer(r"^\s*X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\b", top, re.I | re.M):
+        d, g, s_ = (x.lower() for x in m.groups())
+        wm = re.fullmatch(r"wl(\d+)(?:\.\w+)?", g)
+        if not wm:
+            continue
+        for a, b in ((d, s_), (s_, d)):
+            bm = re.fullmatch(r"(blb|bl)(\d+)(?:\.\w+)?", a)
+            if bm:
+                side.setdefault((int(wm.group(1)), int(bm.group(2))), {})["q" if bm.group(1) == "bl" else "qb"] = b
+    for rc, qs in side.items():
+        if "q" in qs and "qb" in qs:
+            out[rc] = (f"xdut.{qs['q']}", f"xdut.{qs['qb']}")
+    return out
+
+
+def initial_state(p: Pattern) -> dict[tuple[int, int], int]:
+    """The state every bitcell holds when the pattern starts: the complement of the first data the pattern writes
+    to its word (so that every first write must flip every bit it writes), 0 in words the pattern never writes."""
+    first: dict[int, str] = {}
+    for s in p.steps:
+        if s.op == "write" and s.addr not in first:
+            first[s.addr] = s.data
+    return {(r, c): (1 - int(first[r][p.cols - 1 - c])) if r in first else 0
+            for r in range(p.rows) for c in range(p.cols)}
+
+
+def ic_lines(view: BlockView, p: Pattern, state: dict | None = None, q_start: str | None = None,
+             vdd: float = 1.2) -> str:
+    """`.ic` of every bitcell's low storage node at 0 V (the side that holds 0 in its initial state,
+    initial_state). Without them the operating point puts every cell of the array at its metastable point
+    (Q = QB ~ 0.43 V at 1.2 V): 256 cells drawing crowbar current sag VDDC, and the droop's floating column
+    collapses on the first write (16x16). The high side is left free, so it settles at whatever VDDC is (1.2 V
+    active, the retention level when the run starts in sleep). Held for the operating point only."""
+    nodes = storage_nodes(view)
+    if not nodes:
+        return "* no bitcell storage nodes found: the operating point sets the cells' states"
+    st = initial_state(p) if state is None else state
+    out = []
+    for (r, c), (q, qb) in sorted(nodes.items()):
+        out.append(f".ic v({qb if st.get((r, c), 0) else q})=0")
+    if q_start is not None:
+        # the data outputs at a given word (MSB first), through their latches (Q = NOT qxb)
+        drv = output_driver_inputs(view)
+        for i in range(p.cols):
+            if i in drv:
+                out.append(f".ic v({drv[i]})={0.0 if q_start[p.cols - 1 - i] == '1' else vdd:.6g}")
+    return "\n".join(out)
+
+
+def output_driver_inputs(view: BlockView) -> dict[int, str]:
+    """col -> the input node of the inverter that drives Q<col> (the output latch's node qxb: Q = NOT qxb; a node
+    on VDD, so 0 V or VDD is exact). The netlister's block: data_io instance dio<col>'s qxb. Flat (extracted)
+    netlists: the gate of the PMOS with a terminal on Q<col>."""
+    subckts = _subckt_bodies(view)
+    out = {}
+    top = view.top_body()
+    for m in re.finditer(r"^\s*X(dio(\d+))\s+([^\n]*)$", top, re.I | re.M):
+        body = subckts.get(m.group(3).split()[-1].lower(), "")
+        if re.search(r"(?<![\w.])qxb(?![\w.])", body, re.I):
+            out[int(m.group(2))] = f"xdut.x{m.group(1).lower()}.qxb"
+    if out:
+        return out
+    for m in re.finditer(r"^\s*X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_pmos\b", top, re.I | re.M):
+        d, g, s_ = m.groups()
+        for t in (d, s_):
+            qm = re.fullmatch(r"Q(\d+)(?:\.\w+)?", t, re.I)
+            if qm and not re.fullmatch(r"(VDD|VSS|Q\d+)(?:\.\w+)?", g, re.I):
+                out.setdefault(int(qm.group(1)), f"xdut.{g.lower()}")
+    return out
+
+
 def nblen_for(vdd: float) -> int:
     return 1 if vdd < LOW_VDD_NBLEN else 0
 
@@ -98,9 +197,11 @@ def nblen_for(vdd: float) -> int:
 def job(view: BlockView, p: Pattern, cond: pdk.Condition, label: str | None = None, nblen: int | None = None,
         cload_f: float = CLOAD_F, options: str = DEFAULT_OPTIONS, extra_saves: tuple[str, ...] = (),
         tstep_ns: float = 0.02, sources: str | None = None, tstop_ns: float | None = None,
-        tmax_ns: float | None = None, control: bool = True, snapshot_at_ns: float | None = None) -> spice.Job:
+        tmax_ns: float | None = None, start_asleep: bool = False, state: dict | None = None, q_start: str | None = None) -> spice.Job:
     """One ngspice run of the pattern on the block. `sources` replaces the pattern's own stimulus (characterization
-    benches that move single edges, ipmarg.views.char) while the pattern still gives the steps the reader checks."""
+    benches that move single edges, ipmarg.views.char) while the pattern still gives the steps the reader checks.
+    The bitcells start in initial_state(p) unless `state` ((row, col) -> bit) says otherwise; `start_asleep` holds
+    SLEEP high from t = 0 (the run starts from the retention steady state); `q_start` sets the data outputs."""
     if (view.rows, view.cols) != (p.rows, p.cols):
         raise IpmargError(f"pattern is {p.rows}x{p.cols}, block {view.name} is {view.rows}x{view.cols}")
     view.check_ports()
@@ -117,9 +218,10 @@ def job(view: BlockView, p: Pattern, cond: pdk.Condition, label: str | None = No
         "pattern_block.cir.j2", view=view.view, block=view.name, corner=cond.corner, temp=cond.temp_c, vdd=cond.vdd_v,
         nblen=nb, pattern_desc=(p.comment or "").replace("\n", "; "), mos_lib=pdk.mos_lib_line(cond.corner),
         cap_lib=pdk.cap_lib_line(CAP_CORNER[cond.corner]), options=options,
-        sources=sources if sources is not None else stimulus.sources(p, cond.vdd_v, nb), ports=" ".join(view.ports), cols=p.cols, cload=cload_f,
-        saves=" ".join(saves), tstep=tstep_ns * 1e-9, tstop=tstop * 1e-9, tmax=tmax_ns * 1e-9,
-        control=control, snapshot_at=None if snapshot_at_ns is None else snapshot_at_ns * 1e-9)
+        sources=(sources if sources is not None else stimulus.sources(p, cond.vdd_v, nb, asleep=start_asleep)) + "\n"
+        + stimulus.step_control(p, t_stop_ns=tstop), ports=" ".join(view.ports), cols=p.cols, cload=cload_f,
+        saves=" ".join(saves), ics=ic_lines(view, p, state, q_start, cond.vdd_v), tstep=tstep_ns * 1e-9,
+        tstop=tstop * 1e-9, tmax=tmax_ns * 1e-9)
     return spice.Job(label or f"pattern_{view.name}{view.tag and '_' + view.tag}_{cond.tag}", deck, ["pattern.dat"],
                      extra_files={"block.sp": view.text}, timeout_s=7200)
 
@@ -213,7 +315,8 @@ def _at(t, y, tt):
     return float(np.interp(tt, t, y))
 
 
-def analyze(p: Pattern, view: BlockView, data: dict, cond: pdk.Condition, sim_wall_s: float = 0.0) -> RunResult:
+def analyze(p: Pattern, view: BlockView, data: dict, cond: pdk.Condition, sim_wall_s: float = 0.0,
+            q_start: str | None = None) -> RunResult:
     t = data.get("time")
     if t is None:
         t = next(iter(data.values()))
@@ -232,7 +335,7 @@ def analyze(p: Pattern, view: BlockView, data: dict, cond: pdk.Condition, sim_wa
     res.waves = dict(t_ns=t_ns, clk=clk, q=q, wl=wl, bl=bl, blb=blb, se=se, vddc=vddc, sleep=_col(data, "sleep"),
                      i_vdd=_col(data, "i(vvdd)"))
     lo, hi = 0.25 * vdd, 0.75 * vdd
-    prev_q = None
+    prev_q = q_start
     for w in stimulus.windows(p):
         s = p.steps[w.step]
         r = StepResult(w.step, s.op, s.addr, w.t_clk)
@@ -294,6 +397,18 @@ def analyze(p: Pattern, view: BlockView, data: dict, cond: pdk.Condition, sim_wa
     return res
 
 
+def mean_current(r: RunResult, t0_ns: float, t1_ns: float) -> float:
+    """Mean VDD current drawn by the block (A, positive) between two times of a run."""
+    t, i = r.waves.get("t_ns"), r.waves.get("i_vdd")
+    if t is None or i is None:
+        return float("nan")
+    m = (t >= t0_ns) & (t <= t1_ns)
+    if m.sum() < 2:
+        return float(-np.interp(0.5 * (t0_ns + t1_ns), t, i))
+    trap = getattr(np, "trapezoid", None) or np.trapz
+    return float(-trap(i[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
 def run(view: BlockView, p: Pattern, cond: pdk.Condition, keep_dir=None, **kw) -> RunResult:
     j = job(view, p, cond, **kw)
     t0 = time.monotonic()
@@ -305,7 +420,7 @@ def run(view: BlockView, p: Pattern, cond: pdk.Condition, keep_dir=None, **kw) -
         # ngspice aborts a transient on 'timestep too small' and still writes what it has, exit code 0
         raise SimulationError(f"ngspice stopped at {t_end:.2f} ns of {t_stop:.1f} ns in {j.label} (timestep too small; "
                               f"IPMARG_KEEP_RUNS=1 and --keep show the log)")
-    return analyze(p, view, data, cond, time.monotonic() - t0)
+    return analyze(p, view, data, cond, time.monotonic() - t0, q_start=kw.get("q_start"))
 
 
 def run_many(items: list[tuple[BlockView, Pattern, pdk.Condition]], workers: int = 2, keep_dir=None, **kw):

@@ -6,7 +6,7 @@ its Magic R+C extraction (post-layout, the sign-off flow's `make pex CELL=sram<R
 
 The four pattern faults of issue 11 are planted in the netlister's own netlist object (instance names of
 ipmarg/tile/tiler.py: r<r>c<c> bitcells, wld<r> word-line drivers, wd<c> write drivers, header):
-  stuck_cell    the bitcell of row STUCK[0], column STUCK[1] with its left pull-down's drain opened
+  stuck_cell    the bitcell of row STUCK[0], column STUCK[1] with its storage node Q bridged to VSS (stuck at 0)
   swap_decoder  the decoder outputs of rows a and a+1 (the word-line drivers' inputs) exchanged
   boost_open    every write driver's boost capacitor opened
   no_clamp      the retention clamp devices of the VDDc header removed
@@ -63,10 +63,12 @@ def plant(nl, fault: str, rows: int, cols: int) -> None:
         inst = insts.get(f"r{r}c{c}")
         if inst is None:
             raise IpmargError(f"fault stuck_cell: no bitcell instance r{r}c{c}")
-        new = inst.cell + "_pdopen"
-        # XPDL <drain=Q> <gate> <source> <bulk>: the drain to a node of its own (the pull-down opened)
+        new = inst.cell + "_q_vss"
+        # every device terminal on Q goes to VSS: a bridge of the storage node to the ground rail (stuck at 0).
+        # (An opened pull-down instead leaves Q held only dynamically: it reads correctly within a cycle and is not
+        # a fault a write/read pattern of nanosecond cycles can catch -- docs/pattern.md.)
         txt = _variant(nl.subckts[inst.cell], inst.cell, new,
-                       lambda ln: re.sub(r"^(XPDL\s+)(\S+)", r"\1pd_open", ln, flags=re.I))
+                       lambda ln: re.sub(r"(?<=\s)Q(?=\s)", "VSS", ln) if re.match(r"^X", ln, re.I) else ln)
         nl.add_cell(new, txt, nl.order[inst.cell])
         inst.cell = new
     elif fault == "swap_decoder":

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from .patfile import ACCESS, Pattern
 
 T_LEAD_NS = 2.0  # quiet lead-in before step 0 (the operating point settles; inputs at their first values)
+BREAK_NS = 0.2   # time-step control: a breakpoint every 0.2 ns while the block is active (step_control)
+SLEEP_ACTIVE_NS = 20.0  # the first ns of a sleep step count as active (SLEEP rising, VDDC falling to retention)
 
 
 @dataclass(frozen=True)
@@ -51,9 +53,10 @@ def _level_wave(events: list[tuple[float, int]], vdd: float, slew: float, init: 
 
 
 def waveforms(p: Pattern, vdd: float, nblen: int = 0, t_lead: float = T_LEAD_NS,
-              slew_ns: float | None = None) -> dict[str, list[tuple[float, float]]]:
+              slew_ns: float | None = None, asleep: bool = False) -> dict[str, list[tuple[float, float]]]:
     """PWL points (ns, V) of every block input. Inputs change at the step start; CLK rises setup_ns later and falls
-    half a clock after that; A and D hold their last value outside the steps that set them."""
+    half a clock after that; A and D hold their last value outside the steps that set them. `asleep`: SLEEP is
+    high from t = 0 (the operating point is the retention steady state; ipmarg.pattern.wake)."""
     slew = p.slew_ns if slew_ns is None else slew_ns
     ev: dict[str, list] = {n: [] for n in ["CLK", "CS", "WE", "SLEEP"]}
     ev.update({f"A{i}": [] for i in range(p.abits)})
@@ -80,7 +83,7 @@ def waveforms(p: Pattern, vdd: float, nblen: int = 0, t_lead: float = T_LEAD_NS,
         elif s.op == "wake":
             ev["CS"].append((tin, 0))
             ev["SLEEP"].append((tin, 0))
-    out = {n: _level_wave(e, vdd, slew, 0) for n, e in ev.items()}
+    out = {n: _level_wave(e, vdd, slew, 1 if (asleep and n == "SLEEP") else 0) for n, e in ev.items()}
     out["NBLEN"] = [(0.0, nblen * vdd)]
     return out
 
@@ -97,5 +100,42 @@ def pwl_source(name: str, node: str, pts: list[tuple[float, float]], per_line: i
     return "\n".join(lines)
 
 
-def sources(p: Pattern, vdd: float, nblen: int = 0, t_lead: float = T_LEAD_NS) -> str:
-    return "\n".join(pwl_source(n, n, pts) for n, pts in waveforms(p, vdd, nblen, t_lead).items())
+def sources(p: Pattern, vdd: float, nblen: int = 0, t_lead: float = T_LEAD_NS, asleep: bool = False) -> str:
+    return "\n".join(pwl_source(n, n, pts) for n, pts in waveforms(p, vdd, nblen, t_lead, asleep=asleep).items())
+
+
+def active_spans(p: Pattern, t_lead: float = T_LEAD_NS) -> list[tuple[float, float]]:
+    """(start, end) ns of the stretches where the block moves: every access and wake step whole, the start of each
+    sleep step (SLEEP_ACTIVE_NS), the lead-in. Idle stretches between are quiet."""
+    spans = [(0.0, t_lead)]
+    for w in windows(p, t_lead):
+        s = p.steps[w.step]
+        end = min(w.t_end, w.t0 + SLEEP_ACTIVE_NS) if s.op == "sleep" else w.t_end
+        if spans and w.t0 <= spans[-1][1] + 1e-9:
+            spans[-1] = (spans[-1][0], max(spans[-1][1], end))
+        else:
+            spans.append((w.t0, end))
+    return spans
+
+
+def step_control(p: Pattern, t_lead: float = T_LEAD_NS, every_ns: float = BREAK_NS,
+                 t_stop_ns: float | None = None) -> str:
+    """A bench-only source whose PWL corners are breakpoints every `every_ns` while the block is active.
+
+    Why: ngspice's truncation-error control lets the step grow to several hundred ps through the block's own
+    edges (the word line, DROOP/DROOPB, the control's gates), and from such a step the next Newton solve fails at
+    every step size ('timestep too small', the whole solution at once: the first non-source node is named). A
+    smaller maximum step (.tran tmax 50 ps) cured it but also holds a microsecond sleep to 50 ps steps; at a
+    breakpoint ngspice restarts with a first-order step of a tenth of the breakpoint spacing, so the accesses
+    advance in steps of 20 ps and up, the quiet sleep in steps of up to its own tmax. The node drives nothing."""
+    pts: list[tuple[float, int]] = []
+    for a, b in active_spans(p, t_lead):
+        if t_stop_ns is not None:
+            b = min(b, t_stop_ns)
+        n = max(1, int(round((b - a) / every_ns)))
+        for k in range(n + 1):
+            t = a + k * (b - a) / n
+            if pts and t <= pts[-1][0] + 1e-6:
+                continue
+            pts.append((t, len(pts) % 2))
+    return pwl_source("TSTEP", "tstep_ctl", [(t, float(v)) for t, v in pts])

@@ -29,7 +29,7 @@ venv's Python is the only one the project uses.
 | `make drc lvs pex CELL=<cell>` (`make signoff CELL=<cell>`) | sign-off with the kit's decks: KLayout DRC (full deck incl. extra and antenna rules: the cell, its mirrored tile and, for every cell the block places, the cell among its real neighbours as the tiler places it — `docs/signoff.md`), Magic extraction + netgen LVS (verdict read from netgen's report, pins and sizes), extraction with parasitics and the post-layout benches/check. Cells: every cell of `ipmarg.cells.REGISTRY` with a layout (bit6t, the periphery, the logic cells, the next-release cells) and the blocks `sram<R>x<C>`. The bitcell is 4.21 × 1.19 µm = 5.01 µm² with its well and substrate taps inside. See `docs/signoff.md`. |
 | `ipmarg datasheet` | `docs/datasheet.md` from the spec and the latest results (post-layout beside pre-layout). |
 | `ipmarg tile --rows 16 --cols 16 --assist negbl,vddc_droop,sleep` (`make tile`, `make tile32`) | the block laid out whole by our own klayout.db tiler and netlister: array, row decoder with the WL drivers, control with the boost timing, column periphery (bl_sleep, precharge, write driver with its boost cap, sense amplifier, data latches), VDDc droop switches, replica column, VDDc header, power straps, fill; schematic and RC netlists. `make tile` adds its sign-off: DRC (full deck, antenna, density on the filled block), flat LVS against the netlister's netlist, Magic R+C extraction. Rows and columns powers of two from 4 to 32; assists any subset of `negbl, vddc_droop, sleep` or `none`. See `docs/tile.md`. |
-| `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` | the transistor-level write/sleep/wake/read pattern on the whole block in ngspice (`--wake`: the wake-to-first-read search of the spec row). Passes on the 8×8 block at tt/27 °C (1.2 V and 0.9 V); **ngspice aborts on the 16×16 block and at the 8×8 block's extreme corners** (see *What does not hold yet*). See `docs/pattern.md`. |
+| `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` (`make pattern-spec`: the 16×16 rows) | the transistor-level write/sleep/wake/read pattern on the whole block in ngspice, schematic or extracted (`--post-layout`); `--wake`: the wake-to-first-read search of the spec row, from the block's retention steady state, and the block's retention leakage. Runs to its end on the 16×16 and 8×8 blocks at every condition tried (`docs/pattern.md`, "What runs today"); CI runs the 16×16 block at tt/27, ss/125 and ff/−40 °C. |
 | `ipmarg views --array 16x16 --no-liberty --check --install views` | the block's LEF (from its layout; OpenROAD reads it) and behavioural Verilog (iverilog plays the pattern file, yosys `read_slang` parses it), committed in `views/sram16x16/`. Liberty is **not** produced yet: it is characterized through the pattern bench. See `docs/views.md`. |
 | `make faults` | every signed-off cell's planted DRC fault (a spacing cut), edge fault (a shape grown toward its placed neighbour), mis-sized gate and short; each must be caught with its signature. |
 | `make next` | the next-release cells (`rd_assist`, `wl_driver_ud`, `bit8t`): sign-off, benches, sweeps, comparison. See `docs/next_release.md`, `docs/cell_comparison.md`. |
@@ -43,21 +43,30 @@ written to a temp file and renamed).
 
 Said plainly, with what was measured (2026-12-16); each is on the list `ipmarg check --unmet` keeps or in its doc.
 
-* **The brief's block check is not complete.** The 16×16 block *is* laid out whole and signed off in CI
+* **Retention leakage fails on the block** (`retention_leakage`: FAIL, on the unmet list). Measured on the whole
+  16×16 block (`ipmarg pattern --wake`, its DC retention steady state against its active idle, 1.2 V): VDDC
+  settles at 1003 mV in sleep, not at the 522 mV of the VDDc header bench, and the block draws **62.3 nA in
+  sleep against 37.4 nA in active idle at tt/27 °C — ratio 1.67 against ≤ 0.5** (ss/125 °C 1.74, ff/−40 °C 1.23).
+  The header bench's 0.445 (ff/27 °C) holds only for its own circuit (256 cells, header, precharge, bitline clamps):
+  in the block the sense amplifiers' isolation devices are on in sleep and their latch PMOS pull the clamped
+  bitlines up, so the clamps pass VDD current into VDDC (without the sense amplifiers on the bitlines VDDC still
+  settles at 883 mV: write drivers, replica column and droop switches are not yet apportioned). The design change
+  is not made; `docs/pattern.md` has the numbers. For the same reason the planted `no_clamp` fault cannot show.
+* **The brief's block check: what runs.** The 16×16 block is laid out whole and signed off in CI
   (`tests/test_05_tile_signoff.py`: the kit's full DRC deck with extra, antenna and density rules on the filled
   block, 0 markers; flat LVS against the netlister's netlist, unique match with pins and sizes; Magic R+C
-  extraction; three planted block faults caught). What is missing: the **transistor-level write/sleep/wake/read
-  pattern on the 16×16 block** (ngspice aborts, "timestep too small", on the full block at 7.6 ns, and at 5.9 ns
-  without the VDDc droop switches; the cause is not found), the pattern at the extreme corners (the 8×8
-  block aborts at ss/125, ff/−40 and sf/−40 °C), the pattern on the **extracted** block, and the planted pattern
-  faults (the stuck-cell run aborts before it can fail). CI runs the brief's 8×8 pattern at tt/27 °C, 1.2 V and
-  0.9 V, where it passes (`tests/test_07_pattern_block.py`). Details: `docs/pattern.md`, "What runs today".
-* **Wake from retention to a correct first read (16×16) is not measured**: it needs the pattern on the 16×16
-  block. It stays on the unmet list, which CI prints; CI fails when a row *fails*, not while a row is unmeasured,
-  and no release is cut while the list holds a row. (The header bench's VDDC-and-bitline recovery, ≤ 2.3 ns
-  schematic and ≤ 3.4 ns extracted, is a part of that budget, not the row.)
-* **No Liberty view**: it is characterized through the same block transient (`docs/views.md`); the LEF and the
-  behavioural Verilog (placeholder timing) are committed and checked; `make macro-flow` needs the Liberty.
+  extraction; three planted block faults caught), and CI runs the transistor-level write/sleep/wake/read pattern on
+  it at tt/27, ss/125 and ff/−40 °C with the wake row measured from it (1.61–2.27 ns against ≤ 20 ns;
+  `tests/test_07_pattern_block.py`); `make` runs all 15 conditions. Not in CI: the pattern on the **extracted**
+  16×16 block (`make pattern-wake`; the extracted 8×8 block passes at tt/27 °C) and the cell-level rows' block
+  figures after extraction.
+* **CI prints the unmet list and does not fail on it**; it fails on a failing, skipped or xfailed test, a crashed
+  short form or a failing case. Each bench's tests hold its figures against the limits, so a regression fails CI;
+  a row the design does not meet yet (today `retention_leakage`) stays on the list, and no release is cut while
+  the list holds a row.
+* **No Liberty view**: it is characterized through the same block transient, which now runs on the 16×16 block,
+  but the characterization has not been run or checked (`docs/views.md`); the LEF and the behavioural Verilog
+  (placeholder timing) are committed and checked; `make macro-flow` needs the Liberty.
 * **The assist-periphery share** (10.3 %) is computed from the placed cells' extents in the drawn 16×16 block
   (`ipmarg/tile/figures.py`), but the block's area, 6491 µm², misses its < 5000 µm² target by 30 % (`docs/tile.md`).
 * **`make periph` does not pass**: the control's post-layout bench (`ipmarg periph --cell ctrl --post-layout

@@ -73,11 +73,48 @@ slope (`pattern_vddc_sleep_slope_mv_per_us`: the sleep is long enough when VDDC 
 
 ## Wake from retention to a correct first read (`wake_to_read_ns`)
 
-`ipmarg/pattern/wake.py`: write word 0 (checker) and word 1 (its inverse), read word 1 (Q now holds the inverse),
-sleep `--sleep-ns`, wake, read word 0 — every Q bit must flip. The first read's clock edge comes t_wake_clk after
-SLEEP falls; a k-section search (as many runs in parallel as `--jobs`, 0.25 ns resolution, from 0.5 ns up to 20 ns,
-widened to 80 ns if needed) finds the earliest edge that still reads every bit correctly (the earlier accesses must
-pass too). `wake_to_read_ns` = SLEEP falling (50 %) to the last Q bit valid (50 %) of that read.
+`ipmarg/pattern/wake.py`. Each run starts **in retention at its steady state**: SLEEP is high from t = 0, so
+ngspice's operating point is the end of an arbitrarily long sleep — VDDC at the level the header, the clamp and the
+block's own leakage settle to, the deepest it gets and so the worst case for the wake (a transient sleep long enough
+to settle would take hundreds of microseconds of simulated time on the 16×16 block). Word 0 holds checker data,
+word 1 its inverse, every other word 0, and the output latches hold the inverse of word 0, so the first read after
+the wake must flip every Q bit. SLEEP falls 4 ns into the run; the read of word 0 has its clock edge t_wake_clk
+later. A k-section search (0.25 ns resolution, from 0.5 ns up to 20 ns, widened to 80 ns if needed; conditions in
+parallel, two runs each) finds the earliest edge that reads every bit correctly. `wake_to_read_ns` = SLEEP falling
+(50 %) to the last Q bit valid (50 %) of that read. The pattern's own `write, sleep, wake, read` steps check the
+other half: data written in the block survive a sleep transient and read back after the wake.
+
+The same runs give the block's **retention leakage**: its VDD current at the retention steady state
+(`block_sleep_current_na`) over its VDD current in active idle (`block_idle_current_na`: the pattern run's lead-in,
+SLEEP = 0, CS = 0, bitlines precharged, a DC operating point), the whole block at 1.2 V, written as
+`array_retention_leakage_ratio` for the 16×16 block; the spec row `retention_leakage` holds it beside the VDDc
+header bench's array figure.
+
+## How the block is simulated (what made the 16×16 block run)
+
+Two causes of ngspice's "timestep too small" on the block, both found this way (2026-12-16): moving the first
+bitcell instance to the end of the netlist moved the named "trouble node" with it — ngspice was naming the first
+non-source node of a solution that had failed as a whole, not a node of the circuit's making.
+
+* **Every bitcell started metastable.** Without initial conditions the operating point put all cells at Q = QB ≈
+  0.43 V (1.2 V), 256 cells drawing crowbar current; VDDC sagged to 1.02 V and the VDDc droop's floating column
+  collapsed on the first write. The bench now sets each cell's state with `.ic` on its low storage node only (0 V;
+  the high side settles at whatever VDDC is, 1.2 V active or the retention level), held for the operating point
+  and released by the transient (`ipmarg/pattern/bench.py`, `ic_lines`). The pattern's first write to a word
+  finds each of its cells in the opposite state, so every first write must flip every bit it writes. The
+  schematic's cells are named by instance; in an extracted (flat) netlist each cell's storage nodes are found from
+  its pass gates (gate on `wl<r>`, one side on `bl<c>` / `blb<c>`).
+* **Steps too long through the block's own edges.** ngspice's truncation-error control let the step grow to a few
+  hundred ps through the word line, DROOP/DROOPB and the control's edges; from such a step the next solve failed
+  at every step size. Found by elimination on the 8×8 block at tt/27 (1.2 and 0.9 V) and ss/125 °C: Sparse or KLU,
+  Gear or trapezoidal, vntol 1e-5 or 1e-6, rshunt or not, a tighter `chgtol` — each aborted at one condition or
+  another; `.tran` tmax = 50 ps ran all three to the end, tmax = 200 ps did not. A bench-only source
+  (`stimulus.step_control`) puts a breakpoint every 0.2 ns while the block is active (every access and wake step,
+  the first 20 ns of a sleep step, the lead-in): at each breakpoint ngspice restarts with a first-order step of a
+  tenth of the spacing, so accesses advance in steps of 20 ps and up while the quiet part of a sleep takes steps up
+  to its own tmax. Its node drives nothing.
+* The matrix is factored with **KLU** (`.options klu`): the 16×16 operating point converges by plain gmin stepping
+  (Sparse 1.3 fell back to source stepping, or ran for minutes), and each run is ~3× faster.
 
 ## Faults the pattern catches (`--fault`, pre-layout)
 
@@ -85,30 +122,41 @@ Planted in the netlister's own netlist (`ipmarg/pattern/block.py`), each must ma
 
 | fault | what is planted | how it shows |
 |---|---|---|
-| `stuck_cell` | bitcell r(R/2−1) c(C/2) with its left pull-down's drain opened | the read of that word fails at that bit |
+| `stuck_cell` | bitcell r(R/2−1) c(C/2) with its storage node Q bridged to VSS | the read of that word fails at that bit whenever it should hold 1 |
 | `swap_decoder` | the decoder outputs of rows R/2 and R/2+1 exchanged | the word line of the wrong row rises |
 | `boost_open` | every write driver's boost capacitor opened | the far-end write at sf/−40 °C, 0.9 V fails |
 | `no_clamp` | the VDDc header's retention clamp removed | data lost after the sleep |
 
 ## What runs today, and what does not (2026-12-16)
 
-Measured with the commands above on the 8-core development machine, pre-layout (the tiler's schematic netlist):
+Measured with the commands above on the 8-core development machine:
 
 | block, condition | result |
 |---|---|
-| 8x8, tt 27 °C, 1.2 V (the brief's command) | **PASS** 26/26 steps; access 1.47 ns, busy 4.56 ns; 92 s (24 simulated ns/s) |
-| 8x8, tt 27 °C, 0.9 V (NBLEN = 1) | **PASS** 26/26 steps; access 3.23 ns, busy 7.5 ns; negative BL −257 … −266 mV |
-| 8x8, ss 125 °C 1.2 V / ff −40 °C 1.2 V / sf −40 °C 0.9 V | ngspice aborts, "timestep too small" at 28 / 67 / 66 ns (trouble node: a bitcell's storage node) |
-| 8x8, `--fault stuck_cell --data march`, tt 27 °C | aborts at 7 ns: the planted pattern faults are not shown to fail |
-| 16x16, every assist, tt 27 °C 1.2 V | aborts at 7.6 ns (also with trap or Gear, with or without `.ic` power-up states, rshunt 1e10–1e12) |
-| 16x16 without `vddc_droop` (a study: `tiler.build(config.make(16, 16, "negbl,sleep"))`), tt 27 °C 1.2 V | aborts at 5.9 ns (its operating point needed source stepping: every cell starts metastable); the same study on 8x8 runs to its end |
+| 16x16, `--cycles 4 --seq write,sleep,wake,read --sleep-ns 500 --wake`, tt 27 / ss 125 / ff −40 °C, 1.2 V (the CI short form `pattern_wake`) | **PASS** 6/6 steps each; access 1.43 / 1.82 / 1.16 ns, busy 4.72 / 6.16 / 3.72 ns; **wake to a correct first read 1.87 / 2.27 / 1.61 ns** (first clock edge 0.5 ns after SLEEP falls, the earliest searched); 8 min 51 s on 2 cores |
+| 16x16, `--cycles 4 --seq write,read`, tt 27 °C 1.2 V | **PASS** 4/4; access 1.42 ns |
+| 8x8, `--cycles 24 --seq write,sleep,wake,read`, tt 27 °C 1.2 V and 0.9 V, ss 125 °C 1.2 V, ff −40 °C 1.2 V, sf −40 °C 0.9 V | **PASS** 26/26 each; access 1.47 / 3.16 / 1.86 / 1.18 / 3.90 ns; 4 min 29 s for the five in parallel |
+| 8x8 **extracted** (Magic R+C), `--cycles 4 --seq write,sleep,wake,read --sleep-ns 500`, tt 27 °C 1.2 V | **PASS** 6/6; access 2.60 ns (1.47 ns schematic); 87 s |
 
-`tests/test_07_pattern_block.py` runs the first two rows in CI (3 min on 2 cores). Where the abort comes from:
-not found. ngspice names the storage node of the first bitcell (`xdut.xr0c0.q`) every time, with every cell at
-the same metastable operating point or with `.ic` power-up states, with or without the VDDc droop switches (the
-RC-ladder netlist failed the same way, see `ipmarg/pattern/block.py`); `gmin=1e-12` and `rshunt=1e12` (1 pA/V on
-each node, far below every current the pattern judges) took the 8x8 block at tt from an abort at 27 ns to the end. The spec row `wake_to_read_ns` needs
-the 16x16 block and stays on the unmet list.
+**The block's sleep state is not the one the VDDc header bench assumes.** At the retention steady state of the
+16×16 block VDDC sits at 1003 mV (tt 27 °C), 987 mV (ss 125 °C), 994 mV (ff −40 °C), not at the header bench's
+522 mV (tt 27 °C, 256 cells, header, precharge and bitline clamps only), and the block draws more VDD current in
+sleep than in active idle: 62.3 nA against 37.4 nA at tt 27 °C (ratio 1.67), 273.8 against 157.2 nA at ss 125 °C
+(1.74), 62.0 against 50.2 nA at ff −40 °C (1.23). One cause is measured: in sleep the sense amplifiers' isolation
+devices are on (SEI = NOT RBL, and RBL floats high) and their cross-coupled PMOS pull the clamped bitlines up, so
+the `bl_sleep` clamps pass VDD current into VDDC; with the sense amplifiers taken off the bitlines (a study deck,
+not a design) VDDC settles at 883 mV — the rest (write drivers, replica column, droop switches: cells the header
+bench does not have) is not yet apportioned. The spec row `retention_leakage` fails on the block's figure; the
+design change it needs (the sense amplifiers isolated in sleep without leaving their nodes floating, and the
+other paths found) is not made. The planted `no_clamp` fault cannot show either: VDDC never falls to the clamp.
+
+`tests/test_07_pattern_block.py` holds the 8x8 rows at tt (1.2 and 0.9 V), a planted stuck cell (exit 1 on its
+bit), and the 16×16 short form: pattern pass, the wake row against its limit, and the retention row failing
+whenever the block's ratio does.
+
+Not run in CI: the 16×16 block extracted (`make pattern-wake` runs it; its extraction has ~4× the 8×8's parasitics),
+the corners beyond the short form (`make pattern-spec`: all 15), March C− and the four planted faults on the 8×8
+block at sf/−40 °C (`make pattern-faults`).
 
 What the 8x8 block shows that the leaf benches do not: the BL swing at SE is 509–583 mV at 1.2 V and 440–499 mV at
 0.9 V (the replica column is the 16-row one, so the 8-row bitline moves twice as fast before SE) and the negative BL

@@ -359,6 +359,11 @@ schematic, 24–36 min extracted (5 corners in parallel: 12 min / 36 min); ~30 s
 | sf | 559 / 531 / 421 | 0.050 / **0.401** / 0.688 | 1.72 / 2.59 | ≤ 0.24 |
 | fs | 587 / 517 / 391 | 0.043 / **0.332** / 0.521 | 2.17 / 3.29 | ≤ 0.29 |
 
+**This is the header bench's circuit, not the block's.** In the whole 16×16 block (`ipmarg pattern --wake`, its DC
+retention steady state) VDDC settles at ~1.0 V and the block draws more in sleep than in active idle (ratio 1.67 at
+tt/27 °C): the sense amplifiers' open isolation devices and latch PMOS feed the clamped bitlines, and other cells
+the bench does not have add to it (`docs/pattern.md`, "What runs today"). The spec row fails on the block's figure.
+
 Pre- and post-layout agree to the third digit in level and ratio (the leakage is the devices'); the extracted
 cells' VDDC capacitance (NWell, wiring) slows the wake by ~0.7–1.1 ns. **Worst ratio 0.445 at ff/27 °C, pre and
 post, against ≤ 0.5** (before: 0.527 at ff, 0.503 at sf, bitlines precharged). At 125 °C (information) 0.52–0.69.

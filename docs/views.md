@@ -2,10 +2,10 @@
 
 **State (2026-12-16):** the LEF and the behavioural Verilog are written and committed (`views/sram16x16/`), and
 their checks pass (OpenROAD reads the LEF; iverilog plays the pattern file; yosys `read_slang` parses the model).
-The Verilog carries placeholder timing. **No Liberty is written**: it is characterized through the pattern bench,
-which does not yet run to its end on the 16x16 block (`docs/pattern.md`, "What runs today"); the Liberty section
-below describes the method, not files that exist, and `make macro-flow` stops with "--flow needs the typ, slow and
-fast Liberty files".
+The Verilog carries placeholder timing. **No Liberty is written yet**: it is characterized through the pattern
+bench, which now runs to its end on the 16x16 block (`docs/pattern.md`, "How the block is simulated"), but the
+characterization itself has not been run and checked since; the Liberty section below describes the method, not
+files that exist, and `make macro-flow` stops with "--flow needs the typ, slow and fast Liberty files".
 
 `make views` (= `ipmarg views --array 16x16 --check --install views`) writes, under `build/views/sram16x16/`, and
 copies the small text files into `views/sram16x16/` (committed):
