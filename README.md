@@ -57,9 +57,11 @@ Said plainly, with what was measured (2026-12-16); each is on the list `ipmarg c
   block, 0 markers; flat LVS against the netlister's netlist, unique match with pins and sizes; Magic R+C
   extraction; three planted block faults caught), and CI runs the transistor-level write/sleep/wake/read pattern on
   it at tt/27, ss/125 and ff/−40 °C with the wake row measured from it (1.61–2.27 ns against ≤ 20 ns;
-  `tests/test_07_pattern_block.py`); `make` runs all 15 conditions. Not in CI: the pattern on the **extracted**
-  16×16 block (`make pattern-wake`; the extracted 8×8 block passes at tt/27 °C) and the cell-level rows' block
-  figures after extraction.
+  `tests/test_07_pattern_block.py`); `make` runs all 15 conditions. Not in CI, and not yet holding: the pattern on
+  the **extracted** block. The extracted 8×8 block passed at tt/27 °C (write/sleep/wake/read, access 2.60 ns) from
+  one extraction and aborted ("timestep too small" at 16.1 ns) from another: Magic names the pieces of the R
+  network differently from run to run, and ngspice's path changes with them. Its retention steady state draws
+  30.7 µA with VDDC at 1.199 V (tt/27 °C), not yet understood. The 16×16 block extracted is not run.
 * **CI prints the unmet list and does not fail on it**; it fails on a failing, skipped or xfailed test, a crashed
   short form or a failing case. Each bench's tests hold its figures against the limits, so a regression fails CI;
   a row the design does not meet yet (today `retention_leakage`) stays on the list, and no release is cut while

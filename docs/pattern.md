@@ -116,16 +116,22 @@ non-source node of a solution that had failed as a whole, not a node of the circ
 * The matrix is factored with **KLU** (`.options klu`): the 16×16 operating point converges by plain gmin stepping
   (Sparse 1.3 fell back to source stepping, or ran for minutes), and each run is ~3× faster.
 
-## Faults the pattern catches (`--fault`, pre-layout)
+## Faults (`--fault`, pre-layout)
 
-Planted in the netlister's own netlist (`ipmarg/pattern/block.py`), each must make the pattern fail:
+Planted in the netlister's own netlist (`ipmarg/pattern/block.py`). Run on the 8x8 block with March C− at sf/−40 °C
+(`make pattern-faults`; 2026-12-16), a fault counts as caught only when the pattern's own check fails (exit 1), never
+when the run errors out:
 
-| fault | what is planted | how it shows |
+| fault | what is planted | result |
 |---|---|---|
-| `stuck_cell` | bitcell r(R/2−1) c(C/2) with its storage node Q bridged to VSS | the read of that word fails at that bit whenever it should hold 1 |
-| `swap_decoder` | the decoder outputs of rows R/2 and R/2+1 exchanged | the word line of the wrong row rises |
-| `boost_open` | every write driver's boost capacitor opened | the far-end write at sf/−40 °C, 0.9 V fails |
-| `no_clamp` | the VDDc header's retention clamp removed | data lost after the sleep |
+| `stuck_cell` | bitcell r(R/2−1) c(C/2) with its storage node Q bridged to VSS | **caught**: every read of word 3 that should return 1 on bit 4 returns 0 (1.2 V; also at tt/27 °C with `--seq write,read,write,read`, in CI) |
+| `swap_decoder` | the decoder outputs of rows R/2 and R/2+1 exchanged | **caught**: the word line of the other row rises |
+| `boost_open` | every write driver's boost capacitor opened | **not caught by the pattern**: at sf/−40 °C, 0.9 V (NBLEN = 1) all 82 steps pass — the cell writes at the full word line without the boost. The negative-BL level and write-margin rows and LVS catch it (README, planted faults). |
+| `no_clamp` | the VDDc header's retention clamp removed | **not caught**: VDDC never falls to the clamp in this block (see below), so the clamp's absence changes nothing the pattern sees |
+
+An opened pull-down (the earlier `stuck_cell`) is not a fault a nanosecond write/read pattern catches: Q is then held
+only dynamically and reads back right within a cycle. Before the runs reached their end, every fault counted as
+"caught" because ngspice aborted.
 
 ## What runs today, and what does not (2026-12-16)
 
@@ -137,6 +143,7 @@ Measured with the commands above on the 8-core development machine:
 | 16x16, `--cycles 4 --seq write,read`, tt 27 °C 1.2 V | **PASS** 4/4; access 1.42 ns |
 | 8x8, `--cycles 24 --seq write,sleep,wake,read`, tt 27 °C 1.2 V and 0.9 V, ss 125 °C 1.2 V, ff −40 °C 1.2 V, sf −40 °C 0.9 V | **PASS** 26/26 each; access 1.47 / 3.16 / 1.86 / 1.18 / 3.90 ns; 4 min 29 s for the five in parallel |
 | 8x8 **extracted** (Magic R+C), `--cycles 4 --seq write,sleep,wake,read --sleep-ns 500`, tt 27 °C 1.2 V | **PASS** 6/6; access 2.60 ns (1.47 ns schematic); 87 s |
+| 8x8 extracted, `--cycles 2 --seq write,read --wake`, tt 27 °C 1.2 V, three extractions | one aborted at 16.1 ns; two passed, one with the wake search: 3.55 ns (first edge 0.98 ns), VDDC in sleep 1199 mV, **VDD current in sleep 30.7 µA** (not understood). Magic names the R network's pieces (`bl6.t6`, `a_18_152.t0`/`.t1`) differently from one extraction to the next, and ngspice's path with them |
 
 **The block's sleep state is not the one the VDDc header bench assumes.** At the retention steady state of the
 16×16 block VDDC sits at 1003 mV (tt 27 °C), 987 mV (ss 125 °C), 994 mV (ff −40 °C), not at the header bench's
