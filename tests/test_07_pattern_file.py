@@ -93,3 +93,34 @@ def test_bad_pattern_file(tmp_path):
     f.write_text("rows 4\ncols 4\n")
     with pytest.raises(IpmargError, match="not a pattern file"):
         pf.read(f)
+
+
+@pytest.mark.parametrize("threshold", [0.3, 3.37, 27.0, 100.0])
+def test_wake_search_finds_the_earliest_correct_edge(monkeypatch, threshold):
+    """The wake search (ipmarg/pattern/wake.py) on a stand-in block that reads correctly from `threshold` ns on:
+    the earliest edge alone when it passes, else widening and k-section to the resolution; none found above 80 ns."""
+    import math
+    from types import SimpleNamespace
+
+    from ipmarg import pdk
+    from ipmarg.pattern import wake
+
+    calls = []
+
+    def fake(view, cond, x, clock_ns, setup_ns, keep_dir):
+        calls.append(x)
+        ok = x >= threshold
+        run = SimpleNamespace(sim_ns=1.0, wall_s=0.0, vddc_sleep_end_v=0.5, vddc_sleep_slope_mv_per_us=0.0,
+                              waves={})
+        return dict(ok=ok, run=run, t_valid=x + 1.0 if ok else math.nan, access=1.0)
+
+    monkeypatch.setattr(wake, "_evaluate", fake)
+    view = SimpleNamespace(name="sram16x16", rows=16, cols=16, view="pre")
+    res = wake.measure(view, pdk.Condition("tt", 27.0, 1.2), workers=2)
+    if threshold <= 0.5:
+        assert calls == [0.5] and res.wake_clk_ns == 0.5
+    elif threshold > wake.WAKE_MAX_NS:
+        assert not res.found and max(calls) == wake.WAKE_MAX_NS
+    else:
+        assert res.found and threshold <= res.wake_clk_ns <= threshold + wake.RESOLUTION_NS
+        assert math.isclose(res.wake_to_read_ns, res.wake_clk_ns + 1.0, abs_tol=1e-3)

@@ -190,9 +190,9 @@ def run(args) -> int:
             if diffs:
                 status = 1
     if args.wake:
-        # conditions in parallel, two ngspice runs each (the search's first round is two edges)
+        # conditions in parallel; each search gets the workers left over (its first run is one edge)
         from concurrent.futures import ThreadPoolExecutor
-        per = 2 if workers >= 2 else 1
+        per = max(1, workers // max(1, len(conds)))
         with ThreadPoolExecutor(max_workers=max(1, workers // per)) as pool:
             wakes = list(pool.map(lambda c: wake.measure(view, c, workers=per, keep_dir=keep), conds))
         for c, w in zip(conds, wakes):

@@ -5,8 +5,8 @@ an arbitrarily long sleep (VDDC at the header's retention level, the deepest it 
 Word 0 holds checker data, word 1 its inverse, every other word 0, and the data outputs hold the inverse of word 0,
 so that the first read after the wake must flip every Q bit. SLEEP falls ASLEEP_NS into the run; the first read of
 word 0 has its clock edge `t_wake_clk` after SLEEP falls. A search over t_wake_clk (k-section: `workers` runs in
-parallel per round, each round shrinks the interval workers+1 times) finds the earliest edge that reads every bit
-correctly. wake_to_read_ns = from SLEEP falling (50 %) to the last Q bit valid (50 %) of that read.
+parallel per round, each round shrinks the interval workers+1 times), after the earliest edge (0.5 ns) alone and
+then 20 ns, finds the earliest edge that reads every bit correctly. wake_to_read_ns = from SLEEP falling (50 %) to the last Q bit valid (50 %) of that read.
 
 The pattern test itself (ipmarg pattern --seq write,sleep,wake,read) checks the other half: that data written in
 the block survive a sleep transient and read back after the wake.
@@ -117,17 +117,16 @@ def measure(view: bench.BlockView, cond: pdk.Condition, clock_ns: float = 10.0, 
         return [cache[round(x, 4)]["ok"] for x in points]
 
     lo, hi = setup_ns, hi_ns
-    while True:
-        ok_lo, ok_hi = ev([lo, hi])
-        if ok_lo:
-            hi = lo
-            break
-        if ok_hi:
-            break
-        if hi >= WAKE_MAX_NS:
-            spice.progress(f"wake {view.name} {cond.tag}: no correct first read up to {hi:g} ns")
-            return out
-        lo, hi = hi, min(WAKE_MAX_NS, 2 * hi)
+    # the earliest edge first: when it reads correctly (the usual case: the header recharges VDDC in ~2 ns) the
+    # search ends with one run
+    if ev([lo])[0]:
+        hi = lo
+    else:
+        while not ev([hi])[0]:
+            if hi >= WAKE_MAX_NS:
+                spice.progress(f"wake {view.name} {cond.tag}: no correct first read up to {hi:g} ns")
+                return out
+            lo, hi = hi, min(WAKE_MAX_NS, 2 * hi)
     while hi - lo > resolution_ns:
         k = max(1, workers)
         pts = [lo + (hi - lo) * (j + 1) / (k + 1) for j in range(k)]

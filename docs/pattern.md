@@ -79,8 +79,9 @@ block's own leakage settle to, the deepest it gets and so the worst case for the
 to settle would take hundreds of microseconds of simulated time on the 16×16 block). Word 0 holds checker data,
 word 1 its inverse, every other word 0, and the output latches hold the inverse of word 0, so the first read after
 the wake must flip every Q bit. SLEEP falls 4 ns into the run; the read of word 0 has its clock edge t_wake_clk
-later. A k-section search (0.25 ns resolution, from 0.5 ns up to 20 ns, widened to 80 ns if needed; conditions in
-parallel, two runs each) finds the earliest edge that reads every bit correctly. `wake_to_read_ns` = SLEEP falling
+later. The earliest edge (0.5 ns) runs first and, when it reads correctly, ends the search; otherwise 20 ns
+(widened to 80 ns if needed) and a k-section search at 0.25 ns resolution find the earliest edge that reads every bit
+correctly (conditions in parallel). `wake_to_read_ns` = SLEEP falling
 (50 %) to the last Q bit valid (50 %) of that read. The pattern's own `write, sleep, wake, read` steps check the
 other half: data written in the block survive a sleep transient and read back after the wake.
 
