@@ -19,7 +19,7 @@ RERUN = {
     "mc": "ipmarg mc --runs 40 --seed 11",
     "layout": "make drc lvs pex CELL=bit6t",
     "periph": "ipmarg periph --cell all",
-    "pattern": "ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read",
+    "pattern": "make pattern-spec (ipmarg pattern --array 16x16 ... --wake)",
 }
 CORNER_FIGS = [("hold_snm_mv", 1.2, min), ("read_snm_mv", 0.9, min), ("read_svnm_mv", 0.9, min),
                ("read_sinm_ua", 0.9, min), ("read_wtv_mv", 0.9, max), ("read_wti_ua", 0.9, min),
@@ -32,7 +32,7 @@ ROW_COMMAND = {  # spec row id -> the command that reruns its measurement (then 
     "write_margin_negbl": "ipmarg periph --cell write_driver [--post-layout]",
     "negbl_level": "ipmarg periph --cell write_driver [--post-layout]",
     "drv_mc": RERUN["mc"],
-    "retention_leakage": "ipmarg periph --cell vddc_header [--post-layout]",
+    "retention_leakage": "ipmarg periph --cell vddc_header [--post-layout]; make pattern-spec (the block)",
     "wake_time": RERUN["pattern"],
     "bl_swing": "ipmarg periph --cell replica_column [--post-layout]",
     "cell_area": RERUN["layout"],
