@@ -71,7 +71,8 @@ def test_planted_stuck_cell_fails_the_pattern(tmp_path):
                "stuck_cell", "--conditions", "tt/27/1.2", "--no-plots", "--out", tmp_path)
     assert r.returncode == 1, r.stdout[-2000:] + r.stderr[-2000:]
     row, col = stuck_position(8, 8)
-    assert f"bits [{col}]" in r.stdout, r.stdout[-2000:]
+    log = r.stdout + r.stderr    # the step lines are progress (stderr)
+    assert f"read A={row}:" in log and f"bits [{col}]" in log, log[-2000:]
     df = results.load_all(tmp_path / "pattern_stuck_cell")
     assert df[df.figure == "pattern_pass"]["value"].iloc[0] == 0.0
 
