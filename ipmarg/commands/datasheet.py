@@ -65,14 +65,18 @@ def run(args) -> int:
         post = specmod.evaluate(r, df, "post", False) if has_post else None
         pre = specmod.evaluate(r, df, "pre", False)
         use = post if (post is not None and post.status != "NOT YET MEASURED") else pre
+        if use is post and pre.status == "FAIL" and post.status != "FAIL":
+            use = pre   # a row is met only where it passes in every view it is measured in (as `ipmarg check`)
         if r.measure.figure == "cell_area_um2":
             use, pre = specmod.evaluate(r, df, "post", False), specmod.Verdict(r, "")
+        other = pre if use is post else post
         if use.status == "NOT YET MEASURED":
             todo.append(f"{r.figure} ({r.bench})")
         verdicts.append(dict(
             figure=r.figure, brief=r.brief, limit=r.limit_text + (" *" if r.revised else ""),
-            measured=(use.value_text + (" (post)" if use is post else "")) or "—",
-            pre=pre.value_text if (use is post and pre.value_text) else "",
+            measured=(use.value_text + (" (post)" if use is post else (" (pre)" if post is not None else ""))) or "—",
+            pre=(other.value_text + (" (post)" if other is post else " (pre)"))
+            if (other is not None and other.value_text) else "",
             condition=use.worst_condition, status=use.status,
             margin="" if math.isnan(use.margin) else f"{use.margin:+.3g}", reason=r.reason.replace("\n", " "),
             command=_command(r)))

@@ -6,11 +6,11 @@ Cell: {{ cell }}.
 
 ## Specification
 
-Measured = post-layout where the extracted cell has been simulated (`make pex`), else pre-layout; the other is
-printed beside it. `*` = limit revised once at milestone 1 from hand analysis (docs/hand_analysis.md); the brief's
+Measured = post-layout where the extracted cell has been simulated (`make pex`), else pre-layout; the other view
+is printed beside it. A row that fails in either view shows the failing one and its verdict (as `ipmarg check`). `*` = limit revised once at milestone 1 from hand analysis (docs/hand_analysis.md); the brief's
 figure stays printed beside it.
 
-| figure | brief | limit in force | measured | pre-layout | worst condition | margin | verdict | rerun with |
+| figure | brief | limit in force | measured | other view | worst condition | margin | verdict | rerun with |
 |---|---|---|---|---|---|---|---|---|
 {% for v in verdicts %}
 | {{ v.figure }} | {{ v.brief }} | {{ v.limit }} | {{ v.measured }} | {{ v.pre }} | {{ v.condition }} | {{ v.margin }} | {{ v.status }} | `{{ v.command }}` |
