@@ -44,20 +44,25 @@ written to a temp file and renamed).
 Said plainly, with what was measured (2026-12-16); each is on the list `ipmarg check --unmet` keeps or in its doc.
 
 * **Retention leakage fails on the block** (`retention_leakage`: FAIL, on the unmet list). Measured on the whole
-  16×16 block (`ipmarg pattern --wake`, its DC retention steady state against its active idle, 1.2 V): VDDC
-  settles at 1003 mV in sleep, not at the 522 mV of the VDDc header bench, and the block draws **62.3 nA in
-  sleep against 37.4 nA in active idle at tt/27 °C — ratio 1.67 against ≤ 0.5** (ss/125 °C 1.74, ff/−40 °C 1.23).
-  The header bench's 0.445 (ff/27 °C) holds only for its own circuit (256 cells, header, precharge, bitline clamps):
-  in the block the sense amplifiers' isolation devices are on in sleep and their latch PMOS pull the clamped
-  bitlines up, so the clamps pass VDD current into VDDC (without the sense amplifiers on the bitlines VDDC still
-  settles at 883 mV: write drivers, replica column and droop switches are not yet apportioned). The design change
-  is not made; `docs/pattern.md` has the numbers. For the same reason the planted `no_clamp` fault cannot show.
+  16×16 block (`make pattern-spec`: `ipmarg pattern --wake`, the block's DC retention steady state against its
+  active idle, 1.2 V, 15 conditions): VDDC settles at 0.94–1.20 V in sleep, not at the VDDc header bench's
+  0.37–0.59 V, and the block draws **more in sleep than in active idle: 62.3 nA against 37.4 nA at tt/27 °C —
+  ratio 1.67 against ≤ 0.5** (sf/27 °C 1.36; tt and sf 1.2–1.9 at every temperature). At ss/−40, ss/27, fs/−40
+  and fs/27 °C the sleep operating point carries 27–52 µA, and at ff/27 °C the *idle* one 93 µA: nodes that sit
+  between the rails in those operating points, not located yet; the ratios there (up to 5152) are not leakage
+  figures but show the sleep state is not under control. The header bench's 0.445 (ff/27 °C) holds only for its
+  own circuit (256 cells, header, precharge, bitline clamps). One cause is measured: in the block the sense
+  amplifiers' isolation devices are on in sleep and their latch PMOS pull the clamped bitlines up, so the clamps
+  pass VDD current into VDDC (without the sense amplifiers on the bitlines VDDC still settles at 883 mV at
+  tt/27 °C; write drivers, replica column and droop switches are not yet apportioned). The design change is not
+  made; `docs/pattern.md` has the numbers. For the same reason the planted `no_clamp` fault cannot show.
 * **The brief's block check: what runs.** The 16×16 block is laid out whole and signed off in CI
   (`tests/test_05_tile_signoff.py`: the kit's full DRC deck with extra, antenna and density rules on the filled
   block, 0 markers; flat LVS against the netlister's netlist, unique match with pins and sizes; Magic R+C
   extraction; three planted block faults caught), and CI runs the transistor-level write/sleep/wake/read pattern on
-  it at tt/27, ss/125 and ff/−40 °C with the wake row measured from it (1.61–2.27 ns against ≤ 20 ns;
-  `tests/test_07_pattern_block.py`); `make` runs all 15 conditions. Not in CI, and not yet holding: the pattern on
+  it at tt/27, ss/125 and ff/−40 °C with the wake row measured from it (`tests/test_07_pattern_block.py`);
+  `make` runs all 15 conditions: every pattern passes, wake to a correct first read 1.61–2.44 ns against ≤ 20 ns
+  (worst ss/27 °C), access 1.16–1.82 ns. Not in CI, and not yet holding: the pattern on
   the **extracted** block. The extracted 8×8 block passed at tt/27 °C (write/sleep/wake/read, access 2.60 ns) from
   one extraction and aborted ("timestep too small" at 16.1 ns) from another: Magic names the pieces of the R
   network differently from run to run, and ngspice's path changes with them. Its retention steady state draws
