@@ -201,7 +201,11 @@ def job(view: BlockView, p: Pattern, cond: pdk.Condition, label: str | None = No
     """One ngspice run of the pattern on the block. `sources` replaces the pattern's own stimulus (characterization
     benches that move single edges, ipmarg.views.char) while the pattern still gives the steps the reader checks.
     The bitcells start in initial_state(p) unless `state` ((row, col) -> bit) says otherwise; `start_asleep` holds
-    SLEEP high from t = 0 (the run starts from the retention steady state); `q_start` sets the data outputs."""
+    SLEEP high from t = 0 (the run starts from the retention steady state); `q_start` sets the data outputs
+    (default all 0: without a state the output latches sit metastable in the operating point, ~0.52 V on both
+    nodes at ff/27 C, and their output inverters draw hundreds of uA that no block draws)."""
+    if q_start is None:
+        q_start = "0" * p.cols
     if (view.rows, view.cols) != (p.rows, p.cols):
         raise IpmargError(f"pattern is {p.rows}x{p.cols}, block {view.name} is {view.rows}x{view.cols}")
     view.check_ports()
@@ -420,7 +424,7 @@ def run(view: BlockView, p: Pattern, cond: pdk.Condition, keep_dir=None, **kw) -
         # ngspice aborts a transient on 'timestep too small' and still writes what it has, exit code 0
         raise SimulationError(f"ngspice stopped at {t_end:.2f} ns of {t_stop:.1f} ns in {j.label} (timestep too small; "
                               f"IPMARG_KEEP_RUNS=1 and --keep show the log)")
-    return analyze(p, view, data, cond, time.monotonic() - t0, q_start=kw.get("q_start"))
+    return analyze(p, view, data, cond, time.monotonic() - t0, q_start=kw.get("q_start") or "0" * p.cols)
 
 
 def run_many(items: list[tuple[BlockView, Pattern, pdk.Condition]], workers: int = 2, keep_dir=None, **kw):
