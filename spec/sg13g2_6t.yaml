@@ -122,7 +122,7 @@ rows:
       confirmed at 27 C as the brief's table states (hand analysis 3.8): DIBL of 37 mV/V over 0.65 V of VDDc drop
       gives ~0.56 per device; the 16x16 array behind the real header measures 0.11-0.46 over the corners. At 125 C
       the ratio rises to ~0.6 because the off-current of these devices has little DIBL (printed as information).
-      The whole 16x16 block does not meet it (1.67 at tt 27 C: its sleep state is not the header bench's,
+      The whole 16x16 block does not meet it (1.65 at tt 27 C: its sleep state is not the header bench's,
       docs/pattern.md); the limit stands
 
   - id: wake_time

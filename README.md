@@ -46,11 +46,12 @@ Said plainly, with what was measured (2026-12-16); each is on the list `ipmarg c
 * **Retention leakage fails on the block** (`retention_leakage`: FAIL, on the unmet list). Measured on the whole
   16×16 block (`make pattern-spec`: `ipmarg pattern --wake`, the block's DC retention steady state against its
   active idle, 1.2 V, 15 conditions): VDDC settles at 0.94–1.20 V in sleep, not at the VDDc header bench's
-  0.37–0.59 V, and the block draws **more in sleep than in active idle: 62.3 nA against 37.4 nA at tt/27 °C —
-  ratio 1.67 against ≤ 0.5** (sf/27 °C 1.36; tt and sf 1.2–1.9 at every temperature). At ss/−40, ss/27, fs/−40
-  and fs/27 °C the sleep operating point carries 27–52 µA, and at ff/27 °C the *idle* one 93 µA: nodes that sit
-  between the rails in those operating points, not located yet; the ratios there (up to 5152) are not leakage
-  figures but show the sleep state is not under control. The header bench's 0.445 (ff/27 °C) holds only for its
+  0.37–0.59 V, and the block draws **more in sleep than in active idle: 62.3 nA against 37.8 nA at tt/27 °C —
+  ratio 1.65 against ≤ 0.5** (sf/27 °C 1.36; tt and sf 1.2–1.9 at every temperature). At ss/−40, ss/27, fs/−40
+  and fs/27 °C the sleep operating point carries 27–52 µA (ff/27 °C 7.3 µA): the replica bitline floats in sleep and leaks down
+  (0.61 V at ss/27 °C), so **SE fires in sleep** and the sense amplifiers' tails conduct (ratios up to 5152). (The
+  93 µA of ff/27 °C in active idle was the bench's: the output latches sat metastable in the operating point; they
+  now start in a state.) The header bench's 0.445 (ff/27 °C) holds only for its
   own circuit (256 cells, header, precharge, bitline clamps). One cause is measured: in the block the sense
   amplifiers' isolation devices are on in sleep and their latch PMOS pull the clamped bitlines up, so the clamps
   pass VDD current into VDDC (without the sense amplifiers on the bitlines VDDC still settles at 883 mV at
@@ -61,7 +62,7 @@ Said plainly, with what was measured (2026-12-16); each is on the list `ipmarg c
   block, 0 markers; flat LVS against the netlister's netlist, unique match with pins and sizes; Magic R+C
   extraction; three planted block faults caught), and CI runs the transistor-level write/sleep/wake/read pattern on
   it at tt/27, ss/125 and ff/−40 °C with the wake row measured from it (`tests/test_07_pattern_block.py`);
-  `make` runs all 15 conditions: every pattern passes, wake to a correct first read 1.61–2.44 ns against ≤ 20 ns
+  `make` runs all 15 conditions: every pattern passes, wake to a correct first read 1.61–2.38 ns against ≤ 20 ns
   (worst ss/27 °C), access 1.16–1.82 ns. Not in CI, and not yet holding: the pattern on
   the **extracted** block. The extracted 8×8 block passed at tt/27 °C (write/sleep/wake/read, access 2.60 ns) from
   one extraction and aborted ("timestep too small" at 16.1 ns) from another: Magic names the pieces of the R

@@ -147,25 +147,33 @@ Measured with the commands above on the 8-core development machine:
 | 8x8 extracted, `--cycles 2 --seq write,read --wake`, tt 27 °C 1.2 V, three extractions | one aborted at 16.1 ns; two passed, one with the wake search: 3.55 ns (first edge 0.98 ns), VDDC in sleep 1199 mV, **VDD current in sleep 30.7 µA** (not understood). Magic names the R network's pieces (`bl6.t6`, `a_18_152.t0`/`.t1`) differently from one extraction to the next, and ngspice's path with them |
 
 The whole matrix (`make pattern-spec`: 16x16, 4 cycles, write/sleep/wake/read, 5 corners × −40/27/125 °C, 1.2 V,
-a fresh clone on four cores; the main job):
+a fresh clone on four cores, 29 min; the main job):
 
 | corner | wake to read −40 / 27 / 125 °C (ns) | access (ns) | VDDC in sleep (mV) | VDD current sleep / active idle at 27 °C (nA) | ratio −40 / 27 / 125 °C |
 |---|---|---|---|---|---|
-| tt | 1.85 / 1.87 / 1.95 | 1.41 / 1.43 / 1.51 | 956 / 1003 / 979 | 62.3 / 37.4 | 1.22 / 1.67 / 1.91 |
-| ss | 2.41 / 2.44 / 2.27 | 1.72 / 1.74 / 1.82 | 1200 / 1088 / 1139 | 41834 / 8.1 | 5300 / 5152 / 61.2 |
-| ff | 1.61 / 1.63 / 1.70 | 1.16 / 1.19 / 1.26 | 1004 / 1129 / 980 | 7313 / 93022 | 1.57 / 0.079 / 1.96 |
-| sf | 1.89 / 1.91 / 1.99 | 1.45 / 1.47 / 1.55 | 943 / 994 / 1004 | 53.6 / 39.4 | 1.38 / 1.36 / 1.70 |
-| fs | 1.87 / 1.92 / 1.93 | 1.37 / 1.40 / 1.49 | 1200 / 1027 / 928 | 51713 / 64.7 | 1188 / 800 / 1.87 |
+| tt | 1.85 / 1.87 / 1.95 | 1.41 / 1.43 / 1.51 | 956 / 1003 / 979 | 62.3 / 37.8 | 1.22 / 1.65 / 1.91 |
+| ss | 2.35 / 2.38 / 2.27 | 1.72 / 1.74 / 1.82 | 1200 / 1088 / 1139 | 41834 / 8.1 | 5300 / 5152 / 59.7 |
+| ff | 1.61 / 1.63 / 1.70 | 1.16 / 1.19 / 1.26 | 1004 / 1129 / 980 | 7313 / 216.9 | 1.57 / 33.7 / 1.91 |
+| sf | 1.89 / 1.91 / 1.99 | 1.45 / 1.47 / 1.55 | 943 / 994 / 1004 | 53.6 / 39.4 | 1.38 / 1.36 / 1.60 |
+| fs | 1.87 / 1.92 / 1.93 | 1.37 / 1.40 / 1.49 | 1200 / 1027 / 928 | 51713 / 64.7 | 1181 / 800 / 1.87 |
 
-Every pattern passes and the wake row holds with a wide margin. The currents in the µA range (ss and fs in sleep,
-ff/27 °C in active idle) come from nodes that sit between the rails in those DC operating points — not located
-yet; they make those ratios no leakage figure, but they are what the block's own operating point gives.
+Every pattern passes and the wake row holds with a wide margin. The currents in the µA range were looked at
+(`--keep`, the operating points' node voltages):
+
+* **ff/27 °C active idle, 93 µA: a bench fault, mended.** The data outputs' latches (`data_io` qx/qxb) sat
+  metastable in the operating point, 0.52 V on both nodes, and their output inverters conducted. The bench now
+  starts them in a state (Q = 0 unless a run sets another, `bench.job(q_start=...)`), as it does the bitcells.
+* **ss and fs (and ff/27 °C, 7.3 µA) in sleep, 27–52 µA: a design fault, not mended.** In sleep the precharge is off and the replica
+  bitline floats; at ss/27 °C its leakage takes RBL to 0.61 V at the steady state, so SE = NOT RBL rises to 1.19 V
+  and SEI to 0.38 V: **the sense amplifiers fire in sleep**, their tails on, with both inputs at the clamped
+  bitline level. Any sleep long enough for RBL to droop does the same; the replica bitline needs a defined level in
+  sleep (or SE gated by SLEEP).
 
 **The block's sleep state is not the one the VDDc header bench assumes.** At the retention steady state of the
-16×16 block VDDC sits at 1003 mV (tt 27 °C), 987 mV (ss 125 °C), 994 mV (ff −40 °C), not at the header bench's
-522 mV (tt 27 °C, 256 cells, header, precharge and bitline clamps only), and the block draws more VDD current in
-sleep than in active idle: 62.3 nA against 37.4 nA at tt 27 °C (ratio 1.67), 273.8 against 157.2 nA at ss 125 °C
-(1.74), 62.0 against 50.2 nA at ff −40 °C (1.23). One cause is measured: in sleep the sense amplifiers' isolation
+16×16 block VDDC sits at 0.94–1.20 V (1003 mV at tt 27 °C), not at the header bench's 522 mV (tt 27 °C, 256
+cells, header, precharge and bitline clamps only), and the block draws more VDD current in sleep than in active
+idle at every condition: 62.3 nA against 37.8 nA at tt 27 °C (ratio 1.65), 53.6 against 39.4 nA at
+sf 27 °C (1.36); the table above has the rest. One cause is measured: in sleep the sense amplifiers' isolation
 devices are on (SEI = NOT RBL, and RBL floats high) and their cross-coupled PMOS pull the clamped bitlines up, so
 the `bl_sleep` clamps pass VDD current into VDDC; with the sense amplifiers taken off the bitlines (a study deck,
 not a design) VDDC settles at 883 mV — the rest (write drivers, replica column, droop switches: cells the header

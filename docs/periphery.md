@@ -360,7 +360,7 @@ schematic, 24–36 min extracted (5 corners in parallel: 12 min / 36 min); ~30 s
 | fs | 587 / 517 / 391 | 0.043 / **0.332** / 0.521 | 2.17 / 3.29 | ≤ 0.29 |
 
 **This is the header bench's circuit, not the block's.** In the whole 16×16 block (`ipmarg pattern --wake`, its DC
-retention steady state) VDDC settles at ~1.0 V and the block draws more in sleep than in active idle (ratio 1.67 at
+retention steady state) VDDC settles at ~1.0 V and the block draws more in sleep than in active idle (ratio 1.65 at
 tt/27 °C): the sense amplifiers' open isolation devices and latch PMOS feed the clamped bitlines, and other cells
 the bench does not have add to it (`docs/pattern.md`, "What runs today"). The spec row fails on the block's figure.
 
