@@ -114,9 +114,16 @@ dates in the docs named):
 ngspice 45 links libgomp: every tool process gets `OMP_WAIT_POLICY=passive` and `OMP_NUM_THREADS=1`
 (`ipmarg/pdk.py`), without which parallel ngspice processes spin-wait and a 3 s deck takes minutes.
 
-Run times (2026-12-16, fresh clones): `.ci/run` pinned to two cores (`taskset -c 0,1 bash .ci/run`) took 35 min
-(short forms of the spec's commands 12.7 min, `make test` 22.1 min for 375 tests, the shared case 17 s); `make` (the
-main job) took 31.5 min on four cores; `make mc-long` took 11.7 min on 3 workers (`docs/monte_carlo.md`).
+Run times (2026-12-16/17, fresh clones): `.ci/run` pinned to two cores (`taskset -c 0,1 bash .ci/run`) took
+**84.6 min** for the last commit's run — short forms of the spec's commands 45.5 min (of which the 16×16 pattern
+with the wake search, `pattern_wake`, 17.1 min), `make test` 38.7 min for 383 tests, the shared case 25 s — but
+`make` ran on four other cores of the same machine meanwhile; the same steps took about 1.5× their uncontended
+time in an earlier run (the short forms without the pattern: 19.8 min against 12.7 min uncontended), so an
+uncontended 2-core run is about 55 min, an estimate not measured. Before the 16×16 pattern joined it, `.ci/run`
+took 35 min uncontended. `make` (the main job) took 74.6 min on four cores of a fresh clone, also beside other
+runs (31.5 min before; its new `pattern-spec` step, the 16×16 pattern and wake search over all 15 conditions, took
+29.2 min when rerun on its own four cores);
+`make mc-long` took 11.7 min on 3 workers (`docs/monte_carlo.md`).
 
 ## Layout of the repository
 
