@@ -24,7 +24,7 @@ import pandas as pd
 from .. import atomic, pdk, results, spice
 from ..config import parse_list
 from ..errors import IpmargError
-from ..pattern import bench, block, patfile, plots, stimulus, wake
+from ..pattern import bench, block, patfile, plots, wake
 
 
 def conditions(args) -> list[pdk.Condition]:
@@ -83,7 +83,7 @@ def result_rows(r: bench.RunResult, detail: str, fault: str = "") -> list[dict]:
     c = r.cond
     base = dict(corner=c.corner, temp_c=c.temp_c, vdd_v=c.vdd_v, view=r.view, bench="pattern",
                 detail=detail + (f" fault={fault}" if fault else ""))
-    i_act = bench.mean_current(r, 0.5, stimulus.T_LEAD_NS - 0.1)
+    i_act = bench.idle_current(r)
     out = [dict(figure="pattern_pass", value=float(r.passed), unit="1", **base),
            dict(figure="block_idle_current_na", value=1e9 * i_act, unit="nA",
                 **{**base, "detail": "VDD current, active idle (SLEEP = 0, CS = 0, bitlines precharged), DC"}),
@@ -126,7 +126,7 @@ def wake_rows(w: wake.WakeResult, fault: str = "", run: bench.RunResult | None =
            dict(figure="block_sleep_current_na", value=1e9 * w.i_sleep_a, unit="nA",
                 **{**base, "detail": "VDD current in the retention steady state (DC operating point in sleep)"})]
     if run is not None and not fault and array == (16, 16) and abs(c.vdd_v - 1.2) < 1e-6:
-        i_act = bench.mean_current(run, 0.5, stimulus.T_LEAD_NS - 0.1)
+        i_act = bench.idle_current(run)
         if math.isfinite(i_act) and i_act > 0 and math.isfinite(w.i_sleep_a):
             out.append(dict(figure="array_retention_leakage_ratio", value=w.i_sleep_a / i_act, unit="1",
                             **{**base, "bench": "pattern wake (16x16 block)",

@@ -413,6 +413,11 @@ def mean_current(r: RunResult, t0_ns: float, t1_ns: float) -> float:
     return float(-trap(i[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
+def idle_current(r: RunResult) -> float:
+    """The block's VDD current in active idle: the lead-in of a run that starts awake (SLEEP = 0, CS = 0)."""
+    return mean_current(r, 0.5, stimulus.T_LEAD_NS - 0.1)
+
+
 def run(view: BlockView, p: Pattern, cond: pdk.Condition, keep_dir=None, **kw) -> RunResult:
     j = job(view, p, cond, **kw)
     t0 = time.monotonic()

@@ -6,7 +6,8 @@ Word 0 holds checker data, word 1 its inverse, every other word 0, and the data 
 so that the first read after the wake must flip every Q bit. SLEEP falls ASLEEP_NS into the run; the first read of
 word 0 has its clock edge `t_wake_clk` after SLEEP falls. A search over t_wake_clk (k-section: `workers` runs in
 parallel per round, each round shrinks the interval workers+1 times), after the earliest edge (0.5 ns) alone and
-then 20 ns, finds the earliest edge that reads every bit correctly. wake_to_read_ns = from SLEEP falling (50 %) to the last Q bit valid (50 %) of that read.
+then 20 ns, finds the earliest edge that reads every bit correctly. wake_to_read_ns = from SLEEP falling (50 %) to
+the last Q bit valid (50 %) of that read.
 
 The pattern test itself (ipmarg pattern --seq write,sleep,wake,read) checks the other half: that data written in
 the block survive a sleep transient and read back after the wake.
@@ -82,7 +83,7 @@ def _evaluate(view, cond, wake_clk_ns: float, clock_ns: float, setup_ns: float, 
                   state=retention_state(rows, cols), q_start=q0)
     i = first_read_after_wake(p)
     t_sleep_fall = stimulus.windows(p)[i - 1].t0 + p.slew_ns / 2
-    res = dict(ok=r.passed, run=r, t_valid=math.nan, p=p)
+    res = dict(ok=r.passed, run=r, t_valid=math.nan)
     s = r.steps[i]
     if r.passed:
         # the read flips every bit: its access time is the last bit's crossing after the edge
