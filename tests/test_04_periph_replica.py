@@ -80,7 +80,9 @@ def test_replica_params_and_netlist():
         mod = cell.dummy_module(name)
         n_dummy += len(mod.device_lines(mod.default_params()))
     assert len(devs) == 6 * p.rows + n_dummy + 3 + p.se_p_fingers + 3   # RWL driver + cap, SE/SEI drivers
-    assert set(p.dummy_stack) == {"sense_amp", "write_driver", "precharge", "bl_sleep"}
+    # no dummy sense amplifier: on RBL with BLB at VDDC and SE/SEI tied off it fed RBL in sleep, against the
+    # replica cells that hold RBL at 0 there (docs/periphery.md, "The block in sleep")
+    assert set(p.dummy_stack) == {"write_driver", "precharge", "bl_sleep"}
     assert all(l.split()[5] in ("sg13_lv_nmos", "sg13_lv_pmos") or "cap_cmim" in l for l in devs)
     # the dummies are the real cells' devices: their BL is RBL
     assert sum(" RBL " in l for l in devs if "_D" in l) >= len(p.dummy_stack)
@@ -100,8 +102,10 @@ def test_bl_swing_in_window_short_form(nominal):
 def test_sense_amp_reads_correctly_and_wl_self_timed(nominal):
     ok = nominal[nominal["figure"] == "sa_read_ok"]
     assert len(ok) == SHORT_N * len(VDDS) * 2 and (ok["value"] == 1).all(), ok
+    # SE ends the word line through the control and the decoder (SE -> STOPB -> WLEN -> NAND3, line driver, row
+    # NAND2 -> WL driver: seven stages, ~1 ns at ss/-40 C 0.9 V): within the bench's 4 ns, well before the cycle ends
     off = nominal[nominal["figure"] == "wl_off_ps"]["value"]
-    assert off.notna().all() and (off > 0).all() and (off < 1000).all(), off
+    assert off.notna().all() and (off > 0).all() and (off < 1500).all(), off
     # the replica word line leads the row's far-end word line (the head start that cancels the SE driver delay)
     lead = nominal[nominal["figure"] == "rwl_lead_ps"]["value"]
     assert (lead > 0).all(), lead

@@ -1,8 +1,9 @@
 * ipmarg replica-bitline / self-timed sense-enable bench ({{ view }}-layout): MOS corner {{ corner }}
 * The read path of the 16x16 tile around the far-end cell (row {{ n_rows - 1 }} of column {{ n_cols - 1 }}):
-*  - control model (bench gates of kit devices, ipmarg/periph/replica_column.py CONTROL): the word-line enable EN
-*    rises; WLB = NAND2(EN, NOT SE) drives the row's word-line driver and, from an identical NAND2, RWLB drives the
-*    replica column: both word lines rise with EN and fall when SE rises (self-timed word line);
+*  - control model (bench gates of kit devices, ipmarg/periph/replica_column.py control_lines): EN rises; WLEN =
+*    EN AND NOT SE; from WLEN the decoder's gates (NAND3, INV loaded by 4 row gates, NAND2) make WLB for the row's
+*    word-line driver and the control's copy (NAND3, NAND2 with NOT SLEEP high, NAND2) makes RWLB for the replica
+*    column: both word lines rise with WLEN and fall when SE rises (self-timed word line);
 *  - the row: the word-line driver cell and {{ n_cols }} cells with the wire RC of ipmarg/bitline.py (row.sp); its
 *    far-end cell is the read cell of the main column (column.sp: {{ n_rows }} cells, wire RC, and the column
 *    periphery at row 0: {{ periph | join(', ') }});
@@ -35,7 +36,8 @@ Vsqbs sqbs 0 {(1-qsel)*vdd}
 Vsqu  squ  0 {qun*vdd}
 Vsqbu sqbu 0 {(1-qun)*vdd}
 .model swset sw vt=0.5 vh=0 ron=100 roff=1e13
-* control model: SEB = NOT SE; WLB = NAND2(EN, SEB) for the row; RWLB = the same NAND2 for the replica
+* control model: SEB = NOT SE; WLEN = NOT NAND2(EN, SEB); WLB = NAND2(INV(NAND3(WLEN)), 1) for the row; RWLB =
+* NAND2(x, x), x = NAND2(NAND3(WLEN), 1) for the replica
 {% for line in control %}
 {{ line }}
 {% endfor %}

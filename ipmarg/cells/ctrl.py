@@ -12,8 +12,10 @@ VDD VSS.
   WLEN   word-line enable to the row decoder: ACT & PCB & NOT (SE | WSTOP). Reads: the replica's SE ends it
          (self-timed); writes: WSTOP, a chain of `write_stages` stk3l stages (three L = 0.44 um devices in series)
          after WEN.
-  RWLB   replica word line (active low, into the replica column's own driver) = NAND2(WLEN, read): the same NAND2
-         as the decoder's row gate.
+  RWLB   replica word line (active low, into the replica column's own driver) = NAND2(x, x), x = NAND2(NAND3(WLEN,
+         read, read), NOT SLEEP): low for a read's word line through the decoder's own gate sequence from WLEN
+         (NAND3, line driver, row NAND2), so RWL rises with the row word line; low in sleep, where the replica
+         cells then hold RBL at 0, so SE and SEI stay high (sense amplifiers latched, isolation off).
   WEN    write enable to the write drivers (and boost_timing's WE): WE latched & ACT & PCB, delayed by a copy of
          the decoder path so that it rises with the word line; it falls only when ACT falls, after the word line.
   LE     output-latch enable: SE delayed by `sense_stages` stk2 stages (the sense amplifier resolves) & read & ACT;
@@ -137,7 +139,18 @@ def gates(p: CtrlParams) -> dict:
     g["wlen"] = [I("nor2", "sn", {"A": "SE", "B": "WSTOP", "Y": "STOPB"}),
                  I("nand3", "wn", {"A": "ACT", "B": "pcb_i", "C": "STOPB", "Y": "wlen_b"}),
                  I("inv2", "wdrv", {"A": "wlen_b", "Y": "WLEN"}),
-                 I("nand2", "rwl", {"A": "WLEN", "B": "WEQB", "Y": "RWLB"})]
+                 # RWLB (the replica word line, active low): the decoder's own path from WLEN to a row's WLB, gate
+                 # for gate -- NAND3 (the low-address line's gate), then its line driver (here a NAND2 whose second
+                 # input is NOT SLEEP, an inverter when awake) loaded by two row-gate inputs, then the row gate
+                 # NAND2 (both inputs on the line: its series pull-down as the row's) -- so RWL rises with the row
+                 # word line at every corner (the replica's head start is its own driver's,
+                 # cells/replica_column.yaml). In sleep the line is held high, RWLB low: the replica cells hold RBL
+                 # at 0 and SE/SEI stay high, the sense amplifiers sit latched with their isolation off (neither
+                 # feeding the clamped bitlines nor floating; docs/periphery.md, "The block in sleep").
+                 I("nand3", "rwn", {"A": "WLEN", "B": "WEQB", "C": "WEQB", "Y": "rwl_nb"}),
+                 I("inv1", "rws", {"A": "SLEEP", "Y": "sleep_b"}),
+                 I("nand2", "rwa", {"A": "rwl_nb", "B": "sleep_b", "Y": "rwl_a"}),
+                 I("nand2", "rwl", {"A": "rwl_a", "B": "rwl_a", "Y": "RWLB"})]
     # write enable: EN = ACT & PCB through a copy of the decoder path (NAND3, INV, NAND2, INV; inputs tied): WEN
     # rises with the word line or up to ~0.2 ns after it (never more than 0.1 ns before: write_driver's contract)
     g["wen"] = [I("nand2", "en", {"A": "ACT", "B": "pcb_i", "Y": "en_b"}),
@@ -193,7 +206,7 @@ def subckt(p: CtrlParams | None = None, name: str | None = None) -> str:
 
 # ---------------------------------------------------------------- layout
 ORDER = ("latches", "lt", "flop", "pcb", "wlen", "wen", "wstop", "wdone", "done", "le", "rdone")
-FILL = 0.86          # share of a row's length the gates take (the densest of 0.95 / 0.91 / 0.86 ... that routes)
+FILL = 0.86          # share of a row's length the gates take (the densest of 0.99 / 0.95 / 0.91 / 0.86 ... that routes)
 MACRO_ROWS = 2       # logic rows cut short beside boost_timing (bottom right)
 TAP_EVERY = 16.0     # a second tap on rows longer than this (LU.a: P+ Activ within 20 um of an NWell tie)
 
@@ -270,7 +283,7 @@ def _build(p: CtrlParams) -> lb.Built:
     x_cut = round(x_l2 - lg.PITCH, 4)                                    # the short rows end here
     y_we = bpins["WE"][2]
     last = None
-    for fill, layers in ((0.95, 2), (0.91, 2), (FILL, 2), (0.78, 2), (FILL, 3), (0.75, 3)):
+    for fill, layers in ((0.99, 2), (0.95, 2), (0.91, 2), (FILL, 2), (0.78, 2), (FILL, 3), (0.75, 3)):
         rows = _rows(p, [x_cut] * MACRO_ROWS + [width], fill)
         h = 2 * lb.YM + len(rows) * lg.H
         top = [lb.Port(f"AQ{i}", "t", dec.port_xy[f"A{i}"][1], exact=True) for i in range(p.bits)]

@@ -184,6 +184,7 @@ def build(spec: BlockSpec) -> Built:
         for lvl in (0.0, lg.Y_N, lg.Y_LO, lg.Y_HI, lg.Y_P, lg.H):
             ys.add(round(base + (lg.H - lvl if mir else lvl), 4))
         s.merge(rs.transformed(t))
+    _heal_psd_corners(s)
     # grid
     xs = [round(spec.x_offset + lg.PITCH * k, 4) for k in range(-int(spec.x_offset / lg.PITCH), int(width / lg.PITCH) + 1)
           if 0.205 <= spec.x_offset + lg.PITCH * k <= width - 0.205]
@@ -308,6 +309,36 @@ def build(spec: BlockSpec) -> Built:
     s.insert(ly, top)
     ports = [p.net for p in spec.ports] + ["VDD", "VSS"]
     return Built(ly, top, devices, ports, width, height, s, port_xy, routed)
+
+
+def _heal_psd_corners(s: lu.Shapes) -> None:
+    """Rows mirrored about a shared VDD rail each cut their P-band pSD out of their taps' width up to the rail; when
+    the tap of one row ends where the other row's begins, the two rows' pSD meet at one corner on the rail line
+    (pSD.a / pSD.b at a point). Each such point gets a pSD square of pSD.a in the quadrants left empty, so the two
+    pieces join solidly: the squares lie in the taps' cut-outs at the rail, pSD.d1 and more from the taps' N+
+    Activ (which stays below the P band's edge)."""
+    reg = s.regions.get("pSD")
+    if reg is None or reg.is_empty():
+        return
+    merged = reg.merged()
+    seen: dict = {}
+    for poly in merged.each():
+        pts = list(poly.each_point_hull())
+        for h in range(poly.holes()):
+            pts += list(poly.each_point_hole(h))
+        for pt in pts:
+            seen[(pt.x, pt.y)] = seen.get((pt.x, pt.y), 0) + 1
+    d = lu._dbu(R.psd_w)
+    eps = 2
+    for (x, y), n in seen.items():
+        if n < 2:          # a vertex met twice: two pieces (or one piece's two arms) touching at a point
+            continue
+        for sx in (-1, 1):
+            for sy in (-1, 1):
+                probe = kdb.Region(kdb.Box(x + sx * eps - 1, y + sy * eps - 1, x + sx * eps + 1, y + sy * eps + 1))
+                if (probe & merged).is_empty():
+                    s.add("pSD", kdb.Box(min(x, x + sx * d), min(y, y + sy * d), max(x, x + sx * d),
+                                         max(y, y + sy * d)))
 
 
 def _edge_tap(s: lu.Shapes, xc: float) -> None:

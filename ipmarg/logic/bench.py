@@ -30,7 +30,7 @@ write word 15, sleep. Figures per corner, temperature and supply (ns unless the 
                       (> 0: the output latch opens on resolved data; worst read)
   ctrl_function_ok    1 if every read returned its data on Q, every write put its data on DW/DWB, only the
                       addressed word line rose, the idle cycle and sleep kept every word line low, PCB high
-                      in sleep
+                      and the replica word line on in sleep
 """
 from __future__ import annotations
 
@@ -277,6 +277,10 @@ def analyse(d: dict, meta: dict) -> dict:
             fail("sleep: a word line is high")
         if float(np.min(d["v(pcb)"][ks])) < 0.9 * vdd:
             fail("sleep: PCB not high")
+        # the replica word line on (RWLB low): the replica cells hold RBL at 0, so SE and SEI stay high and the
+        # sense amplifiers sit latched with their isolation off (docs/periphery.md, "The block in sleep")
+        if float(np.min(d["v(rwl)"][ks])) < 0.9 * vdd:
+            fail("sleep: the replica word line not on")
     for k, vals in acc.items():
         vals = [x for x in vals if not math.isnan(x)]
         if k in ("pcb_to_wl_ps", "wl_off_to_pcb_ps", "se_to_le_ps", "le_pulse_ps", "wl_write_pulse_ns",

@@ -2,9 +2,10 @@
 
 Method (docs/periphery.md, "Replica bitline"): one ngspice process per MOS corner, every temperature and supply
 inside, both read polarities. The read path of the 16x16 tile around its far-end cell:
-  * a control model of kit-device gates (CONTROL): EN (the word-line enable) rises; WLB = NAND2(EN, NOT SE) drives
-    the row's word-line driver cell, RWLB from an identical NAND2 drives the replica column (the contract in
-    docs/periphery.md: the control makes RWLB as the decoder makes WLB, and drops EN's effect when SE rises);
+  * a control model of kit-device gates (control_lines): EN rises; WLEN = EN AND NOT SE; from WLEN the decoder's
+    gates (NAND3, INV loaded by 4 row gates, NAND2) make WLB for the row's word-line driver cell and the control's
+    copy of them (NAND3, NAND2 with NOT SLEEP high, NAND2) makes RWLB for the replica column (the contract in
+    docs/periphery.md: the control makes RWLB as the decoder makes WLB, and both drop when SE rises);
   * the row: the wl_driver cell and 16 cells with their wire RC; its far-end cell is row 15 of the main column;
   * the main column: 16 real cells with wire RC and the column periphery at row 0 -- the same cells the replica
     column carries as dummies (its dummy_stack), plus the column's sense amplifier;
@@ -51,7 +52,7 @@ class Timing:
     pre_off: float = 0.3
     wl_on: float = 0.4
     en_edge: float = 0.05
-    stop: float = 3.0
+    stop: float = 4.0
     step: float = 0.002
     max_step: float = 0.004
 
@@ -59,21 +60,50 @@ class Timing:
 TIMING = Timing()
 READS = ((0, 1), (1, 0))   # (read cell Q, other cells' Q): the others leak the opposite bitline down
 
-# The control's gates as the bench models them (kit devices; the logic cells own the real ones): an inverter
-# SE -> SEB and two NAND2 (EN, SEB) -> WLB (row) and -> RWLB (replica), logic-gate sizes.
-GATE_N = dv.Mos(0.60, 0.13)
-GATE_P = dv.Mos(0.45, 0.13)
-INV_N = dv.Mos(0.30, 0.13)
+# The control's and decoder's gates as the bench models them (kit devices at the logic template's sizes; the logic
+# cells own the real ones, ipmarg/cells/ctrl.py and row_decoder.py): the word-line enable WLEN = NOT NAND2(EN, NOT
+# SE) (the control's NAND3 and driver, EN standing for ACT & PCB); from WLEN the decoder's path to the row -- NAND3
+# (a low-address line's gate, address inputs tied high), INV (the line's driver, loaded by its 4 row gates), NAND2
+# (the row gate, the high-address line tied high) -> WLB -- and the control's copy of it to the replica -- NAND3,
+# NAND2 (the line driver with NOT SLEEP, tied high), NAND2 with both inputs on that line -> RWLB. Both word lines
+# start from WLEN through the same stages (docs/periphery.md, "Replica bitline": in the block's first pattern runs
+# SE fired before the row word line rose: the replica's path was two stages shorter than the decoder's).
+GATE_N = dv.Mos(0.44, 0.13)
+GATE_P = dv.Mos(0.70, 0.13)
+ROW_GATES_ON_LINE = 4      # the row gates a low-address line drives (16 rows, 4 lines)
+
+
+def _nand2(name: str, out: str, a: str, b: str) -> list[str]:
+    N, P = GATE_N, GATE_P
+    return [dv.pmos_line(f"{name}P1", out, a, "vdd", "vdd", P), dv.pmos_line(f"{name}P2", out, b, "vdd", "vdd", P),
+            dv.nmos_line(f"{name}N1", out, a, f"{name}_x", "vss", N), dv.nmos_line(f"{name}N2", f"{name}_x", b, "vss", "vss", N)]
+
+
+def _nand3(name: str, out: str, a: str) -> list[str]:
+    N, P = GATE_N, GATE_P
+    return [dv.pmos_line(f"{name}P", out, a, "vdd", "vdd", P), dv.nmos_line(f"{name}N1", out, a, f"{name}_x1", "vss", N),
+            dv.nmos_line(f"{name}N2", f"{name}_x1", "vdd", f"{name}_x2", "vss", N),
+            dv.nmos_line(f"{name}N3", f"{name}_x2", "vdd", "vss", "vss", N)]
 
 
 def control_lines() -> list[str]:
-    lines = [dv.pmos_line("CTLIP", "seb", "se", "vdd", "vdd", GATE_P), dv.nmos_line("CTLIN", "seb", "se", "vss", "vss", INV_N)]
-    for out in ("wlb", "rwlb"):
-        lines += [dv.pmos_line(f"CTL{out}P1", out, "en", "vdd", "vdd", GATE_P),
-                  dv.pmos_line(f"CTL{out}P2", out, "seb", "vdd", "vdd", GATE_P),
-                  dv.nmos_line(f"CTL{out}N1", out, "en", f"{out}_n", "vss", GATE_N),
-                  dv.nmos_line(f"CTL{out}N2", f"{out}_n", "seb", "vss", "vss", GATE_N)]
-    return lines
+    N, P = GATE_N, GATE_P
+    L = [dv.pmos_line("CTLSEP", "seb", "se", "vdd", "vdd", P), dv.nmos_line("CTLSEN", "seb", "se", "vss", "vss", N)]
+    L += _nand2("CTLW", "wlen_b", "en", "seb")
+    L += [dv.pmos_line("CTLWIP", "wlen", "wlen_b", "vdd", "vdd", dv.Mos(2 * P.w_um, P.l_um)),
+          dv.nmos_line("CTLWIN", "wlen", "wlen_b", "vss", "vss", dv.Mos(2 * N.w_um, N.l_um))]
+    # the row: NAND3 -> INV (the line) -> NAND2(line, 1) -> WLB, the line loaded by its other row gates' inputs
+    L += _nand3("CTLrowA", "row_nb", "wlen")
+    L += [dv.pmos_line("CTLrowIP", "row_p", "row_nb", "vdd", "vdd", P),
+          dv.nmos_line("CTLrowIN", "row_p", "row_nb", "vss", "vss", N)]
+    L += _nand2("CTLrowB", "wlb", "row_p", "vdd")
+    for k in range(ROW_GATES_ON_LINE - 1):
+        L += _nand2(f"CTLrowL{k}", f"row_l{k}", "row_p", "vss")     # other rows' gates: unselected (Q low)
+    # the replica: NAND3 -> NAND2(., NOT SLEEP = 1) (the line) -> NAND2(line, line) -> RWLB
+    L += _nand3("CTLrepA", "rep_nb", "wlen")
+    L += _nand2("CTLrepL", "rep_a", "rep_nb", "vdd")
+    L += _nand2("CTLrepB", "rwlb", "rep_a", "rep_a")
+    return L
 
 
 SE_WIRE = bitline.Wire("metal4", 0.20, 1.0)   # SE over the row of sense amplifiers: Metal4, 1 um from neighbours

@@ -90,9 +90,15 @@ def _close(a: kdb.Region, b: kdb.Region, d_um: float, overlap_ok: bool = False) 
     return not a.separation_check(b, dbu(d_um)).is_empty()
 
 
-def conflicts(a: Group, b: Group) -> list[str]:
-    """Rules the two groups break against each other as placed."""
+NW_APART = 1.80             # NW.b1: PWell between NWells of different nets
+
+
+def conflicts(a: Group, b: Group, wells_apart: bool = False) -> list[str]:
+    """Rules the two groups break against each other as placed. wells_apart: their NWells are different nets as
+    the cells stand (the tile's wiring alone joins them, e.g. two supply wells): NW.b1 instead of NW.b."""
     out = []
+    if wells_apart and _close(a.regs.get("NWell", kdb.Region()), b.regs.get("NWell", kdb.Region()), NW_APART):
+        out.append("NWell (NW.b1)")
     for layer, (d, overlap_ok) in SAME.items():
         if layer.startswith("Metal") and layer != "Metal1":
             d += WIDE_EXTRA
@@ -111,7 +117,7 @@ def conflicts(a: Group, b: Group) -> list[str]:
 
 
 def min_shift(a: Group, b: Group, axis: str, start_um: float = 0.0, stop_um: float = 5.0, step_um: float = 0.005,
-              sign: int = 1) -> float:
+              sign: int = 1, wells_apart: bool = False) -> float:
     """Smallest shift s >= start_um (um) of group b along sign * axis that leaves no conflict with a."""
     s = dbu(start_um)
     stop = dbu(start_um + stop_um)
@@ -120,7 +126,7 @@ def min_shift(a: Group, b: Group, axis: str, start_um: float = 0.0, stop_um: flo
     # coarse scan then refine: conflicts only fall off with distance for these rules
     while s <= stop:
         bb = b.moved(sign * s, 0) if axis == "x" else b.moved(0, sign * s)
-        if not conflicts(a, bb):
+        if not conflicts(a, bb, wells_apart):
             break
         s += coarse
     else:
@@ -133,7 +139,7 @@ def min_shift(a: Group, b: Group, axis: str, start_um: float = 0.0, stop_um: flo
         if mid <= lo:
             break
         bb = b.moved(sign * mid, 0) if axis == "x" else b.moved(0, sign * mid)
-        if conflicts(a, bb):
+        if conflicts(a, bb, wells_apart):
             lo = mid
         else:
             s = mid

@@ -55,6 +55,9 @@ class Space:
             for l, r in connected(local, target[0], target[1]).items():
                 net[l] = (net.get(l, kdb.Region()) + r).merged()
         obst = {l: (local[l] - net.get(l, kdb.Region())).merged() for l in STACK_LAYERS}
+        for l in STACK_LAYERS:       # vias keep their space within a net too (only an exact overlap is harmless)
+            if l.startswith("Via"):
+                obst[l] = local[l].merged()
         st = access.find_stack(obst, layer, box, top, own=net[layer], dirs=dirs, bar=bar, vbar=vbar,
                                keep_in=keep_in, max_dist=max_dist, target_y=target_y, top_along=top_along,
                                net=net)

@@ -91,9 +91,10 @@ def group(ly: kdb.Layout, placed: list[Placed], joins: tuple = ()) -> clear.Grou
     return clear.Group(regs, js)
 
 
-def _gap(ly, a: list[Placed], b: list[Placed], axis: str, sign: int, joins=()) -> float:
-    """How far (um) parts b, placed abutting parts a, must move away from a (along sign * axis)."""
-    return clear.min_shift(group(ly, a, joins), group(ly, b, joins), axis, 0.0, sign=sign)
+def _gap(ly, a: list[Placed], b: list[Placed], axis: str, sign: int, joins=(), wells_apart: bool = False) -> float:
+    """How far (um) parts b, placed abutting parts a, must move away from a (along sign * axis). wells_apart: the
+    two parts' NWells are joined only by the tile's wiring (clear.conflicts)."""
+    return clear.min_shift(group(ly, a, joins), group(ly, b, joins), axis, 0.0, sign=sign, wells_apart=wells_apart)
 
 
 def _move(p: Placed, dx: float = 0.0, dy: float = 0.0) -> Placed:
@@ -244,8 +245,10 @@ def build(cfg: TileConfig, fault: str | None = None, params: dict | None = None)
     hp = single(ly, L.header, "header")
     hp.x = round(repl.box()[0], 4)         # left-aligned: the replica's supply trunks (its right side) run past it
     hp.y = round(repl.box()[1] - L.header.h, 4)
-    _move(hp, dy=-_gap(ly, [repl], [hp], "y", -1))
-    _move(hp, dx=_gap(ly, rows, [hp], "x", 1))
+    # its supply well and the replica column's dummy cells' are joined only by the tile's VDD wiring: as the cells
+    # stand (the placement DRC of ipmarg/signoff/context.py) they are two nets and keep NW.b1
+    _move(hp, dy=-_gap(ly, [repl], [hp], "y", -1, wells_apart=True))
+    _move(hp, dx=_gap(ly, rows, [hp], "x", 1, wells_apart=True))
     blk.parts["vddc_header"] = hp
 
     for p in blk.parts.values():

@@ -17,7 +17,7 @@ the control and decoder cells, the pattern test, and the hand-over views. Change
 | CLK | in | a rising edge starts one access (self-timed inside; the clock's high and low times only need their minimums) |
 | CS | in | chip select, active high, sampled at the rising CLK edge; 0 = no access that cycle |
 | WE | in | 1 = write D to word A, 0 = read word A to Q; sampled at the rising CLK edge |
-| SLEEP | in | level, asynchronous: 1 = retention (header off, clamp holds VDDC, every WL low, bitlines in their designed sleep state); CS must be 0 while SLEEP = 1 and until the wake time after SLEEP falls |
+| SLEEP | in | level, asynchronous: 1 = retention (header off, clamp holds VDDC; every WL low; the bitlines clamped to VDDC by bl_sleep, the precharge off; the replica word line on, so RBL = 0 and SE = SEI = 1: each sense amplifier latched with its isolation off; the periphery stays at VDD, not power-gated); CS must be 0 while SLEEP = 1 and until the wake time after SLEEP falls |
 | NBLEN | in | static: 1 enables the negative-bitline boost on writes (the 0.9 V mode), 0 at 1.08–1.32 V |
 | A0… | in | word address, A0 = LSB, sampled at the rising CLK edge |
 | D0… | in | write data, sampled at the rising CLK edge |

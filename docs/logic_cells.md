@@ -107,7 +107,7 @@ Ports: `CLK CS WE SLEEP NBLEN A0..A<a-1> SE AQ0..AQ<a-1> WLEN RWLB PCB WEN BOOST
 | LT | NOR(CLK, ACT) → drivers | the address/WE/data latches close at the CLK edge, stay closed while ACT |
 | PCB | ACT ∨ WLEN ∨ WEN ∨ SLEEP | precharge off before the word line, on only after WL and WEN are off; off in sleep |
 | WLEN | ACT ∧ PCB ∧ ¬(SE ∨ WSTOP) | reads: the replica's SE ends it (self-timed); writes: WSTOP |
-| RWLB | NAND2(WLEN, read) | the replica column's word line (its own driver), the decoder's NAND2 |
+| RWLB | NAND2(x, x), x = NAND2(NAND3(WLEN, read, read), ¬SLEEP) | the replica column's word line (its own driver) through the decoder's own gate sequence from WLEN (the low-address line's NAND3, the line driver, the row NAND2): RWL rises with the row word line (the schematic block: RWLB and WLB0 within 1 ps at tt/27 °C). Low in sleep: the replica cells then hold RBL at 0, SE/SEI stay high, the sense amplifiers sit latched with their isolation off (docs/pattern.md, "The block in sleep") |
 | WEN | WE latched ∧ ACT ∧ PCB through a copy of the decoder path | rises 50–420 ps after the word line (never > 0.1 ns before it), falls after WL |
 | WSTOP | WEN + `write_stages` stk3l stages | the write word-line pulse (≥ 1.8 ns at the fastest corner) |
 | BOOST | write's `boost_timing` (drawn inside ctrl, its WE on WEN) | ≥ 1.0 ns of word line after BOOST |
@@ -115,7 +115,14 @@ Ports: `CLK CS WE SLEEP NBLEN A0..A<a-1> SE AQ0..AQ<a-1> WLEN RWLB PCB WEN BOOST
 | DONE | LE + `latch_stages` stk2 (read) ∨ WSTOP + `write_done_stages` stk2 (write) | clears ACT |
 | DROOP / DROOPB | WEN delayed, and its complement a gate later | vddc_droop's write assist |
 
-SLEEP is not buffered: the pin drives vddc_header and bl_sleep directly (tile). NBLEN goes to boost_timing only.
+SLEEP is not buffered: the pin drives vddc_header and bl_sleep directly (tile); inside ctrl it clears the cycle
+flop, holds PCB high and, through one inverter, holds RWLB low. NBLEN goes to boost_timing only.
+
+Until issue 18's mend RWLB was NAND2(WLEN, read), two gates shorter than the decoder's path to a row's WLB (NAND3,
+line driver, row NAND2): in the whole block RWL led the row word line by 80 ps (schematic) to 216 ps (extracted), and
+SE fired with 1–6 mV on the bitlines (the replica bench's control model had the two paths equal, the block did not).
+The logic rows were refilled at 0.99 (11 rows, 22.99 × 32.02 µm); where two rows' taps met end to end their pSD
+touched at a corner (pSD.a/b at a point): `logic_block._heal_psd_corners` joins such corners with a pSD square.
 
 Abutment: as wide as `row_decoder(2^a)`; it sits directly under the decoder (≥ 0.4 µm gap for the wl_driver
 ties); AQ<i> and WLEN leave at the top edge exactly under the decoder's A<i>/WLEN pins (Metal2, bridged straight

@@ -30,12 +30,12 @@ between two different cells from their shapes (a cell that grows moves its neigh
 placed where the drawn shapes leave room (`Space.free_x`, `access.find_stack`). A cell that changes is rebuilt
 into the block by the same code; what cannot fit is one error line naming the wire.
 
-### Floor plan (16x16, every assist): 109.1 x 59.5 um = 6491 um2
+### Floor plan (16x16, every assist): 109.1 x 59.85 um = 6530 um2
 
 ```
  [ row_decoder 23.0 x 19.0 | lane | vddc_droop x16 (above the array)   + top strap (VDDC, VSS Metal5 pins) | replica ]
  [ (wl_drivers inside)     |  8um | ARRAY 16 x 16 (67.4 x 19.0)                                            | column  ]
- [-------------------------| VDD  | bl_sleep x16                                                          | 7.8 x 50]
+ [-------------------------| VDD  | bl_sleep x16                                                          | 7.8 x 43]
  [ ctrl 23.0 x 32.0        | VSS  | precharge x16                                                         |         ]
  [ (boost_timing inside)   | VDDC | write_driver x16 (boost cap)                                          |         ]
  [                         | +10  | sense_amp x16                                                         |         ]
@@ -69,7 +69,10 @@ into the block by the same code; what cannot fit is one error line naming the wi
   right of the array beyond a 2.2 um lane for its SE/SEI/PCB wires; placed with its top at the top strap, not
   with its rows level with the array's (its word line, bitline and drivers are its own; level rows would put
   its drivers 6 um above everything else).
-* **VDDc header** under the replica column, VDDC from the replica's VDDC trunk, VDD/VSS to the stripes.
+* **VDDc header** under the replica column, VDDC from the replica's VDDC trunk, VDD/VSS to the stripes. Its NWell
+  and the replica column's are joined only by the tile's VDD wiring, so the header keeps NW.b1 (1.8 um, wells of
+  different nets) from the replica column and the column periphery (`clear.conflicts(wells_apart=True)`): as the
+  cells stand, without the tile's wires, the placement DRC (`ipmarg/signoff/context.py`) sees two nets.
 * **Power:** a top strap (Metal3 VDDC and VSS rails on Via2 over every column's VDDC/VSS tracks -- the VDDC rail
   is the droop row's without vddc_droop -- Metal4 and Metal5 over them) whose Metal5 rails are VDDC and VSS pins;
   Metal5 VDD and VSS stripes 1.2 um wide across the whole block over the data_io row (pins, nothing above them);
@@ -79,11 +82,11 @@ into the block by the same code; what cannot fit is one error line naming the wi
 * **Pins** (LEF by the views helper from this layout): pin-datatype shapes with texts; signal pins Metal4 stubs
   at the bottom edge, power on Metal5; a prBoundary; the internal nets of docs/block_interface.md are texts.
 
-Area against the targets: 6491 um2 for 16x16 against the < 5000 um2 target (missed by 30 %); 25.4 um2/bit
-(0.0394 bits/um2). OpenRAM's 16x16 sky130 macro is 27 680 um2 (4.3 x ours); the kit's 64x64 macro is 12.3
+Area against the targets: 6530 um2 for 16x16 against the < 5000 um2 target (missed by 31 %); 25.5 um2/bit
+(0.0392 bits/um2). OpenRAM's 16x16 sky130 macro is 27 680 um2 (4.3 x ours); the kit's 64x64 macro is 12.3
 um2/bit (it amortises its periphery over 16 x more bits; our array alone is 5.0 um2/bit). Where the area goes
 (um2): ctrl 736, decoder 438, array 1283, column periphery 1926 (data_io 604, sense_amp 445, write_driver 318,
-precharge 272, vddc_droop 214, bl_sleep 75), replica 390 + its lane ~130, left lane ~480, the rest white space
+precharge 272, vddc_droop 214, bl_sleep 75), replica 333 + its lane ~130, left lane ~480, the rest white space
 under the decoder/array edges and the pin band. The 5000 um2 needs a smaller ctrl (its 23 x 32 um is 11 % of
 the block) and a replica column no taller than the array + column periphery.
 
