@@ -9,12 +9,12 @@ CELL ?= bit6t
 STAMP := $(VENV)/.installed
 export PYTHONPYCACHEPREFIX := $(CURDIR)/$(BUILD)/pycache
 
-.PHONY: all venv characterize assists post-layout spec spec-report check datasheet test size peer bench-cell clean \
+.PHONY: all venv characterize assists post-layout spec spec-report gate check datasheet test size peer bench-cell clean \
         drc lvs pex signoff sweep mc mc-long bench-sweep bench-mc
 
 # The main job: every bench that feeds the datasheet, then the spec check and the datasheet itself. (`make periph`,
 # every periphery bench in both views, is a target of its own: README, What does not hold yet.)
-all: characterize assists mc periph-spec pattern-spec post-layout spec-report datasheet
+all: characterize assists mc periph-spec pattern-spec post-layout spec-report datasheet gate
 
 $(STAMP): pyproject.toml
 	$(PY_SYS) -m venv $(VENV)
@@ -40,10 +40,13 @@ post-layout: $(STAMP)
 spec check: $(STAMP)
 	$(IPMARG) check --results $(BUILD)
 
-# Same report, but `make` goes on to the datasheet when rows fail or are incomplete (the datasheet shows them;
-# `make check` keeps the exit code: 1 a row fails, 4 rows not yet measured).
+# Same report, but `make` goes on to the datasheet when rows fail or are incomplete (the datasheet shows them);
+# `make gate`, last, then fails the main job while the one list of unmet rows (both views) holds a row.
 spec-report: $(STAMP)
 	$(IPMARG) check --results $(BUILD); rc=$$?; [ $$rc -eq 0 ] || [ $$rc -eq 1 ] || [ $$rc -eq 4 ]
+
+gate: $(STAMP)
+	$(IPMARG) check --unmet --results $(BUILD)
 
 datasheet: $(STAMP)
 	$(IPMARG) datasheet --results $(BUILD)

@@ -104,7 +104,8 @@ def parser() -> argparse.ArgumentParser:
     p = sub.add_parser("pattern", help="transistor-level write/sleep/wake/read pattern test")
     p.add_argument("--array", default="8x8", help="RxC, 4x4 .. 16x16 (default 8x8)")
     p.add_argument("--cycles", type=int, default=24, help="access cycles shared by the write/read phases (default 24)")
-    p.add_argument("--seq", default="write,sleep,wake,read", help="comma list of write,read,sleep,wake,idle")
+    p.add_argument("--seq", default="write,sleep,wake,read",
+                   help="comma list of write,read,sleep,wake,idle; none: no pattern run (--wake / --retention only)")
     p.add_argument("--data", default="checker", help="checker|inverse|march|random (march: March C-)")
     p.add_argument("--seed", type=int, default=1, help="seed of --data random (default 1)")
     _common(p, corners="tt", temps="27", vdds="1.2")
@@ -116,8 +117,10 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--pattern", default=None, help="run this pattern file instead of building one")
     p.add_argument("--post-layout", action="store_true", help="simulate the extracted block")
     p.add_argument("--netlist", default=None, help="block netlist file (.subckt sram<R>x<C>) instead of the tile's")
-    p.add_argument("--fault", default=None, help="stuck_cell|swap_decoder|boost_open|no_clamp (planted fault)")
+    p.add_argument("--fault", default=None, help="stuck_cell|swap_decoder|boost_open|no_clamp|sleep_sense (planted fault)")
     p.add_argument("--wake", action="store_true", help="also search the wake-to-correct-first-read time")
+    p.add_argument("--retention", action="store_true",
+                   help="also measure the block's retention leakage (16x16, 1.2 V; the spec row retention_leakage)")
     p.add_argument("--verilog", action="store_true", help="also run the behavioural Verilog on the same pattern")
     p.add_argument("--keep", default=None, help="keep each ngspice run folder under this folder")
     p.add_argument("--no-plots", action="store_true")

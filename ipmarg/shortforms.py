@@ -23,12 +23,20 @@ from . import atomic
 REPO = Path(__file__).resolve().parents[1]
 CONDITIONS = ["--corners", "tt,ss,ff,sf,fs", "--temp", "-40,27,125"]
 PATTERN_CONDITIONS = "tt/27,ss/125,ff/-40"   # spec.SHORT_CONDITIONS: the conditions `ipmarg check --short` holds
+RETENTION_CONDITIONS = "tt/27,ff/27"         # the retention row's short conditions (its worst corner ff/27)
+
+
+# periphery benches that write a spec row's figure beside the command the row names: the VDDc header bench (256
+# bitcells behind the drawn header, clamp, precharge and bitline clamps) writes array_retention_leakage_ratio
+# beside the whole block's measurement (ipmarg pattern --retention)
+ROW_COMPONENT_BENCHES = ("vddc_header",)
 
 
 def spec_periph_cells(spec_path: Path | None = None) -> list[str]:
     """The periphery cells whose bench a specification row names (`command: ipmarg periph --cell X`), in the
-    spec's order. The other periphery benches are not spec rows: their short forms run in the test suite
-    (tests/test_04_periph_*.py, each asserting its own verdict), not again here."""
+    spec's order, and the component benches that write a row's figure too (ROW_COMPONENT_BENCHES). The other
+    periphery benches are not spec rows: their short forms run in the test suite (tests/test_04_periph_*.py,
+    each asserting its own verdict), not again here."""
     from . import spec as specmod
     sp = specmod.load(spec_path or REPO / "spec" / "sg13g2_6t.yaml")
     cells = []
@@ -38,7 +46,7 @@ def spec_periph_cells(spec_path: Path | None = None) -> list[str]:
             c = w[w.index("--cell") + 1]
             if c not in cells:
                 cells.append(c)
-    return cells
+    return cells + [c for c in ROW_COMPONENT_BENCHES if c not in cells]
 
 
 def steps(out: str) -> list[tuple[str, list[str]]]:
@@ -51,10 +59,14 @@ def steps(out: str) -> list[tuple[str, list[str]]]:
                                     *CONDITIONS, "--no-plots", "--out", out]),
          ("mc", ip + ["mc", "--runs", "40", "--seed", "11", "--no-plots", "--out", out])]
     s += [(f"periph_{c}", ip + ["periph", "--cell", c, "--short", "--out", out]) for c in periph]
-    # the block: the 16x16 write/sleep/wake/read pattern at the short conditions, and the wake row from it
-    s += [("pattern_wake", ip + ["pattern", "--array", "16x16", "--cycles", "4", "--seq", "write,sleep,wake,read",
-                                 "--sleep-ns", "500", "--wake", "--conditions", PATTERN_CONDITIONS, "--jobs", "2",
-                                 "--no-plots", "--out", out])]
+    # the block: the 16x16 write/sleep/wake/read pattern at the short conditions with the wake row, and the block's
+    # retention leakage at the conditions the retention row asks for (tt/27, ff/27)
+    blk = ["pattern", "--array", "16x16"]
+    s += [("pattern_wake", ip + blk + ["--cycles", "4", "--seq", "write,sleep,wake,read", "--sleep-ns", "500",
+                                       "--wake", "--conditions", PATTERN_CONDITIONS, "--jobs", "2", "--no-plots",
+                                       "--out", out]),
+          ("pattern_retention", ip + blk + ["--seq", "none", "--retention", "--conditions", RETENTION_CONDITIONS,
+                                            "--jobs", "2", "--out", out])]
     s += [("pex_bit6t", ["ipmarg.signoff", "pex", "--cell", "bit6t", "--no-benches", "--out", out]),
           ("cell_post", ip + ["cell", "cells/bit6t.yaml", "--post-layout", *CONDITIONS, "--vdd", "0.9,1.2",
                               "--no-plots", "--out", out]),
@@ -63,6 +75,15 @@ def steps(out: str) -> list[tuple[str, list[str]]]:
     # the periphery benches that feed cell-level rows (write margin, negative-BL level, retention), extracted
     s += [(f"periph_{c}_post", ip + ["periph", "--cell", c, "--short", "--post-layout", "--out", out])
           for c in ("write_driver", "vddc_header") if c in periph]
+    # the block after extraction (Magic R+C of the whole 16x16 block): the pattern, the wake row and the retention
+    # row at tt/27, the retention row at ff/27 too (the rows' post-layout short conditions in the spec)
+    pex = f"{out}/signoff/sram16x16/pex/sram16x16.pex.spice"
+    post = ip + blk + ["--post-layout", "--netlist", pex]
+    s += [("pex_sram16x16", ["ipmarg.signoff", "pex", "--cell", "sram16x16", "--no-benches", "--out", out]),
+          ("pattern_post", post + ["--cycles", "2", "--seq", "write,sleep,wake,read", "--sleep-ns", "500", "--wake",
+                                   "--retention", "--conditions", "tt/27", "--jobs", "2", "--no-plots", "--out", out]),
+          ("pattern_post_retention", post + ["--seq", "none", "--retention", "--conditions", "ff/27", "--jobs", "1",
+                                             "--out", out])]
     return s
 
 

@@ -39,6 +39,15 @@ class SpecRow:
     reason: str
     measure: Measure
     command: str = ""     # the command whose results hold the row (spec key `command`)
+    # spec key `post_layout`: the row is also held after extraction, at these (corner, temp) pairs (full form) and
+    # these (short form). A cell-level row without the key is held after extraction at its own conditions.
+    post: tuple | None = None
+    post_short: tuple = ()
+
+    @property
+    def held_post(self) -> bool:
+        """Held after extraction too (ipmarg check --post-layout, the unmet list, the datasheet)."""
+        return (self.level == "cell" or self.post is not None) and self.measure.figure != "cell_area_um2"
 
     @property
     def limit_text(self) -> str:
@@ -51,8 +60,10 @@ class SpecRow:
     def revised(self) -> bool:
         return self.reason.lower().startswith("revised")
 
-    def conditions(self, short: bool) -> list[tuple]:
+    def conditions(self, short: bool, view: str = "pre") -> list[tuple]:
         m = self.measure
+        if view == "post" and self.post is not None:
+            return list(self.post_short if short else self.post)
         if not m.corners:
             return []
         full = [(c, float(t)) for c in m.corners for t in (m.temps or [27.0])]
@@ -88,6 +99,15 @@ def load(path) -> Spec:
         lo, hi = r.get("min"), r.get("max")
         if lo is None and hi is None:
             raise IpmargError(f"{where}: a row needs min and/or max")
+        post, post_short = None, ()
+        if r.get("post_layout") is not None:
+            pl = r["post_layout"]
+            pairs = lambda v: tuple((pdk.check_corner(str(c)), float(t)) for c, t in (v or []))
+            post = tuple((pdk.check_corner(str(c)), float(t)) for c in pl.get("corners", []) or []
+                         for t in (pl.get("temps") or [27.0])) + pairs(pl.get("extra"))
+            post_short = pairs(pl.get("short"))
+            if not post or not post_short or not set(post_short) <= set(post):
+                raise IpmargError(f"{where}: post_layout needs corners (and temps) and a short list inside them")
         rows.append(SpecRow(
             id=rid, figure=str(need(r, "figure", where)), brief=str(need(r, "brief", where)),
             unit=str(r.get("unit", "")), lo=None if lo is None else float(lo), hi=None if hi is None else float(hi),
@@ -100,6 +120,7 @@ def load(path) -> Spec:
                 short_extra=tuple((str(c), float(t)) for c, t in (m.get("short_extra", []) or [])),
             ),
             command=str(r.get("command", "") or ""),
+            post=post, post_short=post_short,
         ))
     return Spec(str(data.get("title", "")), tuple(rows), float(data.get("design_array_bits", 2**20)), str(path))
 
@@ -121,6 +142,9 @@ class Verdict:
 def select(df: pd.DataFrame, row: SpecRow, view: str | None) -> pd.DataFrame:
     m = row.measure
     sel = df[df["figure"] == m.figure]
+    # a run with a planted fault (detail "... fault=<name>", ipmarg pattern --fault) is a check of the checks, never
+    # a figure of the design
+    sel = sel[~sel["detail"].astype(str).str.contains("fault=", regex=False)]
     sel = sel[sel["assist"].astype(str) == m.assist]
     if m.assist != "none":
         sel = sel[np.isclose(sel["bias_v"].astype(float), m.bias_v, atol=1e-6)]
@@ -146,13 +170,13 @@ def _fmt(v: float, unit: str) -> str:
 
 def evaluate(row: SpecRow, df: pd.DataFrame, view: str, short: bool) -> Verdict:
     sel = select(df, row, view)
-    if sel.empty and view == "post" and row.level != "cell":
-        sel = select(df, row, "pre")
+    if sel.empty and view == "post" and not row.held_post:
+        sel = select(df, row, "pre")   # a row not held after extraction shows its one view
     if sel.empty and view == "pre" and row.measure.figure == "cell_area_um2":
         sel = select(df, row, "post")  # area exists only as drawn
     if sel.empty:
         return Verdict(row, "NOT YET MEASURED", view=view)
-    want = row.conditions(short)
+    want = row.conditions(short, view)
     have = {(c, float(t)) for c, t in zip(sel["corner"], sel["temp_c"])}
     missing = [ct for ct in want if ct not in have]
     if want:
@@ -246,12 +270,11 @@ def why(v: Verdict) -> str:
 
 def unmet(spec: Spec, df: pd.DataFrame, short: bool, post_layout: bool = True) -> list[Unmet]:
     """The single list of rows not yet met. Every row is held pre-layout; with post_layout, the cell-level rows
-    are held after extraction too (`ipmarg check --post-layout`), and a row is met only when it passes in every
-    view it is held in."""
+    and the rows with post-layout conditions (the block's) are held after extraction too (`ipmarg check
+    --post-layout`), and a row is met only when it passes in every view it is held in."""
     out = []
     for r in spec.rows:
-        views = ["pre"] + (["post"] if post_layout and r.level == "cell" and r.measure.figure != "cell_area_um2"
-                           else [])
+        views = ["pre"] + (["post"] if post_layout and r.held_post else [])
         bad = [(vw, evaluate(r, df, vw, short)) for vw in views]
         bad = [(vw, v) for vw, v in bad if v.status != "PASS"]
         if not bad:

@@ -1,7 +1,9 @@
 # The transistor-level pattern test of the block (issue 11; docs/pattern.md). Outputs under $(BUILD)/pattern*/.
 #   make pattern          the brief's command on the extracted 8x8 block, with the behavioural Verilog beside it
-#   make pattern-spec     the spec rows of the block (the main job): 16x16 write/sleep/wake/read and the wake search,
-#                         5 corners x -40/27/125 C, schematic; wake_time and the block's retention leakage
+#   make pattern-spec     the spec rows of the block (the main job): 16x16 write/sleep/wake/read, the wake search
+#                         and the retention leakage, 5 corners x -40/27/125 C, schematic; then the same on the
+#                         extracted block (Magic R+C) at the 5 corners at 27 C: wake_time, retention_leakage and
+#                         the block's BL swing at SE before and after extraction
 #   make pattern-wake     the same with a 32-cycle pattern, schematic and extracted (long)
 #   make pattern-march    March C- on the extracted 8x8 block at the CI corners
 #   make pattern-faults   the planted faults the pattern must catch (stuck_cell, swap_decoder)
@@ -13,8 +15,10 @@ PATTERN_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 .PHONY: pattern pattern-spec pattern-wake pattern-march pattern-faults pattern-full
 
 pattern-spec: $(STAMP)
-	$(IPMARG) pattern --array 16x16 --cycles 4 --seq write,sleep,wake,read --sleep-ns 500 --wake \
+	$(IPMARG) pattern --array 16x16 --cycles 4 --seq write,sleep,wake,read --sleep-ns 500 --wake --retention \
 	  --corners $(PATTERN_CORNERS) --temp $(PATTERN_TEMPS) --jobs $(PATTERN_JOBS) --no-plots --out $(BUILD)
+	$(IPMARG) pattern --array 16x16 --cycles 2 --seq write,sleep,wake,read --sleep-ns 500 --wake --retention \
+	  --post-layout --corners $(PATTERN_CORNERS) --temp 27 --jobs $(PATTERN_JOBS) --no-plots --out $(BUILD)
 
 pattern: $(STAMP)
 	$(IPMARG) pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read --post-layout --verilog --out $(BUILD)

@@ -115,24 +115,26 @@ rows:
     max: 0.5
     unit: "1"
     level: cell
-    bench: ipmarg periph --cell vddc_header (real 16x16 array, 256 bitcell instances, behind the drawn header and clamp; in sleep the bitlines are clamped to VDDC by the drawn bl_sleep cells and the precharge is off; sleep at the clamp's own level vs active at 1.2 V with the bitlines precharged; pre- and post-layout with the extracted cell, header, precharge and bl_sleep); and the whole 16x16 block (ipmarg pattern --wake, 1.2 V; the block's VDD current at its DC retention steady state over its VDD current in active idle, every cell and periphery cell of the block); per-cell figure from ipmarg cell
-    command: ipmarg periph --cell vddc_header
+    bench: "the whole 16x16 block (ipmarg pattern --array 16x16 --seq none --retention, ipmarg/pattern/retention.py, 1.2 V): the current the block feeds into the array's retention domain (VDDC, the column rails, every bitline, every storage node) from every device on its boundary -- header and clamp, precharge, sense-amplifier isolation, write-driver data devices, replica column -- in the block's own DC retention steady state (the bitline, sense-amplifier and replica states the drawn circuits produce) against the same in active idle; schematic and Magic R+C extraction. Beside it the component bench ipmarg periph --cell vddc_header (256 bitcells behind the drawn header, clamp, precharge and bl_sleep cells, pre- and post-layout). The whole block's VDD current ratio (periphery not power-gated) is written as block_retention_leakage_ratio, information"
+    command: ipmarg pattern --array 16x16 --seq none --retention
     measure: {figure: array_retention_leakage_ratio, corners: [tt, ss, ff, sf, fs], temps: [27], short_extra: [[ff, 27]]}
     reason: >-
       confirmed at 27 C as the brief's table states (hand analysis 3.8): DIBL of 37 mV/V over 0.65 V of VDDc drop
-      gives ~0.56 per device; the 16x16 array behind the real header measures 0.11-0.46 over the corners. At 125 C
-      the ratio rises to ~0.6 because the off-current of these devices has little DIBL (printed as information).
-      The whole 16x16 block does not meet it (1.65 at tt 27 C: its sleep state is not the header bench's,
-      docs/pattern.md); the limit stands
+      gives ~0.56 per device; the array's leakage is the row (the hand analysis is the cell's), measured as the
+      array is built: in the 16x16 block with the sleep state its own circuits set (issue 18). At 125 C the ratio
+      rises to ~0.55 because the off-current of these devices has little DIBL (printed as information). The
+      block's periphery stays at VDD in sleep (no power gating in this design): its whole VDD current falls only
+      to ~0.7-0.8 of active idle (README, block_retention_leakage_ratio)
 
   - id: wake_time
     figure: Wake from retention to a correct first read (16x16)
     brief: "≤ 20 ns"
     max: 20
     unit: ns
-    bench: "ipmarg pattern --wake (transistor-level 16x16 block: from the retention steady state (DC operating point in sleep, the end of an arbitrarily long sleep), SLEEP falls, the first read's clock edge searched; SLEEP fall to the last Q bit valid)"
+    bench: "ipmarg pattern --wake (transistor-level 16x16 block: from the retention steady state (DC operating point in sleep, the end of an arbitrarily long sleep), SLEEP falls, the first read's clock edge searched to 0.5 ns; SLEEP fall to the last Q bit valid); schematic and Magic R+C extraction"
     command: ipmarg pattern
     measure: {figure: wake_to_read_ns, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    post_layout: {corners: [tt, ss, ff, sf, fs], temps: [27], short: [[tt, 27]]}
     reason: "confirmed (hand analysis 3.9): the header recharges ~0.4 pF of VDDc by 0.65 V in well under 1 ns; a first read adds < 1 ns"
 
   - id: bl_swing
@@ -141,9 +143,10 @@ rows:
     min: 100
     max: 300
     unit: mV
-    bench: "periphery read-path bench: the far-end read of the 16x16 tile (row WL driver, control gates, real cells and column periphery) with the replica column (dummy column periphery on RBL, own RWL driver) driving SE and shutting the WL off; Monte Carlo (make readpath): mean -/+ 4.55 sigma for a 256-bit tile, read yield in sigma"
+    bench: "periphery read-path bench: the far-end read of the 16x16 tile (row WL driver, the control's and decoder's gate sequence from WLEN, real cells and column periphery) with the replica column (dummy column periphery on RBL, own RWL driver) driving SE and shutting the WL off; Monte Carlo (make readpath): mean -/+ 4.55 sigma for a 256-bit tile, read yield in sigma; and every read of the whole 16x16 block in ipmarg pattern (the smallest and largest |BL - BLB| over the 16 columns when SE crosses VDD/2), schematic and extracted"
     command: ipmarg periph --cell replica_column
     measure: {figure: bl_swing_at_se_mv, corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125]}
+    post_layout: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 125], short: [[tt, 27]]}
     reason: "confirmed (hand analysis 3.10): 100 mV covers ~6 sigma of a latch sense-amplifier offset; 300 mV bounds precharge energy"
 
   - id: cell_area

@@ -43,8 +43,10 @@ def short_forms(tmp_path_factory):
     d = os.environ.get("IPMARG_SHORT_RESULTS")
     out = Path(d) if d else tmp_path_factory.mktemp("short_forms")
 
-    def rows(step: str, command: str | None = None) -> list[dict]:
+    def rows(step: str, command: str | None = None, expect_rows: bool = True) -> list[dict]:
         shortforms.ensure(out, step)
+        if not expect_rows:          # a step that writes files, not result rows (an extraction)
+            return []
         df = results.load_all(out / (command or step))
         assert len(df), f"short form {step} wrote no rows under {out / (command or step)}"
         return df.to_dict("records")

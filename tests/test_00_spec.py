@@ -182,3 +182,36 @@ def test_short_form_steps_parse_and_cover_the_spec_commands():
         words = r.command.split()
         sub = words[1] if words[0] == "ipmarg" else words[1]
         assert sub in subs, (r.id, r.command)
+
+
+def test_a_block_row_is_held_after_extraction_at_its_own_conditions(tmp_path, capsys):
+    """A row with `post_layout` conditions (the block's rows: wake, retention, BL swing) is held after extraction
+    too: pre-layout results alone leave it on the unmet list as not measured post-layout; post-layout rows at its
+    short conditions meet it; a post-layout value outside the limit fails it; a planted fault's rows never count."""
+    p = tmp_path / "spec.yaml"
+    p.write_text("""title: t
+rows:
+  - {id: wake, figure: Wake, brief: "<= 20 ns", max: 20, unit: ns, reason: confirmed, command: ipmarg pattern,
+     measure: {figure: wake_to_read_ns, corners: [tt, ss, ff], temps: [-40, 27, 125]},
+     post_layout: {corners: [tt, ss, ff], temps: [27], short: [[tt, 27]]}}
+""")
+    row = specmod.load(p).rows[0]
+    assert row.held_post and row.conditions(True, "post") == [("tt", 27.0)]
+    assert row.conditions(False, "post") == [("tt", 27.0), ("ss", 27.0), ("ff", 27.0)]
+    base = dict(figure="wake_to_read_ns", unit="ns", vdd_v=1.2, detail="", bench="test", assist="none", bias_v=0.0)
+    pre = [dict(base, value=2.0, corner=c, temp_c=t, view="pre") for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 125.0)]
+    out = tmp_path / "res"
+    save(out, "pattern", pre)
+    r = check_inproc(capsys, "--spec", p, "--results", out, "--unmet", "--short")
+    assert r.returncode == 4 and "NOT YET MEASURED" in r.stdout and "post-layout" in r.stdout, r.stdout
+    save(out, "pattern_post", [dict(base, value=3.0, corner="tt", temp_c=27.0, view="post"),
+                               dict(base, value=99.0, corner="tt", temp_c=27.0, view="post", detail="x fault=f")])
+    r = check_inproc(capsys, "--spec", p, "--results", out, "--unmet", "--short")
+    assert r.returncode == 0, r.stdout
+    save(out, "pattern_post", [dict(base, value=25.0, corner="tt", temp_c=27.0, view="post")])
+    r = check_inproc(capsys, "--spec", p, "--results", out, "--unmet", "--short")
+    assert r.returncode == 1 and "FAIL" in r.stdout and "post-layout" in r.stdout, r.stdout
+    bad = tmp_path / "bad.yaml"
+    bad.write_text(p.read_text().replace("short: [[tt, 27]]", "short: [[ss, 125]]"))
+    with pytest.raises(Exception, match="post_layout"):
+        specmod.load(bad)

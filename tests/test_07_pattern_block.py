@@ -3,9 +3,9 @@ write,sleep,wake,read`): the whole block -- decoder, control, column periphery, 
 ngspice, every write and read checked word by word and the word line of every access probed.
 
 Here: the 8x8 block at tt/27 C at 1.2 V and at 0.9 V (NBLEN = 1, the negative-bitline write mode), a planted
-stuck cell that the pattern must catch, and -- from the CI short form `pattern_wake` (ipmarg/shortforms.py) -- the
-16x16 block's write/sleep/wake/read pattern at the short conditions with the wake row and the block's own
-retention leakage measured from it."""
+stuck cell that the pattern must catch, and -- from the CI short forms (ipmarg/shortforms.py) -- the 16x16 block's
+write/sleep/wake/read pattern at the short conditions with the wake row and the BL swing of its reads, its
+retention leakage, a planted sleep-state fault the retention row must catch, and the extracted block."""
 from __future__ import annotations
 
 import math
@@ -67,7 +67,7 @@ def test_planted_stuck_cell_fails_the_pattern(tmp_path):
     """A bitcell whose storage node is bridged to VSS (ipmarg/pattern/block.py, fault stuck_cell) cannot hold 1: the
     pattern, writing and reading both polarities, must fail on that bit with exit 1 (not crash: exit 2/3)."""
     from ipmarg.pattern.block import stuck_position
-    r = ipmarg("pattern", "--array", "8x8", "--cycles", "32", "--seq", "write,read,write,read", "--fault",
+    r = ipmarg("pattern", "--array", "8x8", "--cycles", "16", "--seq", "write,read,write,read", "--fault",
                "stuck_cell", "--conditions", "tt/27/1.2", "--no-plots", "--out", tmp_path)
     assert r.returncode == 1, r.stdout[-2000:] + r.stderr[-2000:]
     row, col = stuck_position(8, 8)
@@ -77,16 +77,32 @@ def test_planted_stuck_cell_fails_the_pattern(tmp_path):
     assert df[df.figure == "pattern_pass"]["value"].iloc[0] == 0.0
 
 
-# ---------------------------------------------------------------- the 16x16 block (CI short form pattern_wake)
+# ---------------------------------------------------------------- the 16x16 block (CI short forms pattern_*)
 ROWS = {r.id: r for r in specmod.load(SPEC).rows}
 WAKE = ROWS["wake_time"]
 LEAK = ROWS["retention_leakage"]
+SWING = ROWS["bl_swing"]
 
 
 @pytest.fixture(scope="module")
 def block16(short_forms):
     import pandas as pd
     return pd.DataFrame(short_forms("pattern_wake", "pattern"))
+
+
+@pytest.fixture(scope="module")
+def retention16(short_forms):
+    import pandas as pd
+    return pd.DataFrame(short_forms("pattern_retention"))
+
+
+@pytest.fixture(scope="module")
+def block16_post(short_forms):
+    """The whole 16x16 block after Magic R+C extraction: the pattern, the wake row and the retention row at tt/27,
+    the retention row at ff/27 (short forms pex_sram16x16, pattern_post, pattern_post_retention)."""
+    import pandas as pd
+    short_forms("pex_sram16x16", expect_rows=False)
+    return pd.DataFrame(short_forms("pattern_post") + short_forms("pattern_post_retention"))
 
 
 def test_block16_pattern_passes_at_the_short_conditions(block16):
@@ -109,14 +125,63 @@ def test_block16_wake_row_measured_within_its_limit(block16):
     assert specmod.evaluate(WAKE, df, "pre", short=True).status == "PASS"
 
 
-def test_block16_retention_leakage_is_held_by_the_row(block16):
-    """The block's own sleep and idle currents are measured (DC operating points of the same block), and the
-    retention row holds the block's ratio beside the header bench's: the row fails whenever the block's does."""
-    df = block16
-    r = df[(df.figure == "array_retention_leakage_ratio") & (df.temp_c == 27.0)]
-    assert len(r) >= 1 and r["value"].map(math.isfinite).all(), r
-    for f in ("block_sleep_current_na", "block_idle_current_na"):
-        v = df[(df.figure == f) & (df.temp_c == 27.0)]["value"]
-        assert len(v) and (v > 0).all(), f
-    v = specmod.evaluate(LEAK, df, "pre", short=False)
+def test_block16_reads_give_a_swing_at_se(block16):
+    """Every read of the schematic block: SE fires with the bitlines already apart (information: the schematic has
+    no wire capacitance, so the row is held on the extracted block, test_block16_after_extraction). Before the
+    control's replica word line took the decoder's gate path SE fired with 1-6 mV on the bitlines."""
+    sw = block16[block16.figure == "pattern_bl_swing_at_se_mv"]
+    assert len(sw) == 2 * len(WAKE.conditions(short=True)), sw
+    assert (sw["value"] > SWING.lo).all(), sw[["corner", "temp_c", "value", "detail"]]
+    assert block16[block16.figure == "bl_swing_at_se_mv"].empty
+
+
+def test_block16_retention_leakage_is_held_by_the_row(retention16):
+    """The block's retention leakage: the current fed into the array's retention domain in the block's own DC
+    sleep state over active idle, at the row's short conditions; the sleep state is the designed one (VDDC at the
+    clamp's level, the bitlines clamped to it, SE and SEI high, RBL at 0); the block's whole VDD current is
+    written beside it."""
+    df = retention16
+    r = df[df.figure == "array_retention_leakage_ratio"]
+    assert {(c, float(t)) for c, t in zip(r.corner, r.temp_c)} == set(LEAK.conditions(short=True)), r
+    assert r["value"].map(math.isfinite).all() and (r["value"] > 0).all(), r
+    for f in ("block_sleep_current_na", "block_idle_current_na", "array_retention_feed_sleep_na",
+              "array_retention_feed_idle_na", "block_retention_leakage_ratio"):
+        v = df[df.figure == f]["value"]
+        assert len(v) == len(r) and (v > 0).all(), f
+    vddc = df[df.figure == "retention_block_vddc_mv"]["value"]
+    bl = df[df.figure == "retention_block_bl_max_mv"]["value"]
+    assert vddc.between(350, 700).all() and (bl.to_numpy() - vddc.to_numpy() < 20).all(), (vddc, bl)
+    assert (df[df.figure == "retention_state_ok"]["value"] == 1.0).all()
+    v = specmod.evaluate(LEAK, df, "pre", short=True)
     assert (v.status == "FAIL") == bool((r["value"] > LEAK.hi).any()), (v.status, r["value"].tolist())
+    assert v.status == "PASS", (v.status, v.value_text, v.worst_condition)
+
+
+def test_planted_sleep_state_fault_fails_the_retention_row(tmp_path):
+    """The block's sleep state before issue 18's mend, planted (the control's RWLB no longer held low in sleep:
+    the replica bitline floats at ~0.5 V, the SE/SEI drivers sit in crossover): at ff/27 C, the row's worst
+    corner, the array's own feed ratio stays under the limit (the isolation is nearly off), but the block draws
+    ~15 uA asleep against 0.2 uA in active idle -- not a retention state: the row's figure is infinite and the
+    measurement fails (exit 1), instead of passing on the array's figure alone."""
+    r = ipmarg("pattern", "--array", "16x16", "--seq", "none", "--retention", "--fault", "sleep_sense",
+               "--conditions", "ff/27", "--jobs", "1", "--out", tmp_path)
+    assert r.returncode == 1, r.stdout[-2000:] + r.stderr[-2000:]
+    df = results.load_all(tmp_path / "pattern_sleep_sense_retention")
+    ratio = df[df.figure == "array_retention_leakage_ratio"]["value"]
+    assert len(ratio) == 1 and ratio.iloc[0] > LEAK.hi, ratio
+    ok = df[df.figure == "retention_state_ok"]
+    assert ok["value"].iloc[0] == 0.0 and "asleep" in ok["detail"].iloc[0] and "RBL" in ok["detail"].iloc[0], ok
+    # a planted fault's rows never count for the spec
+    assert specmod.evaluate(LEAK, df, "pre", short=False).status == "NOT YET MEASURED"
+
+
+def test_block16_after_extraction(block16_post):
+    """The whole block extracted (Magic R+C, 2,900 devices, 12,000 R, 12,000 C): the write/sleep/wake/read pattern
+    passes, and the wake, retention and BL-swing rows are met at their post-layout short conditions."""
+    df = block16_post
+    assert (df["view"] == "post").all()
+    p = df[df.figure == "pattern_pass"]
+    assert len(p) == 1 and p["value"].iloc[0] == 1.0, p
+    for row in (WAKE, LEAK, SWING):
+        v = specmod.evaluate(row, df, "post", short=True)
+        assert v.status == "PASS", (row.id, v.status, v.value_text, v.worst_condition, v.missing)

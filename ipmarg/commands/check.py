@@ -2,7 +2,7 @@
 not measured at every condition asked), each with its reason. Exit 0 all pass, 1 any FAIL, 4 incomplete.
 
 `--unmet` prints only the single list of rows not yet met over both views: every row pre-layout and the cell-level
-rows also post-layout (a row is met only when it passes in every view it is held in). The list is also written to
+and block rows (spec key post_layout) also post-layout (a row is met only when it passes in every view it is held in). The list is also written to
 <results>/check/unmet.json (`.ci/run` prints it at its end; no release is cut while it holds a row).
 """
 from __future__ import annotations
@@ -42,12 +42,12 @@ def run(args) -> int:
     if getattr(args, "unmet", False):
         items = specmod.unmet(sp, df, args.short, post_layout=True)
         print(f"ipmarg check --unmet: {sp.path}  results: {args.results}  {form}; every row pre-layout, "
-              f"cell-level rows also post-layout")
+              f"cell-level and block rows also post-layout")
         print_unmet(items, "not yet met")
         save_unmet(Path(args.results), items, spec=str(sp.path), short=bool(args.short), views="pre+post")
         return _exit(u.status for u in items)
     view = "post" if args.post_layout else "pre"
-    rows = [r for r in sp.rows if (r.level == "cell" or not args.post_layout)]
+    rows = [r for r in sp.rows if (r.held_post or not args.post_layout)]
     verdicts = [specmod.evaluate(r, df, view, args.short) for r in rows]
     pre = {}
     if args.post_layout:
@@ -56,7 +56,8 @@ def run(args) -> int:
             + (f" {'pre-layout':>12s}" if args.post_layout else "") + f"  {'worst condition':44s} {'margin':>9s}  verdict")
     print(f"ipmarg check: {sp.path}  results: {args.results}  view: {view}-layout  {form}")
     if args.post_layout:
-        print(f"post-layout: the {len(rows)} cell-level rows; every other row: ipmarg check")
+        print(f"post-layout: the {len(rows)} rows held after extraction (cell-level and the block's); every other "
+              f"row: ipmarg check")
     print(head)
     print("-" * len(head))
     for v in verdicts:

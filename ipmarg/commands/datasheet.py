@@ -32,9 +32,9 @@ ROW_COMMAND = {  # spec row id -> the command that reruns its measurement (then 
     "write_margin_negbl": "ipmarg periph --cell write_driver [--post-layout]",
     "negbl_level": "ipmarg periph --cell write_driver [--post-layout]",
     "drv_mc": RERUN["mc"],
-    "retention_leakage": "ipmarg periph --cell vddc_header [--post-layout]; make pattern-spec (the block)",
-    "wake_time": RERUN["pattern"],
-    "bl_swing": "ipmarg periph --cell replica_column [--post-layout]",
+    "retention_leakage": "make pattern-spec (ipmarg pattern --array 16x16 --retention [--post-layout]); ipmarg periph --cell vddc_header [--post-layout]",
+    "wake_time": RERUN["pattern"] + " [--post-layout]",
+    "bl_swing": "ipmarg periph --cell replica_column [--post-layout]; make pattern-spec (the block's reads)",
     "cell_area": RERUN["layout"],
     "periphery_share": "ipmarg periph --cell all",
 }
@@ -62,7 +62,7 @@ def run(args) -> int:
     verdicts, todo = [], []
     for r in sp.rows:
         has_post = not specmod.select(df, r, "post").empty
-        post = specmod.evaluate(r, df, "post", False) if has_post else None
+        post = specmod.evaluate(r, df, "post", False) if (has_post or r.held_post) else None
         pre = specmod.evaluate(r, df, "pre", False)
         use = post if (post is not None and post.status != "NOT YET MEASURED") else pre
         if use is post and pre.status == "FAIL" and post.status != "FAIL":
@@ -70,14 +70,18 @@ def run(args) -> int:
         if r.measure.figure == "cell_area_um2":
             use, pre = specmod.evaluate(r, df, "post", False), specmod.Verdict(r, "")
         other = pre if use is post else post
-        if use.status == "NOT YET MEASURED":
-            todo.append(f"{r.figure} ({r.bench})")
+        status = use.status
+        if r.held_post and post is not None and post.status != "PASS" and use is pre and pre.status == "PASS":
+            # held after extraction too (as `ipmarg check`): a row passing before extraction only is not met
+            status = f"{post.status} after extraction"
+        if use.status == "NOT YET MEASURED" or status != use.status:
+            todo.append(f"{r.figure} ({r.bench})" + (" after extraction" if status != use.status else ""))
         verdicts.append(dict(
             figure=r.figure, brief=r.brief, limit=r.limit_text + (" *" if r.revised else ""),
             measured=(use.value_text + (" (post)" if use is post else (" (pre)" if post is not None else ""))) or "—",
             pre=(other.value_text + (" (post)" if other is post else " (pre)"))
-            if (other is not None and other.value_text) else "",
-            condition=use.worst_condition, status=use.status,
+            if (other is not None and other.value_text) else ("not measured (post)" if other is post else ""),
+            condition=use.worst_condition, status=status,
             margin="" if math.isnan(use.margin) else f"{use.margin:+.3g}", reason=r.reason.replace("\n", " "),
             command=_command(r)))
     cell = df[(df.bench == "cell_char") & (df.view == "pre")]

@@ -23,6 +23,10 @@ CAP_CORNER = {"tt": "typ", "sf": "typ", "fs": "typ", "ss": "wcs", "ff": "bcs"}
 # KLU: the block's matrix (16x16: ~1900 devices) factors several times faster than with Sparse 1.3, and the
 # operating point converges by plain gmin stepping where Sparse fell back to source stepping (docs/pattern.md)
 DEFAULT_OPTIONS = "method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-5 gmin=1e-12 rshunt=1e12 klu"
+# the extracted block: ngspice's gmin stepping fails at its operating point (singular-matrix warnings at the PSP
+# models' internal nodes and at R-network pieces) and spends ~3 minutes before source stepping finds the point in
+# ~20 s; without gmin stepping the same point (VDDC and every probe equal to 6 digits, tt/27 C in sleep)
+POST_OPTIONS_EXTRA = " gminsteps=0"
 TMAX_NS = 5.0  # largest time step: quiet stretches (sleep, idle clock phases) go fast; edges set their own steps
 CLOAD_F = 5e-15  # each Q drives 5 fF (a flop's D pin and some wire)
 LOW_VDD_NBLEN = 1.0  # NBLEN = 1 at supplies below this (the 0.9 V mode, docs/block_interface.md)
@@ -145,8 +149,34 @@ def initial_state(p: Pattern) -> dict[tuple[int, int], int]:
             for r in range(p.rows) for c in range(p.cols)}
 
 
+def sense_amp_nodes(view: BlockView) -> dict[int, tuple[str, str]]:
+    """col -> (SBL, SBLB) ngspice node names of each column's sense-amplifier latch. Schematic: the instance
+    sa<col>'s own nodes. Flat (extracted) netlists: the isolation PMOS, gate on `sei` and one side on bl<c>
+    (blb<c>): its other side is SBL (SBLB). Pieces of Magic's R extraction (<net>.t<k>) count as the net."""
+    top = view.top_body()
+    subckts = _subckt_bodies(view)
+    out: dict[int, tuple[str, str]] = {}
+    for m in re.finditer(r"^\s*X(sa(\d+))\s+([^\n]*)$", top, re.I | re.M):
+        body = subckts.get(m.group(3).split()[-1].lower(), "")
+        if re.search(r"(?<![\w.])SBL(?![\w.])", body) and re.search(r"(?<![\w.])SBLB(?![\w.])", body):
+            inst = f"xdut.x{m.group(1).lower()}"
+            out[int(m.group(2))] = (f"{inst}.sbl", f"{inst}.sblb")
+    if out:
+        return out
+    side: dict[int, dict[str, str]] = {}
+    for m in re.finditer(r"^\s*X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_pmos\b", top, re.I | re.M):
+        d, g, s_ = (x.lower() for x in m.groups())
+        if not re.fullmatch(r"sei(?:\.\w+)?", g):
+            continue
+        for a, b in ((d, s_), (s_, d)):
+            bm = re.fullmatch(r"(blb|bl)(\d+)(?:\.\w+)?", a)
+            if bm:
+                side.setdefault(int(bm.group(2)), {})["sbl" if bm.group(1) == "bl" else "sblb"] = b
+    return {c: (f"xdut.{v['sbl']}", f"xdut.{v['sblb']}") for c, v in side.items() if "sbl" in v and "sblb" in v}
+
+
 def ic_lines(view: BlockView, p: Pattern, state: dict | None = None, q_start: str | None = None,
-             vdd: float = 1.2) -> str:
+             vdd: float = 1.2, asleep: bool = False) -> str:
     """`.ic` of every bitcell's low storage node at 0 V (the side that holds 0 in its initial state,
     initial_state). Without them the operating point puts every cell of the array at its metastable point
     (Q = QB ~ 0.43 V at 1.2 V): 256 cells drawing crowbar current sag VDDC, and the droop's floating column
@@ -159,6 +189,16 @@ def ic_lines(view: BlockView, p: Pattern, state: dict | None = None, q_start: st
     out = []
     for (r, c), (q, qb) in sorted(nodes.items()):
         out.append(f".ic v({qb if st.get((r, c), 0) else q})=0")
+    if asleep:
+        # in sleep SE and SEI are high (RBL held at 0 by the replica cells): each sense amplifier is a latch with
+        # its isolation off, whose operating point, like a bitcell's, is not unique -- left free ngspice finds the
+        # metastable one (SBL = SBLB ~ VDDC, the output inverters conducting, hundreds of uA for the block).
+        # SBL starts at 0; SBLB settles at VDD.
+        sa = sense_amp_nodes(view)
+        if not sa:
+            raise IpmargError(f"{view.name}: no sense-amplifier latch nodes found (isolation PMOS on sei and bl<c>)")
+        for c, (sbl, _) in sorted(sa.items()):
+            out.append(f".ic v({sbl})=0")
     if q_start is not None:
         # the data outputs at a given word (MSB first), through their latches (Q = NOT qxb)
         drv = output_driver_inputs(view)
@@ -195,9 +235,10 @@ def nblen_for(vdd: float) -> int:
 
 
 def job(view: BlockView, p: Pattern, cond: pdk.Condition, label: str | None = None, nblen: int | None = None,
-        cload_f: float = CLOAD_F, options: str = DEFAULT_OPTIONS, extra_saves: tuple[str, ...] = (),
+        cload_f: float = CLOAD_F, options: str | None = None, extra_saves: tuple[str, ...] = (),
         tstep_ns: float = 0.02, sources: str | None = None, tstop_ns: float | None = None,
-        tmax_ns: float | None = None, start_asleep: bool = False, state: dict | None = None, q_start: str | None = None) -> spice.Job:
+        tmax_ns: float | None = None, start_asleep: bool = False, state: dict | None = None, q_start: str | None = None,
+        ics: str | None = None) -> spice.Job:
     """One ngspice run of the pattern on the block. `sources` replaces the pattern's own stimulus (characterization
     benches that move single edges, ipmarg.views.char) while the pattern still gives the steps the reader checks.
     The bitcells start in initial_state(p) unless `state` ((row, col) -> bit) says otherwise; `start_asleep` holds
@@ -206,6 +247,8 @@ def job(view: BlockView, p: Pattern, cond: pdk.Condition, label: str | None = No
     nodes at ff/27 C, and their output inverters draw hundreds of uA that no block draws)."""
     if q_start is None:
         q_start = "0" * p.cols
+    if options is None:
+        options = DEFAULT_OPTIONS + (POST_OPTIONS_EXTRA if view.view == "post" else "")
     if (view.rows, view.cols) != (p.rows, p.cols):
         raise IpmargError(f"pattern is {p.rows}x{p.cols}, block {view.name} is {view.rows}x{view.cols}")
     view.check_ports()
@@ -224,7 +267,7 @@ def job(view: BlockView, p: Pattern, cond: pdk.Condition, label: str | None = No
         cap_lib=pdk.cap_lib_line(CAP_CORNER[cond.corner]), options=options,
         sources=(sources if sources is not None else stimulus.sources(p, cond.vdd_v, nb, asleep=start_asleep)) + "\n"
         + stimulus.step_control(p, t_stop_ns=tstop), ports=" ".join(view.ports), cols=p.cols, cload=cload_f,
-        saves=" ".join(saves), ics=ic_lines(view, p, state, q_start, cond.vdd_v), tstep=tstep_ns * 1e-9,
+        saves=" ".join(saves), ics=ic_lines(view, p, state, q_start, cond.vdd_v, asleep=start_asleep) if ics is None else ics, tstep=tstep_ns * 1e-9,
         tstop=tstop * 1e-9, tmax=tmax_ns * 1e-9)
     return spice.Job(label or f"pattern_{view.name}{view.tag and '_' + view.tag}_{cond.tag}", deck, ["pattern.dat"],
                      extra_files={"block.sp": view.text}, timeout_s=7200)
@@ -246,7 +289,8 @@ class StepResult:
     read: str | None = None
     ok: bool = True
     why: str = ""
-    bl_swing_at_se_mv: float = float("nan")
+    bl_swing_at_se_mv: float = float("nan")       # the smallest |bl - blb| over the columns when SE fires
+    bl_swing_at_se_max_mv: float = float("nan")   # the largest
     negbl_mv: float = float("nan")
     vddc_min_v: float = float("nan")
     access_ns: float = float("nan")
@@ -386,8 +430,8 @@ def analyze(p: Pattern, view: BlockView, data: dict, cond: pdk.Condition, sim_wa
             if se is not None and all(x is not None for x in bl + blb):
                 tse = _cross(t_ns, se, vdd / 2, w.t_clk, rising=True)
                 if np.isfinite(tse) and tse < w.t_end:
-                    r.bl_swing_at_se_mv = 1e3 * min(abs(_at(t_ns, bl[c], tse) - _at(t_ns, blb[c], tse))
-                                                    for c in range(p.cols))
+                    sw = [abs(_at(t_ns, bl[c], tse) - _at(t_ns, blb[c], tse)) for c in range(p.cols)]
+                    r.bl_swing_at_se_mv, r.bl_swing_at_se_max_mv = 1e3 * min(sw), 1e3 * max(sw)
             # access time: CLK 50 % to the last Q bit that changed crossing 50 %
             tc = _cross(t_ns, clk, vdd / 2, w.t0, rising=True) if clk is not None else w.t_clk
             if prev_q is not None:
@@ -399,23 +443,6 @@ def analyze(p: Pattern, view: BlockView, data: dict, cond: pdk.Condition, sim_wa
             prev_q = bits
         res.steps.append(r)
     return res
-
-
-def mean_current(r: RunResult, t0_ns: float, t1_ns: float) -> float:
-    """Mean VDD current drawn by the block (A, positive) between two times of a run."""
-    t, i = r.waves.get("t_ns"), r.waves.get("i_vdd")
-    if t is None or i is None:
-        return float("nan")
-    m = (t >= t0_ns) & (t <= t1_ns)
-    if m.sum() < 2:
-        return float(-np.interp(0.5 * (t0_ns + t1_ns), t, i))
-    trap = getattr(np, "trapezoid", None) or np.trapz
-    return float(-trap(i[m], t[m]) / (t[m][-1] - t[m][0]))
-
-
-def idle_current(r: RunResult) -> float:
-    """The block's VDD current in active idle: the lead-in of a run that starts awake (SLEEP = 0, CS = 0)."""
-    return mean_current(r, 0.5, stimulus.T_LEAD_NS - 0.1)
 
 
 def run(view: BlockView, p: Pattern, cond: pdk.Condition, keep_dir=None, **kw) -> RunResult:

@@ -10,6 +10,9 @@ ipmarg/tile/tiler.py: r<r>c<c> bitcells, wld<r> word-line drivers, wd<c> write d
   swap_decoder  the decoder outputs of rows a and a+1 (the word-line drivers' inputs) exchanged
   boost_open    every write driver's boost capacitor opened
   no_clamp      the retention clamp devices of the VDDc header removed
+  sleep_sense   the control no longer holds the replica word line on in sleep (the SLEEP input of RWLB's path tied
+                to VSS): the replica bitline floats, SE/SEI droop and the sense amplifiers' isolation opens onto the
+                clamped bitlines -- the block's sleep state before issue 18's mend (the retention row must fail)
 They are pre-layout netlist faults (the layout faults of the block are the tile's: LVS/DRC catch those).
 """
 from __future__ import annotations
@@ -20,11 +23,79 @@ from pathlib import Path
 from ..errors import IpmargError
 from .bench import BlockView
 
-FAULTS = ("stuck_cell", "swap_decoder", "boost_open", "no_clamp")
+FAULTS = ("stuck_cell", "swap_decoder", "boost_open", "no_clamp", "sleep_sense")
 
 
 def stuck_position(rows: int, cols: int) -> tuple[int, int]:
     return rows // 2 - 1, cols // 2
+
+
+R_SHORT_OHM = 1.0   # extracted resistors below this are shorted (their nodes merged): see short_tiny_resistors
+
+
+def short_tiny_resistors(text: str, name: str, r_min: float = R_SHORT_OHM) -> tuple[str, int]:
+    """An extracted (flat) block netlist with every resistor below r_min ohm shorted, its two nodes merged into
+    one. Magic's R extraction of the 16x16 block gives 12,000 resistors from 1.2 milliohm (via and contact arrays)
+    to 0.8 Mohm: 2,800 of them below 1 ohm. Their conductances, up to 860 S beside gmin = 1e-12 S, leave the
+    matrix so ill-conditioned that ngspice's gmin stepping fails at the operating point (singular-matrix
+    warnings) and it falls back to source stepping: 400 s for the operating point of one run instead of 60 s.
+    Shorted, the largest error is the drop across them: under a milliamp of supply current, < 1 mV each; the
+    devices and every capacitor are unchanged. A resistor whose nodes are two different ports of the block is
+    kept (the ports stay the block's). The node kept of a merged group is a port, else a named net (bl3, wl0, ...)
+    rather than a piece (bl3.t7), so the probes and the bench's node searches find what they look for."""
+    lines = text.splitlines()
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.I | re.M)
+    ports = {t.lower() for t in (m.group(1).split() if m else []) if "=" not in t}
+    parent: dict[str, str] = {}
+
+    def find(x: str) -> str:
+        while parent.get(x, x) != x:
+            parent[x] = parent.get(parent[x], parent[x])
+            x = parent[x]
+        return x
+
+    def rank(n: str):
+        return (n in ports, not re.search(r"\.[tn]\d+$", n), -len(n))
+
+    shorted = 0
+    keep = []
+    for ln in lines:
+        t = ln.split()
+        if len(t) >= 4 and t[0][:1].upper() == "R":
+            try:
+                val = float(t[3])
+            except ValueError:
+                val = None
+            if val is not None and val < r_min:
+                a, b = find(t[1].lower()), find(t[2].lower())
+                if a in ports and b in ports and a != b:
+                    keep.append(ln)
+                    continue
+                if a != b:
+                    hi, lo = (a, b) if rank(a) >= rank(b) else (b, a)
+                    parent[lo] = hi
+                shorted += 1
+                continue
+        keep.append(ln)
+    if not shorted:
+        return text, 0
+    out = []
+    for ln in keep:
+        t = ln.split()
+        if t and t[0][:1].upper() in "XRC" and not ln.lstrip().startswith("*"):
+            if t[0][:1].upper() == "X":
+                pos = [i for i, x in enumerate(t) if "=" not in x]
+                idx = pos[1:-1]
+            else:
+                idx = [1, 2]
+            for i in idx:
+                if i < len(t):
+                    t[i] = find(t[i].lower())
+            if t[0][:1].upper() in "RC" and t[1] == t[2]:
+                continue
+            ln = " ".join(t)
+        out.append(ln)
+    return "\n".join(out) + "\n", shorted
 
 
 def from_file(path, rows: int, cols: int, view: str = "pre", tag: str = "") -> BlockView:
@@ -35,6 +106,8 @@ def from_file(path, rows: int, cols: int, view: str = "pre", tag: str = "") -> B
     name = f"sram{rows}x{cols}"
     if not re.search(rf"^\s*\.subckt\s+{name}\b", text, re.I | re.M):
         raise IpmargError(f"{path}: no '.subckt {name}' (the block is named sram<R>x<C>, docs/block_interface.md)")
+    if view == "post":
+        text, _ = short_tiny_resistors(text, name)
     v = BlockView(name, rows, cols, text, view, tag)
     v.check_ports()
     return v
@@ -100,6 +173,25 @@ def plant(nl, fault: str, rows: int, cols: int) -> None:
         txt = _variant(nl.subckts[h.cell], h.cell, new, lambda ln: None if re.match(r"^XCL\d", ln, re.I) else ln)
         nl.add_cell(new, txt, nl.order[h.cell])
         h.cell = new
+    elif fault == "sleep_sense":
+        c = next((i for i in nl.insts if i.name == "ctrl"), None)
+        if c is None:
+            raise IpmargError("fault sleep_sense: the control instance not found")
+        new = c.cell + "_rwlawake"
+        hit = []
+
+        def edit(ln):
+            # the gate that takes SLEEP into the replica word line's path (rws: SLEEP -> NOT SLEEP): its input on
+            # VSS, so the path no longer sees the sleep
+            if re.match(r"^Xrws_m[np]\d+\s", ln, re.I) and re.search(r"(?<=\s)SLEEP(?=\s)", ln):
+                hit.append(ln)
+                return re.sub(r"(?<=\s)SLEEP(?=\s)", "VSS", ln)
+            return ln
+        txt = _variant(nl.subckts[c.cell], c.cell, new, edit)
+        if not hit:
+            raise IpmargError("fault sleep_sense: no SLEEP input on the control's RWLB path (rws)")
+        nl.add_cell(new, txt, nl.order[c.cell])
+        c.cell = new
     else:
         raise IpmargError(f"unknown fault '{fault}': choose from {', '.join(FAULTS)}")
 
@@ -122,7 +214,7 @@ def from_tile(rows: int, cols: int, post_layout: bool = False, fault: str | None
         if not ok:
             raise IpmargError(verdict)
         path = Path(out) / "signoff" / cfg.name / "pex" / f"{cfg.name}.pex.spice"
-        text = path.read_text()
+        text, _ = short_tiny_resistors(path.read_text(), cfg.name)
         v = BlockView(cfg.name, rows, cols, text, "post", "")
     else:
         blk = tiler.build(cfg)

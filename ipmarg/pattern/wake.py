@@ -5,8 +5,9 @@ an arbitrarily long sleep (VDDC at the header's retention level, the deepest it 
 Word 0 holds checker data, word 1 its inverse, every other word 0, and the data outputs hold the inverse of word 0,
 so that the first read after the wake must flip every Q bit. SLEEP falls ASLEEP_NS into the run; the first read of
 word 0 has its clock edge `t_wake_clk` after SLEEP falls. A search over t_wake_clk (k-section: `workers` runs in
-parallel per round, each round shrinks the interval workers+1 times), after the earliest edge (0.5 ns) alone and
-then 20 ns, finds the earliest edge that reads every bit correctly. wake_to_read_ns = from SLEEP falling (50 %) to
+parallel per round, each round shrinks the interval workers+1 times), after a ladder of single edges (the earliest,
+0.5 ns, then 1, 2, 5, 10, 20, 40, 80 ns) up to the first that reads correctly, finds the earliest edge that reads
+every bit correctly. wake_to_read_ns = from SLEEP falling (50 %) to
 the last Q bit valid (50 %) of that read.
 
 The pattern test itself (ipmarg pattern --seq write,sleep,wake,read) checks the other half: that data written in
@@ -25,7 +26,8 @@ from . import bench, stimulus
 from .patfile import Pattern, Step, data_word, first_read_after_wake
 
 WAKE_MAX_NS = 80.0     # give up above this (4x the spec's 20 ns)
-RESOLUTION_NS = 0.25
+LADDER_NS = (1.0, 2.0, 5.0, 10.0, 20.0, 40.0)   # candidate first edges after the earliest, in turn
+RESOLUTION_NS = 0.5     # the earliest correct edge to within this (a 2.5 % step of the row's 20 ns)
 ASLEEP_NS = 4.0        # the run's sleep before SLEEP falls (its state is the DC retention state already)
 
 
@@ -62,7 +64,6 @@ class WakeResult:
     first_access_ns: float = math.nan    # that read's CLK -> Q
     vddc_sleep_end_v: float = math.nan
     vddc_sleep_slope_mv_per_us: float = math.nan
-    i_sleep_a: float = math.nan          # the block's VDD current in the retention steady state
     tried: list = field(default_factory=list)   # (wake_clk_ns, ok)
     sim_ns: float = 0.0
     wall_s: float = 0.0
@@ -96,7 +97,7 @@ def _evaluate(view, cond, wake_clk_ns: float, clock_ns: float, setup_ns: float, 
 
 
 def measure(view: bench.BlockView, cond: pdk.Condition, clock_ns: float = 10.0, setup_ns: float = 0.5,
-            workers: int = 2, resolution_ns: float = RESOLUTION_NS, hi_ns: float = 20.0, keep_dir=None) -> WakeResult:
+            workers: int = 2, resolution_ns: float = RESOLUTION_NS, keep_dir=None) -> WakeResult:
     """Search the earliest first-read clock edge after SLEEP falls that reads correctly (module docstring)."""
     out = WakeResult(cond, view.view)
     cache: dict[float, dict] = {}
@@ -112,22 +113,22 @@ def measure(view: bench.BlockView, cond: pdk.Condition, clock_ns: float = 10.0, 
                 if not math.isfinite(out.vddc_sleep_end_v):
                     out.vddc_sleep_end_v = r["run"].vddc_sleep_end_v
                     out.vddc_sleep_slope_mv_per_us = r["run"].vddc_sleep_slope_mv_per_us
-                    out.i_sleep_a = bench.mean_current(r["run"], 1.0, stimulus.T_LEAD_NS + ASLEEP_NS - 0.5)
                 spice.progress(f"  wake {view.name} {cond.tag}: first clock edge {x:g} ns after SLEEP falls: "
                                f"{'reads correctly' if r['ok'] else 'wrong or late'} ({r['run'].wall_s:.0f} s)")
         return [cache[round(x, 4)]["ok"] for x in points]
 
-    lo, hi = setup_ns, hi_ns
-    # the earliest edge first: when it reads correctly (the usual case: the header recharges VDDC in ~2 ns) the
-    # search ends with one run
-    if ev([lo])[0]:
-        hi = lo
-    else:
-        while not ev([hi])[0]:
-            if hi >= WAKE_MAX_NS:
-                spice.progress(f"wake {view.name} {cond.tag}: no correct first read up to {hi:g} ns")
-                return out
-            lo, hi = hi, min(WAKE_MAX_NS, 2 * hi)
+    # a ladder of edges from the earliest (setup_ns) upward, one run each, until one reads correctly; then the
+    # interval between the last wrong and that edge is cut to the resolution (the usual case, an edge near 1 ns:
+    # three runs)
+    lo, hi = setup_ns, None
+    for x in [setup_ns] + [v for v in LADDER_NS if setup_ns < v <= WAKE_MAX_NS] + [WAKE_MAX_NS]:
+        if ev([x])[0]:
+            hi = x
+            break
+        lo = x
+    if hi is None:
+        spice.progress(f"wake {view.name} {cond.tag}: no correct first read up to {WAKE_MAX_NS:g} ns")
+        return out
     while hi - lo > resolution_ns:
         k = max(1, workers)
         pts = [lo + (hi - lo) * (j + 1) / (k + 1) for j in range(k)]

@@ -17,13 +17,18 @@ the bench, outside the block's subcircuit (`ipmarg/benches/pattern_block.cir.j2`
 | `--clock` | clock period in ns (default 10) |
 | `--sleep-ns`, `--wake-ns` | length of a sleep step (default 2000) and of a wake step (SLEEP fall to the next step) |
 | `--pattern FILE` | run a pattern file instead of building one |
-| `--post-layout` | the extracted block (Magic R+C, `make pex CELL=sram<R>x<C>`) instead of the RC-ladder netlist |
+| `--post-layout` | the extracted block (Magic R+C, `make pex CELL=sram<R>x<C>`) instead of the schematic netlist |
 | `--netlist FILE` | any netlist holding `.subckt sram<R>x<C>` with the interface's ports |
 | `--fault NAME` | a planted fault (below) |
 | `--wake` | the wake-to-correct-first-read search (the spec row `wake_time`) |
+| `--retention` | the block's retention leakage (the spec row `retention_leakage`; 16x16 at 1.2 V; below) |
+| `--seq none` | no pattern run: only `--wake` and/or `--retention` (results in `pattern[_post]_<what>/`) |
 | `--verilog` | the behavioural Verilog through the same pattern file, compared bit for bit |
 
-Exit status 0 when every step passed (and the model agreed), 1 when a step failed, 2 on bad input.
+Exit status 0 when every step passed (and the model agreed) and the wake and retention figures measured meet their
+spec rows, 1 when a step failed or a figure misses its row, 2 on bad input, 3 when a simulation did not run to its
+end (the other conditions' rows are still written). Every run of every condition (pattern transients, retention
+runs, wake searches) shares one pool of `--jobs` workers.
 
 ## The pattern file: one source of the sequence
 
@@ -59,17 +64,22 @@ must return (`-` = no expectation). A step starting at t0 (after a 2 ns lead-in)
 
 Per step: address, data written, data expected, data read (Q against VDD/2; `x` between 25 % and 75 % of VDD),
 pass/fail and why, the row whose word line rose (exactly `wl<A>` must rise: a swap of two decoder outputs is a
-bijection that no read-back can see, the word-line probe sees it), the BL swing at SE (the smallest |bl − blb| over
-the columns when `se` crosses VDD/2), the negative-BL level of a write (the lowest bl/blb during it), the lowest VDDC
-during the step, the access time (CLK 50 % to the last changing Q bit's 50 %) and the busy time (CLK edge until
-every word line and SE are low and every bitline is back above 90 % of VDD). The probed nets are the interface's
-(`docs/block_interface.md`).
+bijection that no read-back can see, the word-line probe sees it), the BL swing at SE (the smallest and the largest
+|bl − blb| over the columns when `se` crosses VDD/2), the negative-BL level of a write (the lowest bl/blb during it),
+the lowest VDDC during the step, the access time (CLK 50 % to the last changing Q bit's 50 %) and the busy time (CLK
+edge until every word line and SE are low and every bitline is back above 90 % of VDD). The probed nets are the
+interface's (`docs/block_interface.md`).
 
 Result rows (`<out>/pattern[_post]/results.csv`): `pattern_pass`, `pattern_failed_steps`, `access_time_ns` (the
-largest of the run), `cycle_time_ns` (the largest busy time), `pattern_bl_swing_at_se_mv` (min, max),
-`pattern_negbl_mv` (least and most negative), `pattern_vddc_write_min_mv`, `pattern_vddc_sleep_end_mv` with its
-slope (`pattern_vddc_sleep_slope_mv_per_us`: the sleep is long enough when VDDC has settled),
-`sim_speed_ns_per_s`, and with `--wake` the spec row's `wake_to_read_ns` with `wake_clk_ns`.
+largest of the run), `cycle_time_ns` (the largest busy time), the BL swing at SE (the smallest and the largest over
+every read and column: on the **extracted 16x16 block** as `bl_swing_at_se_mv`, which the spec row `bl_swing` holds
+beside the replica bench; on the schematic or a smaller block as `pattern_bl_swing_at_se_mv`, information — the
+netlister's schematic, the LVS reference, carries no wire capacitance, so its bitlines, RBL and word lines are
+lighter than drawn, and a smaller block reuses the 16-row replica), `pattern_negbl_mv` (least and most negative),
+`pattern_vddc_write_min_mv`, `pattern_vddc_sleep_end_mv` with its slope (`pattern_vddc_sleep_slope_mv_per_us`),
+`sim_speed_ns_per_s`, with `--wake` the spec row's `wake_to_read_ns` with `wake_clk_ns`, and with `--retention`
+the retention rows (below). A run with a planted fault writes `fault=<name>` in each row's detail; `ipmarg check`
+never counts such a row.
 
 ## Wake from retention to a correct first read (`wake_to_read_ns`)
 
@@ -79,17 +89,51 @@ block's own leakage settle to, the deepest it gets and so the worst case for the
 to settle would take hundreds of microseconds of simulated time on the 16×16 block). Word 0 holds checker data,
 word 1 its inverse, every other word 0, and the output latches hold the inverse of word 0, so the first read after
 the wake must flip every Q bit. SLEEP falls 4 ns into the run; the read of word 0 has its clock edge t_wake_clk
-later. The earliest edge (0.5 ns) runs first and, when it reads correctly, ends the search; otherwise 20 ns
-(widened to 80 ns if needed) and a k-section search at 0.25 ns resolution find the earliest edge that reads every bit
-correctly (conditions in parallel). `wake_to_read_ns` = SLEEP falling
+later. A ladder of single edges (0.5, 1, 2, 5, 10, 20, 40, 80 ns) runs up to the first that reads correctly, then a
+k-section cuts the interval from the last wrong edge to 0.5 ns (2.5 % of the row's 20 ns): the usual case is two to
+four runs. `wake_to_read_ns` = SLEEP falling
 (50 %) to the last Q bit valid (50 %) of that read. The pattern's own `write, sleep, wake, read` steps check the
 other half: data written in the block survive a sleep transient and read back after the wake.
 
-The same runs give the block's **retention leakage**: its VDD current at the retention steady state
-(`block_sleep_current_na`) over its VDD current in active idle (`block_idle_current_na`: the pattern run's lead-in,
-SLEEP = 0, CS = 0, bitlines precharged, a DC operating point), the whole block at 1.2 V, written as
-`array_retention_leakage_ratio` for the 16×16 block; the spec row `retention_leakage` holds it beside the VDDc
-header bench's array figure.
+(The wake runs start with the bench's `rshunt` of 1e12 ohm on every node, a convergence aid of the transient, which
+at the cold corners pulls the starting VDDC below the retention level the clamp sets, 371 instead of 580 mV at
+ss/−40 °C: the wake measured there starts from a deeper sleep than the block's, a pessimistic figure.)
+
+## Retention leakage of the block (`--retention`, `ipmarg/pattern/retention.py`)
+
+The spec row `retention_leakage` is the array's retention leakage as built (issue 18): measured on the whole 16×16
+block, schematic and extracted, in the sleep state its own circuits produce.
+
+* **What is counted.** The array's retention domain is VDDC, the column rails `vddcol<c>`, every bitline and every
+  bitcell's storage nodes. Every device with a source, drain or body terminal on the domain and another on a net
+  outside it is on the domain's boundary — the header and its clamp, the precharge devices, the sense amplifiers'
+  isolation devices, the write drivers' data devices, the replica column's devices on VDDC (169 devices in the
+  schematic block and 169 in the extracted one). The block netlist is flattened (the extraction is flat already)
+  and each boundary terminal gets a 0 V source; the feed is the sum of the positive net currents of the boundary
+  devices into the domain — the VDD current the array costs in that state, whatever the periphery does to it. A
+  periphery circuit that feeds the clamped bitlines or VDDC in sleep raises it (the planted fault `sleep_sense`).
+* **The two states, one ngspice run a condition.** t = 0: the DC operating point in sleep (SLEEP = 1; cells, sense
+  amplifiers and output latches in their states by `.ic`, as the wake bench starts). SLEEP then falls and the block
+  idles (CS = 0, CLK = 0) for 1 ms, with steps growing to 50 µs: the active-idle state is the end of that transient
+  (every node settled; checked against the value at 0.5 ms, 2 %). Why not a second operating point with SLEEP = 0:
+  the control's cycle flop is bistable at CLK = 0, and an operating point landed on its half-set solution (a word
+  line half on, 0.6 mA, ff/−40 °C); from sleep, whose clear sets it, the transient carries the state the block has.
+* **Precision.** Nano-amperes (pico-amperes at ss/−40 °C): reltol 1e-4, abstol 1e-15 A, gmin 1e-14 S and no
+  `rshunt` (at 1e12 ohm a node it carried ~1 nA over the block: the first measurement read 4.65 / 15.36 nA at
+  tt/27 °C, 4.17 / 13.84 nA without it).
+* **The sleep state is checked, not assumed.** The row's figure is infinite (`retention_state_ok` = 0, with the
+  reason) unless the block draws less from VDD asleep than in active idle and its sleep state is the drawn one: SE
+  and SEI high, RBL at 0, every bitline within 20 mV of VDDC. The planted fault `sleep_sense` (the replica word line
+  no longer held on in sleep, RBL floating) shows why: at ff/27 °C its array feed ratio is 0.436, under the limit
+  (SEI at 1.17 V keeps the isolation nearly off), while the block draws 15.4 µA asleep against 0.21 µA idle — the
+  SE/SEI drivers in crossover on a floating RBL of 467 mV. It fails the row (tt/27 °C: 0.516 and 20 µA).
+* **Rows.** `array_retention_leakage_ratio` (the spec row), `array_retention_feed_ratio` (the feed ratio whatever
+  the state), `retention_state_ok`, `array_retention_feed_sleep_na`,
+  `array_retention_feed_idle_na`, `retention_block_vddc_mv`, `retention_block_bl_max_mv`, and the whole block's VDD
+  current in both states with its ratio, `block_sleep_current_na`, `block_idle_current_na`,
+  `block_retention_leakage_ratio` — information: **the periphery is not power-gated in sleep**, so the block's whole
+  current falls only to 0.7–0.8 of active idle at 27 °C (the decoder, control, data latches, write drivers and sense
+  amplifiers leak at VDD as before). A sleep mode that gates the periphery is not part of this design (README).
 
 ## How the block is simulated (what made the 16×16 block run)
 
@@ -116,6 +160,14 @@ non-source node of a solution that had failed as a whole, not a node of the circ
   to its own tmax. Its node drives nothing.
 * The matrix is factored with **KLU** (`.options klu`): the 16×16 operating point converges by plain gmin stepping
   (Sparse 1.3 fell back to source stepping, or ran for minutes), and each run is ~3× faster.
+* **The extracted block** (`--post-layout`, Magic R+C: 2,900 devices, 12,000 R, 12,000 C). Magic's resistors run from
+  1.2 mΩ (via and contact arrays) to 0.8 MΩ; the 2,800 below 1 Ω are shorted when the netlist is read
+  (`ipmarg/pattern/block.py: short_tiny_resistors`, their nodes merged, ports and named nets kept): conductances of
+  up to 860 S beside gmin = 1e-12 S left the matrix so ill-conditioned that the operating point took 400 s instead of
+  60 s; the drop across them is under 1 mV at a milliampere. gmin stepping still fails at the extracted block's
+  operating point (singular-matrix warnings at the PSP models' internal nodes) and costs ~3 min before source
+  stepping finds it in ~20 s, so the extracted block's runs go straight to source stepping (`gminsteps=0`: the same
+  point, VDDC and every probe equal to six digits).
 
 ## Faults (`--fault`, pre-layout)
 

@@ -359,10 +359,12 @@ schematic, 24–36 min extracted (5 corners in parallel: 12 min / 36 min); ~30 s
 | sf | 559 / 531 / 421 | 0.050 / **0.401** / 0.688 | 1.72 / 2.59 | ≤ 0.24 |
 | fs | 587 / 517 / 391 | 0.043 / **0.332** / 0.521 | 2.17 / 3.29 | ≤ 0.29 |
 
-**This is the header bench's circuit, not the block's.** In the whole 16×16 block (`ipmarg pattern --wake`, its DC
-retention steady state) VDDC settles at ~1.0 V and the block draws more in sleep than in active idle (ratio 1.65 at
-tt/27 °C): the sense amplifiers' open isolation devices and latch PMOS feed the clamped bitlines, and other cells
-the bench does not have add to it (`docs/pattern.md`, "What runs today"). The spec row fails on the block's figure.
+**This is the header bench's circuit; the row is held on the whole block too.** Until issue 18's mend the whole
+16×16 block's sleep state was not this bench's: VDDC settled at ~1.0 V because the sense amplifiers' open isolation
+devices and latch PMOS fed the clamped bitlines, and the floating replica bitline let SE fire in sleep. With the
+mend (the replica word line on in sleep, `docs/pattern.md`, "The block in sleep") the block's own retention state is
+this bench's — VDDC 0.50–0.56 V at 27 °C, the bitlines at VDDC — and the block's array-domain ratio
+(`ipmarg pattern --retention`) agrees with this bench's to ±0.01 (0.094–0.438 at 27 °C).
 
 Pre- and post-layout agree to the third digit in level and ratio (the leakage is the devices'); the extracted
 cells' VDDC capacitance (NWell, wiring) slows the wake by ~0.7–1.1 ns. **Worst ratio 0.445 at ff/27 °C, pre and
@@ -446,61 +448,55 @@ lags by ≤ 0.1 ns and drives 16 × ~15 fF of gate (≤ 100 ps edge); DROOP must
 
 ![](periph_replica_column.png)
 
-One a tile, a column at the bitcell's pitch (4.21 × 25.86 µm = 108.9 µm²). **Replica cell** = the bitcell's own six
-devices and drawing (`bit6t_layout.draw`) with three changes, in schematic and layout alike: a Via1 from QB's contact
-on PR to the VDDC column over it (QB = VDD, so Q is a hard 0 held by the pull-down with its gate at VDD, as in a
-real read), a Metal2 strap BLB → VDDC, and the word line kept inside the column. `active_cells` (8) rows have their
-pass gate on RWL (a Metal3 spine), the other 8 on VSS (load, as a column's unselected cells). RBL is the replica's
-BL column. Foot: RBL precharge (PMOS 0.3 µm, gate PCB), the **SE driver** — one skewed inverter RBL → SE (PMOS 6 × 2
-µm, NMOS 0.3/0.26 µm so it trips high on a falling RBL) — and the **SEI driver** (1 µm / 0.3 µm) for the sense
-amplifiers' isolation gates.
+One a tile, a column at the bitcell's pitch (7.81 × 42.59 µm with its drivers, trunks and dummy periphery).
+**Replica cell** = the bitcell's own six devices and drawing with QB tied to VDDC (Q a hard 0), BLB to VDDC and the
+word line kept inside the column. `active_cells` (5) rows have their pass gate on RWL, the other 11 on VSS (load,
+as a column's unselected cells). RBL is the replica's BL column. Under RBL the **dummy column periphery**: the same
+write driver, precharge (RBL's own precharge, gate PCB) and bitline sleep clamp as under a main bitline, drawn from
+their own layout code. The **SE driver** — one skewed inverter RBL → SE (PMOS 8 × 1.5 µm, NMOS 0.3/0.26 µm so it
+trips high on a falling RBL) — and the **SEI driver** (1 µm / 0.3 µm) for the sense amplifiers' isolation gates sit
+above the rows with the RWL driver (the word-line driver's sizes, from RWLB) and its gate capacitor `rwl_cap`.
 
-Swing at SE ≈ (RBL drop at the trip) × C_RBL / (k · C_BL) + (BL slope × SE edge delay). What this design learned:
+**What the 16×16 block showed (issue 18 and 19 work, 2026-12-17).**
 
-* the second term dominates on a 16-row bitline: 74 µA into ~20 fF is 4 mV/ps at 1.2 V, so 100–300 mV is 25–75 ps
-  of bitline time and every picosecond of SE edge counts; a 1-, 3-stage and a distributed (local SE buffers)
-  driver were simulated: one skewed stage is fastest; driver fingers beyond 6 × 2 µm load RBL more than they gain;
-* SE's load is the design: 16 sense amplifiers plus their wiring (1 fF more per amplifier = +25 mV); hence the
-  sense amplifier's isolation gates sit on their own line SEI with their own driver, and SE drives the tails only;
-* `active_cells` then sets the level: 8 of 16.
+* **SE fired before the bitlines moved.** In the whole block (`ipmarg pattern`, which probes `se`, `bl<c>`, `blb<c>`
+  and reports |BL − BLB| when SE crosses VDD/2) the swing at SE was **1.3–6.3 mV** (tt/ff/ss 27 °C, schematic) and
+  0.25 mV extracted — the reads passed only because a simulated sense amplifier has no offset. Cause: the control
+  made RWLB with one NAND2 from WLEN, the decoder makes a row's WLB with three gates (the low-address line's NAND3,
+  its line driver loaded by four row gates, the row NAND2), so RWL led the row word line by 80 ps (schematic) to
+  216 ps (extracted). This bench's control model had the two paths equal and reported 129–233 mV. Mend: the control
+  now makes RWLB through the decoder's own gate sequence (`docs/logic_cells.md`, ctrl), and this bench's control
+  model follows both real paths gate for gate, the row's line loaded by its four row gates (`control_lines`).
+  In the schematic block RWLB and WLB0 now switch within 1 ps of each other; the extracted block's swing at SE is
+  the spec row's figure beside this bench's (`docs/pattern.md`).
+* **No dummy sense amplifier.** In sleep RBL is held at 0 (below); a dummy sense amplifier on RBL with its BLB on
+  VDDC and SE/SEI tied low (isolation open) fed RBL from its latch PMOS (gate at VDDC) against the replica cells;
+  tied any other way its latch floats or sits metastable. It is gone from `dummy_stack`; its ~3 fF of RBL load is
+  inside what `active_cells` trims.
+* `active_cells` stays 5: with the control fixed, 3 gave 230–320 mV on this bench and 311–327 mV in the extracted
+  block at tt/27 °C, 4 gave 155–226 mV and 242–284 mV (ff/−40 °C 1.2 V the highest), 5 gives the numbers below.
 
 Bench (`ipmarg periph --cell replica_column`, `benches/periph_replica.cir.j2`): per MOS corner, all temperatures,
 VDD 0.9 and 1.2 V, both read polarities. Main column = 16 real cells with the wire RC of `periph/column.py`, the
-precharge cell, an idle write driver and the sense amplifier at row 0; the far-end cell is read. RWL = the read
-row's word-line source (50 ps edge); SE and SEI drive the column's sense amplifier plus 15 more (`m=15`, the other
-columns) and a Metal4 wire each along the row of sense amplifiers (16 × 4.21 µm, 6.8 fF, `SE_WIRE`). The schematic
-replica gets the main bitline's wire capacitance on RBL; the extracted one carries its own.
-`bl_swing_at_se_mv` = |BLB − BL| at the sense-amplifier inputs when SE crosses VDD/2; `se_delay_ps` (WL 50 % → SE
-50 %); `sa_read_ok` (output and cell state right at the end).
+precharge cell, an idle write driver, the bitline clamp and the sense amplifier at row 0; the far-end cell is read.
+The control model (kit-device gates) makes WLEN from EN and NOT SE and from it WLB (decoder path) and RWLB (the
+control's copy); SE and SEI drive the column's sense amplifier plus 15 more (`m=15`) and a Metal4 wire each along
+the row of sense amplifiers (`SE_WIRE`). The schematic replica gets the main bitline's wire capacitance on RBL; the
+extracted one carries its own. `bl_swing_at_se_mv` = |BLB − BL| at the sense-amplifier inputs when SE crosses
+VDD/2; `se_delay_ps` (far-end WL 50 % → SE 50 %); `rwl_lead_ps`; `wl_off_ps` (SE → far-end WL falling: seven stages
+through the control and decoder, up to ~1 ns at ss/−40 °C 0.9 V); `sa_read_ok` (output, cell state and the word
+line off at the end of the 4 ns run).
 
-BL swing at SE, worst of both polarities (mV; spec 100–300 mV):
+BL_SWING_TABLE
 
-| corner | pre-layout 0.9 V (−40/27/125 °C) | pre-layout 1.2 V | post-layout 0.9 V | post-layout 1.2 V |
-|---|---|---|---|---|
-| tt | 204 / 202 / 191 | 263 / 260 / 247 | 140 / 139 / 133 | 182 / 180 / 172 |
-| ss | 205 / 202 / 192 | 259 / 256 / 246 | 139 / 138 / 133 | 178 / 177 / 171 |
-| ff | 206 / 202 / 188 | 265 / 259 / 244 | 142 / 140 / 132 | 183 / 180 / 171 |
-| sf | 184 / 181 / 170 | 241 / 237 / 224 | 127 / 125 / 119 | 167 / 165 / 157 |
-| fs | 230 / 227 / 214 | 287 / 283 / 270 | 157 / 156 / 148 | 197 / 195 / 187 |
+**Planted fault, replica cell count halved** (`active_cells` 5 → 2, `tests/test_04_periph_replica.py`): the swing
+rises far above 300 mV and the `bl_swing` row FAILS (`ipmarg.spec.evaluate`, short form). LVS also catches a count
+changed in one view only.
 
-Range: pre-layout 170–287 mV, post-layout 118–197 mV (min over polarities 118 mV), all 60 reads correct in both.
-SE comes 107–240 ps (0.9 V) and 63–98 ps (1.2 V) after the word line. Post-layout = every cell extracted as
-`ipmarg periph --post-layout` takes them (bitcell probe view, precharge, write driver, sense amplifier), the replica
-column with capacitance only (below). The post-layout swing is lower than pre-layout mainly because the extracted
-precharge and write driver add capacitance to the main bitline that the replica bitline does not see (a dummy of
-the column periphery on RBL would track it; not drawn).
-
-**Planted fault, replica cell count halved** (`active_cells` 8 → 4, `tests/test_04_periph_replica.py`): pre-layout
-swing 274–457 mV (tt 305–423, ss 314–425, ff 296–418, sf 274–390, fs 341–457): the `bl_swing` row FAILS
-(`ipmarg.spec.evaluate`, short form). LVS also catches a count changed in one view only (netgen: "Netlists do not
-match").
-
-**Post-layout with resistance:** Magic's `extresist` on this 16-cell column ties the pull-down sources to the VSS
-port through a 49.8 kΩ element (the substrate node, which carries the VSS name); the replica's VSS then floats to
-0.58 V in the transient and RBL stops at 0.61 V, although the metal path (VSS columns, a Via1 at every cell) is
-there and LVS-clean. The module sets `PEX_WITH_RES = False`; `ipmarg/periph/post.py` honours it (capacitance only,
-99 C): tens of ohms of wire against tens of fF are a few ps. `ipmarg/commands/periph.py:extracted()` does not yet
-honour it, so `make pex CELL=replica_column` fails (ss: "timestep too small") until it does (one-line change, lead).
+**Post-layout with resistance:** Magic's `extresist` on this column ties the pull-down sources to the VSS port
+through a 49.8 kΩ element (the substrate node, which carries the VSS name); the replica's VSS then floats in the
+transient. The module sets `PEX_WITH_RES = False`; `ipmarg/periph/post.py` honours it (capacitance only): tens of
+ohms of wire against tens of fF are a few ps. (The whole block's extraction is R+C and simulates.)
 
 ## Sense amplifier (`sense_amp`)
 
