@@ -6,7 +6,8 @@
 #                         the block's BL swing at SE before and after extraction
 #   make pattern-wake     the same with a 32-cycle pattern, schematic and extracted (long)
 #   make pattern-march    March C- on the extracted 8x8 block at the CI corners
-#   make pattern-faults   the planted faults the pattern must catch (stuck_cell, swap_decoder)
+#   make pattern-faults   the planted faults the pattern must catch (stuck_cell, swap_decoder; sleep_sense on the
+#                         16x16 block's retention state)
 #   make pattern-full     all of the above plus the 16x16 pattern over the full corner matrix, pre and post
 PATTERN_CORNERS ?= tt,ss,ff,sf,fs
 PATTERN_TEMPS ?= -40,27,125
@@ -42,6 +43,9 @@ pattern-faults: $(STAMP)
 	       --corners sf --temp -40 --no-plots; rc=$$?; \
 	  if [ $$rc -eq 1 ]; then echo "fault $$f caught"; else echo "fault $$f NOT caught (exit $$rc)"; exit 1; fi; \
 	done
+	$(IPMARG) pattern --array 16x16 --seq none --retention --fault sleep_sense --conditions tt/27,ff/27 \
+	  --jobs 2 --out $(BUILD); rc=$$?; \
+	if [ $$rc -eq 1 ]; then echo "fault sleep_sense caught"; else echo "fault sleep_sense NOT caught (exit $$rc)"; exit 1; fi
 
 pattern-full: pattern pattern-wake pattern-march pattern-faults
 	$(IPMARG) pattern --array 16x16 --cycles 64 --seq write,sleep,wake,read,write,read --data checker \

@@ -81,7 +81,7 @@ def test_replica_params_and_netlist():
         n_dummy += len(mod.device_lines(mod.default_params()))
     assert len(devs) == 6 * p.rows + n_dummy + 3 + p.se_p_fingers + 3   # RWL driver + cap, SE/SEI drivers
     # no dummy sense amplifier: on RBL with BLB at VDDC and SE/SEI tied off it fed RBL in sleep, against the
-    # replica cells that hold RBL at 0 there (docs/periphery.md, "The block in sleep")
+    # replica cells that hold RBL at 0 there (docs/pattern.md, "Retention leakage of the block")
     assert set(p.dummy_stack) == {"write_driver", "precharge", "bl_sleep"}
     assert all(l.split()[5] in ("sg13_lv_nmos", "sg13_lv_pmos") or "cap_cmim" in l for l in devs)
     # the dummies are the real cells' devices: their BL is RBL

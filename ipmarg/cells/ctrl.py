@@ -146,7 +146,7 @@ def gates(p: CtrlParams) -> dict:
                  # word line at every corner (the replica's head start is its own driver's,
                  # cells/replica_column.yaml). In sleep the line is held high, RWLB low: the replica cells hold RBL
                  # at 0 and SE/SEI stay high, the sense amplifiers sit latched with their isolation off (neither
-                 # feeding the clamped bitlines nor floating; docs/periphery.md, "The block in sleep").
+                 # feeding the clamped bitlines nor floating; docs/pattern.md, "Retention leakage of the block").
                  I("nand3", "rwn", {"A": "WLEN", "B": "WEQB", "C": "WEQB", "Y": "rwl_nb"}),
                  I("inv1", "rws", {"A": "SLEEP", "Y": "sleep_b"}),
                  I("nand2", "rwa", {"A": "rwl_nb", "B": "sleep_b", "Y": "rwl_a"}),

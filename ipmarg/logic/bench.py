@@ -278,7 +278,7 @@ def analyse(d: dict, meta: dict) -> dict:
         if float(np.min(d["v(pcb)"][ks])) < 0.9 * vdd:
             fail("sleep: PCB not high")
         # the replica word line on (RWLB low): the replica cells hold RBL at 0, so SE and SEI stay high and the
-        # sense amplifiers sit latched with their isolation off (docs/periphery.md, "The block in sleep")
+        # sense amplifiers sit latched with their isolation off (docs/pattern.md, "Retention leakage of the block")
         if float(np.min(d["v(rwl)"][ks])) < 0.9 * vdd:
             fail("sleep: the replica word line not on")
     for k, vals in acc.items():

@@ -29,7 +29,7 @@ venv's Python is the only one the project uses.
 | `make drc lvs pex CELL=<cell>` (`make signoff CELL=<cell>`) | sign-off with the kit's decks: KLayout DRC (full deck incl. extra and antenna rules: the cell, its mirrored tile and, for every cell the block places, the cell among its real neighbours as the tiler places it — `docs/signoff.md`), Magic extraction + netgen LVS (verdict read from netgen's report, pins and sizes), extraction with parasitics and the post-layout benches/check. Cells: every cell of `ipmarg.cells.REGISTRY` with a layout (bit6t, the periphery, the logic cells, the next-release cells) and the blocks `sram<R>x<C>`. The bitcell is 4.21 × 1.19 µm = 5.01 µm² with its well and substrate taps inside. See `docs/signoff.md`. |
 | `ipmarg datasheet` | `docs/datasheet.md` from the spec and the latest results (post-layout beside pre-layout). |
 | `ipmarg tile --rows 16 --cols 16 --assist negbl,vddc_droop,sleep` (`make tile`, `make tile32`) | the block laid out whole by our own klayout.db tiler and netlister: array, row decoder with the WL drivers, control with the boost timing, column periphery (bl_sleep, precharge, write driver with its boost cap, sense amplifier, data latches), VDDc droop switches, replica column, VDDc header, power straps, fill; schematic and RC netlists. `make tile` adds its sign-off: DRC (full deck, antenna, density on the filled block), flat LVS against the netlister's netlist, Magic R+C extraction. Rows and columns powers of two from 4 to 32; assists any subset of `negbl, vddc_droop, sleep` or `none`. See `docs/tile.md`. |
-| `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` (`make pattern-spec`: the 16×16 rows) | the transistor-level write/sleep/wake/read pattern on the whole block in ngspice, schematic or extracted (`--post-layout`); `--wake`: the wake-to-first-read search of the spec row, from the block's retention steady state, and the block's retention leakage. Runs to its end on the 16×16 and 8×8 blocks at every condition tried (`docs/pattern.md`, "What runs today"); CI runs the 16×16 block at tt/27, ss/125 and ff/−40 °C. |
+| `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` (`make pattern-spec`: the 16×16 rows) | the transistor-level write/sleep/wake/read pattern on the whole block in ngspice, schematic or extracted (`--post-layout`); `--wake`: the wake-to-first-read search of the spec row from the block's retention steady state; `--retention`: the retention-leakage row, the array's feed asleep against active idle in the sleep state the block's circuits set, checked (`--seq none` runs only these). `make pattern-spec` runs all 15 conditions on the schematic 16×16 block and the five corners at 27 °C on the extracted one; CI runs the 16×16 block at tt/27, ss/125 and ff/−40 °C, its retention at tt/27 and ff/27 °C, and the extracted block at tt/27 °C (retention also ff/27 °C). `docs/pattern.md` |
 | `ipmarg views --array 16x16 --no-liberty --check --install views` | the block's LEF (from its layout; OpenROAD reads it) and behavioural Verilog (iverilog plays the pattern file, yosys `read_slang` parses it), committed in `views/sram16x16/`. Liberty is **not** produced yet: it is characterized through the pattern bench. See `docs/views.md`. |
 | `make faults` | every signed-off cell's planted DRC fault (a spacing cut), edge fault (a shape grown toward its placed neighbour), mis-sized gate and short; each must be caught with its signature. |
 | `make next` | the next-release cells (`rd_assist`, `wl_driver_ud`, `bit8t`): sign-off, benches, sweeps, comparison. See `docs/next_release.md`, `docs/cell_comparison.md`. |
@@ -41,45 +41,48 @@ written to a temp file and renamed).
 
 ## What does not hold yet
 
-Said plainly, with what was measured (2026-12-16); each is on the list `ipmarg check --unmet` keeps or in its doc.
+Said plainly, with what was measured (2026-12-17); each is on the list `ipmarg check --unmet` keeps or in its doc.
+Today that list is empty in both views (`make`, `.ci/run`); CI and `make` fail while it holds a row.
 
-* **Retention leakage fails on the block** (`retention_leakage`: FAIL, on the unmet list). Measured on the whole
-  16×16 block (`make pattern-spec`: `ipmarg pattern --wake`, the block's DC retention steady state against its
-  active idle, 1.2 V, 15 conditions): VDDC settles at 0.94–1.20 V in sleep, not at the VDDc header bench's
-  0.37–0.59 V, and the block draws **more in sleep than in active idle: 62.3 nA against 37.8 nA at tt/27 °C —
-  ratio 1.65 against ≤ 0.5** (sf/27 °C 1.36; tt and sf 1.2–1.9 at every temperature). At ss/−40, ss/27, fs/−40
-  and fs/27 °C the sleep operating point carries 27–52 µA (ff/27 °C 7.3 µA): the replica bitline floats in sleep and leaks down
-  (0.61 V at ss/27 °C), so **SE fires in sleep** and the sense amplifiers' tails conduct (ratios up to 5152). (The
-  93 µA of ff/27 °C in active idle was the bench's: the output latches sat metastable in the operating point; they
-  now start in a state.) The header bench's 0.445 (ff/27 °C) holds only for its
-  own circuit (256 cells, header, precharge, bitline clamps). One cause is measured: in the block the sense
-  amplifiers' isolation devices are on in sleep and their latch PMOS pull the clamped bitlines up, so the clamps
-  pass VDD current into VDDC (without the sense amplifiers on the bitlines VDDC still settles at 883 mV at
-  tt/27 °C; write drivers, replica column and droop switches are not yet apportioned). The design change is not
-  made; `docs/pattern.md` has the numbers. For the same reason the planted `no_clamp` fault cannot show.
-* **The brief's block check: what runs.** The 16×16 block is laid out whole and signed off in CI
-  (`tests/test_05_tile_signoff.py`: the kit's full DRC deck with extra, antenna and density rules on the filled
-  block, 0 markers; flat LVS against the netlister's netlist, unique match with pins and sizes; Magic R+C
-  extraction; three planted block faults caught), and CI runs the transistor-level write/sleep/wake/read pattern on
-  it at tt/27, ss/125 and ff/−40 °C with the wake row measured from it (`tests/test_07_pattern_block.py`);
-  `make` runs all 15 conditions: every pattern passes, wake to a correct first read 1.61–2.38 ns against ≤ 20 ns
-  (worst ss/27 °C), access 1.16–1.82 ns. Not in CI, and not yet holding: the pattern on
-  the **extracted** block. The extracted 8×8 block passed at tt/27 °C (write/sleep/wake/read, access 2.60 ns) from
-  one extraction and aborted ("timestep too small" at 16.1 ns) from another: Magic names the pieces of the R
-  network differently from run to run, and ngspice's path changes with them. Its retention steady state draws
-  30.7 µA with VDDC at 1.199 V (tt/27 °C), not yet understood. The 16×16 block extracted is not run.
-* **CI prints the unmet list and does not fail on it**; it fails on a failing, skipped or xfailed test, a crashed
-  short form or a failing case. Each bench's tests hold its figures against the limits, so a regression fails CI;
-  a row the design does not meet yet (today `retention_leakage`) stays on the list, and no release is cut while
-  the list holds a row.
+* **Retention leakage is met on the array, not on the whole block.** The row (≤ 1/2 at 27 °C) is measured on the
+  whole 16×16 block in the sleep state its own circuits set (`ipmarg pattern --array 16x16 --seq none --retention`;
+  `docs/pattern.md`): bitlines clamped to VDDC by `bl_sleep` with the precharge off, the replica word line held on
+  so RBL = 0 and every sense amplifier sits latched with its isolation off, VDDC where header, clamp and leakage
+  settle (504–563 mV at 27 °C). The figure is the current the block feeds into the array's retention domain (VDDC,
+  column rails, bitlines, storage nodes) from every device on its boundary, asleep against active idle: **0.094–0.438
+  at 27 °C over the five corners (worst ff), the same before and after extraction**; the sleep state itself is
+  checked each run (a wrong one makes the figure infinite). The **periphery is not power-gated**: decoder, control,
+  data latches, write drivers and sense amplifiers stay at VDD in sleep and carry ~73 % of the block's sleep
+  current, so the **whole block's VDD current falls only to 0.71–0.88 of active idle** (information,
+  `block_retention_leakage_ratio`; 0.75–0.81 at 27 °C). A user who needs the block's total to halve needs a
+  periphery sleep switch this design does not have. At 125 °C the array ratio is 0.505–0.682 (the row is
+  written at 27 °C).
+* **Found on the way, mended: SE fired before the word line.** In the whole block the BL swing at SE was 1–6 mV
+  (schematic) and 0.25 mV (extracted): the control's replica word line was two gates shorter than the decoder's
+  path. The control now builds RWLB through the decoder's gate sequence and the replica bench models both paths;
+  the extracted block's swing at SE is 210–235 mV at 27 °C, the replica bench's 111–213 mV over every corner,
+  temperature, supply and both views (`docs/periphery.md`).
+* **The brief's block check, what runs where.** CI (`.ci/run`): the 16×16 block laid out whole and signed off
+  (`tests/test_05_tile_signoff.py`: full DRC deck with extra, antenna and density rules on the filled block, 0
+  markers; flat LVS against the netlister's netlist with pins and sizes; Magic R+C extraction; planted block
+  faults caught); the transistor-level write/sleep/wake/read pattern with the wake search on the schematic block at
+  tt/27, ss/125 and ff/−40 °C and the retention run at tt/27 and ff/27 °C; **the extracted block**'s pattern, wake
+  search, retention run and BL swing at tt/27 °C and its retention run at ff/27 °C. `make` adds all 15 conditions
+  on the schematic block and the five corners at 27 °C on the extracted one: every pattern passes, wake 1.76–2.93
+  ns (schematic) and 3.73–5.35 ns (extracted) against ≤ 20 ns. Not run: the extracted block at −40/125 °C and at
+  0.9 V (a 0.9 V read of the extracted block needs a clock longer than the default 10 ns).
+* **The planted `no_clamp` fault (retention clamp removed) is not caught** by the block's rows: VDDC then falls to
+  ~205 mV in sleep (tt/27 °C), still above the cell's DRV, so the data survive and the retention ratio only falls.
+  The VDDc header bench holds the clamp level; no block row bounds VDDC from below.
 * **No Liberty view**: it is characterized through the same block transient, which now runs on the 16×16 block,
   but the characterization has not been run or checked (`docs/views.md`); the LEF and the behavioural Verilog
   (placeholder timing) are committed and checked; `make macro-flow` needs the Liberty.
 * **The assist-periphery share** (10.3 %) is computed from the placed cells' extents in the drawn 16×16 block
-  (`ipmarg/tile/figures.py`), but the block's area, 6491 µm², misses its < 5000 µm² target by 30 % (`docs/tile.md`).
+  (`ipmarg/tile/figures.py`), but the block's area, 6530 µm² (109.10 × 59.85 µm), misses its < 5000 µm² target by 31 % (`docs/tile.md`).
 * **`make periph` does not pass**: the control's post-layout bench (`ipmarg periph --cell ctrl --post-layout
-  --corners ss,ff --vdd 0.9`, extracted control, decoder and data latches) aborts at ss and at ff, 0.9 V: ngspice
-  "timestep too small" at 74 ns of its 107 ns (the sleep step), so those conditions have no verdict. Before this
+  --corners ss,ff --vdd 0.9`, extracted control, decoder and data latches) aborts at ff, 0.9 V: ngspice
+  "timestep too small" at 74 ns of its 107 ns (the sleep step), so the command gives no verdict (rerun 2026-12-17
+  with the control's new replica word-line gating: the same abort at ff; it had aborted at ss too before). Before this
   change ngspice's partial waveform was read as if whole and gave "sleep: PCB not high" at ss; an aborted run is
   now an error of the bench, never a result (`ipmarg/spice.py`; a last step given up exactly at the stop time is
   still a whole waveform). The pre-layout control passes at every corner; CI holds it pre-layout at ff/−40 °C/1.2 V

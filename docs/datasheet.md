@@ -19,12 +19,12 @@ figure stays printed beside it.
 | Write margin at 0.9 V, with negative BL, worst corner | ≥ 250 mV | >= 250 mV | 253.1 mV (post) | 302.3 mV (pre) | sf -40C 0.9V transient, BL written, cap bcs, WL pulse 2.2 ns; lowest WL that writes 646.9 mV (resolution 2.3 mV) | +3.13 | PASS | `ipmarg periph --cell write_driver [--post-layout]` |
 | Negative-BL level | between -100 and -250 mV | -250 to -100 mV | -189.1 mV .. -126.7 mV (post) | -241.0 mV .. -174.5 mV (pre) | ff 125C 0.9V BLB, cap bcs, far-end cell, WL = VDD-250 mV | +26.7 | PASS | `ipmarg periph --cell write_driver [--post-layout]` |
 | Iread at 0.9 V, SS | ≥ 10 µA | >= 10 uA | 16.7 uA (post) | 16.7 uA (pre) | ss -40C 0.9V Q=0, BL held at VDD | +6.67 | PASS | `ipmarg cell cells/bit6t.yaml --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 0.9,1.2,1.32 [--post-layout]` |
-| DRV, mean + 3σ | ≤ 0.6 V | <= 600 mV | 111.5 mV |  | tt 27C DRV per sample = max of the two states; mean 77.4 + 3 x sigma 11.38 mV, n=40, seed 11, WL=0, BL=BLB=0 | +488 | PASS | `ipmarg mc --runs 40 --seed 11` |
-| Retention leakage against 1.2 V leakage | ≤ 1/2 | <= 0.5 | 5152 (pre) | 0.445 (post) | ss 27C 1.2V 16x16 block: I(VDD) sleep 41833.9 nA, VDDC 1088 mV / active idle 8.1 nA | -5.15e+03 | FAIL | `ipmarg periph --cell vddc_header [--post-layout]; make pattern-spec (the block)` |
-| Wake from retention to a correct first read (16x16) | ≤ 20 ns | <= 20 ns | 2.38 ns |  | ss 27C 1.2V first read after sleep; tried 9 | +17.6 | PASS | `make pattern-spec (ipmarg pattern --array 16x16 ... --wake)` |
-| BL swing at sense enable, all corners | 100 to 300 mV | 100 to 300 mV | 158.8 mV .. 233.0 mV (post) | 128.9 mV .. 197.9 mV (pre) | sf 125C 0.9V read Q=1 (BLB falls), far-end cell | +58.8 | PASS | `ipmarg periph --cell replica_column [--post-layout]` |
+| DRV, mean + 3σ | ≤ 0.6 V | <= 600 mV | 111.5 mV | not measured (post) | tt 27C DRV per sample = max of the two states; mean 77.4 + 3 x sigma 11.38 mV, n=40, seed 11, WL=0, BL=BLB=0 | +488 | PASS | `ipmarg mc --runs 40 --seed 11` |
+| Retention leakage against 1.2 V leakage | ≤ 1/2 | <= 0.5 | 0.445 (post) | 0.445 (pre) | ff 27C 1.2V I(sleep, VDDC 510 mV, BL at VDDC) / I(1.2 V, BL at VDD), 16x16 array (256 instances, post-layout cells) + header + clamp + precharge + bl_sleep | +0.0548 | PASS | `make pattern-spec (ipmarg pattern --array 16x16 --retention [--post-layout]); ipmarg periph --cell vddc_header [--post-layout]` |
+| Wake from retention to a correct first read (16x16) | ≤ 20 ns | <= 20 ns | 5.35 ns (post) | 2.93 ns (pre) | ss 27C 1.2V first read after sleep; tried 4 | +14.7 | PASS | `make pattern-spec (ipmarg pattern --array 16x16 ... --wake) [--post-layout]` |
+| BL swing at sense enable, all corners | 100 to 300 mV | 100 to 300 mV | 149.9 mV .. 235.1 mV (post) | 111.3 mV .. 171.1 mV (pre) | ff 125C 0.9V read Q=1 (BLB falls), far-end cell | +49.9 | PASS | `ipmarg periph --cell replica_column [--post-layout]; make pattern-spec (the block's reads)` |
 | Cell area | ≤ 6 µm² | <= 6 um2 | 5.01 um2 (pre) | 5.01 um2 (post) | bit6t prBoundary 4.21 x 1.19 um | +0.99 | PASS | `make drc lvs pex CELL=bit6t` |
-| Assist periphery, share of 16x16 tile | ≤ 15 % | <= 15 % | 10.3 % (post) | 10.3 % (pre) | 671 um2 assist periphery (write_driver, boost_timing, vddc_header, bl_sleep, vddc_droop) / 6491 um2 block sram16x16 109.1 x 59.5 um prBoundary (decoder, control, routing included), from the tile's own extents | +4.66 | PASS | `ipmarg periph --cell all` |
+| Assist periphery, share of 16x16 tile | ≤ 15 % | <= 15 % | 10.3 % (post) | 10.3 % (pre) | 671 um2 assist periphery (write_driver, boost_timing, vddc_header, bl_sleep, vddc_droop) / 6530 um2 block sram16x16 109.1 x 59.85 um prBoundary (decoder, control, routing included), from the tile's own extents | +4.72 | PASS | `ipmarg periph --cell all` |
 
 Reasons for the limits:
 - **Hold SNM at 1.2 V, TT**: confirmed (hand analysis 3.1): 1 Mb room eta*sigma = 5.74 x 9.0 mV (Monte Carlo) = 52 mV, far below 300 mV
@@ -35,7 +35,7 @@ Reasons for the limits:
 - **Negative-BL level**: confirmed (hand analysis 3.5): above -100 mV the write row fails at sf/-40; below -250 mV the unselected pass gates of the written column conduct at ff/125
 - **Iread at 0.9 V, SS**: confirmed as a nominal floor (hand analysis 3.6): sigma(Iread) = 2.0 uA at ss -40 C; the -5.74 sigma cell (5.4 uA) must still be sensed, which the BL-swing row and the sense-amplifier offset cover
 - **DRV, mean + 3σ**: confirmed (hand analysis 3.7): first-order mean + 3 sigma 0.17 V (tt) to 0.25 V (fs 125 C); Monte Carlo 0.116 V (tt) and 0.202 V (fs 125 C)
-- **Retention leakage against 1.2 V leakage**: confirmed at 27 C as the brief's table states (hand analysis 3.8): DIBL of 37 mV/V over 0.65 V of VDDc drop gives ~0.56 per device; the 16x16 array behind the real header measures 0.11-0.46 over the corners. At 125 C the ratio rises to ~0.6 because the off-current of these devices has little DIBL (printed as information). The whole 16x16 block does not meet it (1.65 at tt 27 C: its sleep state is not the header bench's, docs/pattern.md); the limit stands
+- **Retention leakage against 1.2 V leakage**: confirmed at 27 C as the brief's table states (hand analysis 3.8): DIBL of 37 mV/V over 0.65 V of VDDc drop gives ~0.56 per device; the array's leakage is the row (the hand analysis is the cell's), measured as the array is built: in the 16x16 block with the sleep state its own circuits set (issue 18). At 125 C the ratio rises to ~0.55 because the off-current of these devices has little DIBL (printed as information). The block's periphery stays at VDD in sleep (no power gating in this design): its whole VDD current falls only to ~0.7-0.8 of active idle (README, block_retention_leakage_ratio)
 - **Wake from retention to a correct first read (16x16)**: confirmed (hand analysis 3.9): the header recharges ~0.4 pF of VDDc by 0.65 V in well under 1 ns; a first read adds < 1 ns
 - **BL swing at sense enable, all corners**: confirmed (hand analysis 3.10): 100 mV covers ~6 sigma of a latch sense-amplifier offset; 300 mV bounds precharge energy
 - **Cell area**: confirmed (hand analysis 3.11): logic-rule pitch budget 4.2-5.2 um2

@@ -107,7 +107,7 @@ Ports: `CLK CS WE SLEEP NBLEN A0..A<a-1> SE AQ0..AQ<a-1> WLEN RWLB PCB WEN BOOST
 | LT | NOR(CLK, ACT) → drivers | the address/WE/data latches close at the CLK edge, stay closed while ACT |
 | PCB | ACT ∨ WLEN ∨ WEN ∨ SLEEP | precharge off before the word line, on only after WL and WEN are off; off in sleep |
 | WLEN | ACT ∧ PCB ∧ ¬(SE ∨ WSTOP) | reads: the replica's SE ends it (self-timed); writes: WSTOP |
-| RWLB | NAND2(x, x), x = NAND2(NAND3(WLEN, read, read), ¬SLEEP) | the replica column's word line (its own driver) through the decoder's own gate sequence from WLEN (the low-address line's NAND3, the line driver, the row NAND2): RWL rises with the row word line (the schematic block: RWLB and WLB0 within 1 ps at tt/27 °C). Low in sleep: the replica cells then hold RBL at 0, SE/SEI stay high, the sense amplifiers sit latched with their isolation off (docs/pattern.md, "The block in sleep") |
+| RWLB | NAND2(x, x), x = NAND2(NAND3(WLEN, read, read), ¬SLEEP) | the replica column's word line (its own driver) through the decoder's own gate sequence from WLEN (the low-address line's NAND3, the line driver, the row NAND2): RWL rises with the row word line (the schematic block: RWLB and WLB0 within 1 ps at tt/27 °C). Low in sleep: the replica cells then hold RBL at 0, SE/SEI stay high, the sense amplifiers sit latched with their isolation off (docs/pattern.md, "Retention leakage of the block") |
 | WEN | WE latched ∧ ACT ∧ PCB through a copy of the decoder path | rises 50–420 ps after the word line (never > 0.1 ns before it), falls after WL |
 | WSTOP | WEN + `write_stages` stk3l stages | the write word-line pulse (≥ 1.8 ns at the fastest corner) |
 | BOOST | write's `boost_timing` (drawn inside ctrl, its WE on WEN) | ≥ 1.0 ns of word line after BOOST |

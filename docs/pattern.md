@@ -172,7 +172,7 @@ non-source node of a solution that had failed as a whole, not a node of the circ
 ## Faults (`--fault`, pre-layout)
 
 Planted in the netlister's own netlist (`ipmarg/pattern/block.py`). Run on the 8x8 block with March C− at sf/−40 °C
-(`make pattern-faults`; 2026-12-16), a fault counts as caught only when the pattern's own check fails (exit 1), never
+(`make pattern-faults`; 2026-12-16; `sleep_sense` on the 16×16 block's retention state, 2026-12-17), a fault counts as caught only when the pattern's own check fails (exit 1), never
 when the run errors out:
 
 | fault | what is planted | result |
@@ -180,69 +180,73 @@ when the run errors out:
 | `stuck_cell` | bitcell r(R/2−1) c(C/2) with its storage node Q bridged to VSS | **caught**: every read of word 3 that should return 1 on bit 4 returns 0 (1.2 V; also at tt/27 °C with `--seq write,read,write,read`, in CI) |
 | `swap_decoder` | the decoder outputs of rows R/2 and R/2+1 exchanged | **caught**: the word line of the other row rises |
 | `boost_open` | every write driver's boost capacitor opened | **not caught by the pattern**: at sf/−40 °C, 0.9 V (NBLEN = 1) all 82 steps pass — the cell writes at the full word line without the boost. The negative-BL level and write-margin rows and LVS catch it (README, planted faults). |
-| `no_clamp` | the VDDc header's retention clamp removed | **not caught**: VDDC never falls to the clamp in this block (see below), so the clamp's absence changes nothing the pattern sees |
+| `no_clamp` | the VDDc header's retention clamp removed | **not caught**: without the clamp VDDC falls to ~205 mV in sleep (tt/27 °C, 16×16), still above the cell's DRV (`drv_mc`, mean + 3σ 116 mV at tt/27 °C), so every cell keeps its data and the retention ratio only falls; no row of the block bounds VDDC from below. The VDDc header bench (`ipmarg periph --cell vddc_header`) holds the clamp level |
+| `sleep_sense` | the control's gate that holds the replica word line on in sleep gets VSS on its SLEEP input (RBL floats in sleep) | **caught** by the retention row on the 16×16 block (`--seq none --retention`, tt/27 and ff/27 °C, exit 1, `make pattern-faults`; ff/27 °C in CI): the block draws 15.4 µA asleep against 0.21 µA in active idle (ff/27 °C), `retention_state_ok` = 0, the row's figure infinite |
 
 An opened pull-down (the earlier `stuck_cell`) is not a fault a nanosecond write/read pattern catches: Q is then held
 only dynamically and reads back right within a cycle. Before the runs reached their end, every fault counted as
 "caught" because ngspice aborted.
 
-## What runs today, and what does not (2026-12-16)
+## What runs today, and what does not (2026-12-17)
 
-Measured with the commands above on the 8-core development machine:
+`make pattern-spec` (the main job's step; 16x16, 1.2 V; 6 workers on the 8-core development machine, beside a CI
+run on the other two cores): schematic, 4 cycles write/sleep/wake/read, the wake search and the retention run, 5
+corners × −40/27/125 °C, 20.0 min; extracted (Magic R+C), 2 cycles, the same at the 5 corners at 27 °C, 18.0 min.
+Every pattern passes, every retention state is the drawn one (`retention_state_ok` = 1: SE = SEI = 1.20 V, RBL 0 mV,
+every bitline at VDDC):
 
-| block, condition | result |
-|---|---|
-| 16x16, `--cycles 4 --seq write,sleep,wake,read --sleep-ns 500 --wake`, tt 27 / ss 125 / ff −40 °C, 1.2 V (the CI short form `pattern_wake`) | **PASS** 6/6 steps each; access 1.43 / 1.82 / 1.16 ns, busy 4.72 / 6.16 / 3.72 ns; **wake to a correct first read 1.87 / 2.27 / 1.61 ns** (first clock edge 0.5 ns after SLEEP falls, the earliest searched); 8 min 51 s on 2 cores |
-| 16x16, `--cycles 4 --seq write,read`, tt 27 °C 1.2 V | **PASS** 4/4; access 1.42 ns |
-| 8x8, `--cycles 24 --seq write,sleep,wake,read`, tt 27 °C 1.2 V and 0.9 V, ss 125 °C 1.2 V, ff −40 °C 1.2 V, sf −40 °C 0.9 V | **PASS** 26/26 each; access 1.47 / 3.16 / 1.86 / 1.18 / 3.90 ns; 4 min 29 s for the five in parallel |
-| 8x8 **extracted** (Magic R+C), `--cycles 4 --seq write,sleep,wake,read --sleep-ns 500`, tt 27 °C 1.2 V | **PASS** 6/6; access 2.60 ns (1.47 ns schematic); 87 s |
-| 8x8 extracted, `--cycles 2 --seq write,read --wake`, tt 27 °C 1.2 V, three extractions | one aborted at 16.1 ns; two passed, one with the wake search: 3.55 ns (first edge 0.98 ns), VDDC in sleep 1199 mV, **VDD current in sleep 30.7 µA** (not understood). Magic names the R network's pieces (`bl6.t6`, `a_18_152.t0`/`.t1`) differently from one extraction to the next, and ngspice's path with them |
+| corner | wake to read −40 / 27 / 125 °C, schematic (ns) | access (ns) | array retention ratio −40 / 27 / 125 °C | whole block sleep / idle −40 / 27 / 125 °C | VDDC in sleep (mV) | BL swing at SE, schematic (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2.49 / 2.51 / 2.59 | 1.54 / 1.56 / 1.64 | 0.020 / **0.301** / 0.542 | 0.71 / 0.77 / 0.82 | 582 / 512 / 393 | 470–518 |
+| ss | 2.79 / 2.84 / 2.93 | 1.87 / 1.90 / 2.00 | 0.005 / **0.094** / 0.544 | 0.71 / 0.75 / 0.88 | 580 / 541 / 432 | 486–496 |
+| ff | 1.76 / 1.82 / 2.32 | 1.27 / 1.29 / 1.37 | 0.072 / **0.438** / 0.555 | 0.72 / 0.79 / 0.81 | 580 / 504 / 359 | 461–511 |
+| sf | 2.53 / 2.54 / 2.63 | 1.58 / 1.60 / 1.68 | 0.043 / **0.409** / 0.682 | 0.73 / 0.81 / 0.86 | 579 / 563 / 434 | 430–483 |
+| fs | 2.46 / 2.49 / 2.57 | 1.51 / 1.53 / 1.62 | 0.028 / **0.330** / 0.505 | 0.71 / 0.76 / 0.79 | 583 / 506 / 376 | 500–560 |
 
-The whole matrix (`make pattern-spec`: 16x16, 4 cycles, write/sleep/wake/read, 5 corners × −40/27/125 °C, 1.2 V,
-a fresh clone on four cores, 29 min; the main job):
+The extracted block at 27 °C:
 
-| corner | wake to read −40 / 27 / 125 °C (ns) | access (ns) | VDDC in sleep (mV) | VDD current sleep / active idle at 27 °C (nA) | ratio −40 / 27 / 125 °C |
-|---|---|---|---|---|---|
-| tt | 1.85 / 1.87 / 1.95 | 1.41 / 1.43 / 1.51 | 956 / 1003 / 979 | 62.3 / 37.8 | 1.22 / 1.65 / 1.91 |
-| ss | 2.35 / 2.38 / 2.27 | 1.72 / 1.74 / 1.82 | 1200 / 1088 / 1139 | 41834 / 8.1 | 5300 / 5152 / 59.7 |
-| ff | 1.61 / 1.63 / 1.70 | 1.16 / 1.19 / 1.26 | 1004 / 1129 / 980 | 7313 / 216.9 | 1.57 / 33.7 / 1.91 |
-| sf | 1.89 / 1.91 / 1.99 | 1.45 / 1.47 / 1.55 | 943 / 994 / 1004 | 53.6 / 39.4 | 1.38 / 1.36 / 1.60 |
-| fs | 1.87 / 1.92 / 1.93 | 1.37 / 1.40 / 1.49 | 1200 / 1027 / 928 | 51713 / 64.7 | 1181 / 800 / 1.87 |
+| corner | pattern | wake to read (first edge after SLEEP falls) | access / busy (ns) | BL swing at SE (mV) | array retention ratio (sleep / idle feed, nA) | whole block sleep / idle |
+|---|---|---|---|---|---|---|
+| tt | PASS 4/4 | 4.25 ns (1.5 ns) | 2.73 / 7.31 | 215–221 | **0.301** (4.17 / 13.84) | 0.771 |
+| ss | PASS 4/4 | 5.35 ns (2.0 ns) | 3.33 / 7.50 | 214–220 | **0.094** (0.19 / 2.07) | 0.750 |
+| ff | PASS 4/4 | 3.73 ns (1.5 ns) | 2.23 / 6.16 | 228–235 | **0.438** (37.83 / 86.32) | 0.789 |
+| sf | PASS 4/4 | 4.30 ns (1.5 ns) | 2.76 / 7.27 | 226–233 | **0.409** (3.88 / 9.49) | 0.806 |
+| fs | PASS 4/4 | 4.21 ns (1.5 ns) | 2.70 / 7.34 | 210–216 | **0.330** (9.74 / 29.50) | 0.763 |
 
-Every pattern passes and the wake row holds with a wide margin. The currents in the µA range were looked at
-(`--keep`, the operating points' node voltages):
+* **Retention leakage (spec ≤ 1/2 at 27 °C): met, worst ff/27 °C 0.438, before and after extraction.** The array's
+  feed in both states agrees between the views to 0.1 ‰ (DC: the extraction adds R and C, the devices are the same);
+  the whole block's currents differ by up to 0.3 %. At 125 °C the ratio is 0.505–0.682 (information: the row is
+  written at 27 °C, hand analysis 3.8). **The block as a whole does not halve its current in sleep**: the periphery
+  (decoder, control, data latches, write drivers, sense amplifiers) stays at VDD, not power-gated, and draws
+  ~73 % of the block's sleep current (tt/27 °C: 27.6 nA of which the array domain's feed is 4.2 nA), so the
+  whole block's ratio is 0.71–0.88. A power-gated periphery is not part of this design.
+* **Wake (≤ 20 ns): met**, 1.76–2.93 ns schematic, 3.73–5.35 ns extracted (ss/27 °C the slowest; the extracted
+  block needs its first clock edge 1.5–2 ns after SLEEP falls, the schematic one 0.5–1 ns).
+* **BL swing at SE (100–300 mV): met on the extracted block**, 210–235 mV at 27 °C, beside the replica bench's
+  111–171 mV (schematic) and 150–213 mV (extracted replica) over all corners, temperatures and both supplies
+  (`docs/periphery.md`). The schematic block's 430–560 mV is information only: the netlister's netlist, the LVS
+  reference, has no wire capacitance, so its bitlines move faster than the replica's (which carries the bitline's
+  wire estimate in its bench). Before the control's RWLB was mended (issue 18 work) the extracted block's swing
+  at SE was 0.25 mV: SE fired before the word line rose (`docs/periphery.md`, replica).
+* The extracted block at 0.9 V is in neither `make` nor CI: `make pattern-spec` runs 1.2 V (the wake and
+  retention rows are 1.2 V rows), and a 0.9 V read of the extracted block needs a clock longer than the default
+  10 ns (`--clock 20` was used in development). The BL-swing row's 0.9 V conditions are held by the replica bench,
+  both views.
 
-* **ff/27 °C active idle, 93 µA: a bench fault, mended.** The data outputs' latches (`data_io` qx/qxb) sat
-  metastable in the operating point, 0.52 V on both nodes, and their output inverters conducted. The bench now
-  starts them in a state (Q = 0 unless a run sets another, `bench.job(q_start=...)`), as it does the bitcells.
-* **ss and fs (and ff/27 °C, 7.3 µA) in sleep, 27–52 µA: a design fault, not mended.** In sleep the precharge is off and the replica
-  bitline floats; at ss/27 °C its leakage takes RBL to 0.61 V at the steady state, so SE = NOT RBL rises to 1.19 V
-  and SEI to 0.38 V: **the sense amplifiers fire in sleep**, their tails on, with both inputs at the clamped
-  bitline level. Any sleep long enough for RBL to droop does the same; the replica bitline needs a defined level in
-  sleep (or SE gated by SLEEP).
+CI (`.ci/run`, `ipmarg/shortforms.py`): the schematic 16x16 pattern with the wake search at tt/27, ss/125 and
+ff/−40 °C (`pattern_wake`), the retention run at tt/27 and ff/27 °C (`pattern_retention`), the block's Magic
+extraction (`pex_sram16x16`), and on it the 2-cycle pattern, wake search and retention run at tt/27 °C
+(`pattern_post`) and the retention run at ff/27 °C (`pattern_post_retention`); the block's DRC and LVS run in
+`tests/test_05_tile_signoff.py`. `tests/test_07_pattern_block.py` holds their rows against the spec (and the 8x8
+rows, the planted stuck cell and `sleep_sense`). `ipmarg check --short --unmet` then lists every row not met in
+either view, and CI fails while it holds one.
 
-**The block's sleep state is not the one the VDDc header bench assumes.** At the retention steady state of the
-16×16 block VDDC sits at 0.94–1.20 V (1003 mV at tt 27 °C), not at the header bench's 522 mV (tt 27 °C, 256
-cells, header, precharge and bitline clamps only), and the block draws more VDD current in sleep than in active
-idle at every condition: 62.3 nA against 37.8 nA at tt 27 °C (ratio 1.65), 53.6 against 39.4 nA at
-sf 27 °C (1.36); the table above has the rest. One cause is measured: in sleep the sense amplifiers' isolation
-devices are on (SEI = NOT RBL, and RBL floats high) and their cross-coupled PMOS pull the clamped bitlines up, so
-the `bl_sleep` clamps pass VDD current into VDDC; with the sense amplifiers taken off the bitlines (a study deck,
-not a design) VDDC settles at 883 mV — the rest (write drivers, replica column, droop switches: cells the header
-bench does not have) is not yet apportioned. The spec row `retention_leakage` fails on the block's figure; the
-design change it needs (the sense amplifiers isolated in sleep without leaving their nodes floating, and the
-other paths found) is not made. The planted `no_clamp` fault cannot show either: VDDC never falls to the clamp.
-
-`tests/test_07_pattern_block.py` holds the 8x8 rows at tt (1.2 and 0.9 V), a planted stuck cell (exit 1 on its
-bit), and the 16×16 short form: pattern pass, the wake row against its limit, and the retention row failing
-whenever the block's ratio does.
-
-Not run in CI: the 16×16 block extracted (`make pattern-wake` runs it; its extraction has ~4× the 8×8's parasitics),
-the corners beyond the short form (`make pattern-spec`: all 15), March C− and the four planted faults on the 8×8
-block at sf/−40 °C (`make pattern-faults`).
+Not run in CI: the corners beyond the short forms (`make pattern-spec`), the 32-cycle patterns (`make
+pattern-wake`), March C− and the planted faults on the 8x8 block at sf/−40 °C (`make pattern-faults`).
 
 What the 8x8 block shows that the leaf benches do not: the BL swing at SE is 509–583 mV at 1.2 V and 440–499 mV at
 0.9 V (the replica column is the 16-row one, so the 8-row bitline moves twice as fast before SE) and the negative BL
 at 0.9 V reaches −266 mV (the boost capacitor is sized for the 16-row bitline); at 1.2 V (NBLEN = 0) the written
-bitline still undershoots to −67 … −97 mV. Neither is the spec's 16x16 block, so neither is held against the spec
-rows; a block smaller than 16 rows needs its own replica and boost sizing before it is offered.
+bitline still undershoots to −67 … −97 mV (2026-12-16, before the control's RWLB change). Neither is the spec's
+16x16 block, so neither is held against the spec rows; a block smaller than 16 rows needs its own replica and
+boost sizing before it is offered.

@@ -362,7 +362,7 @@ schematic, 24–36 min extracted (5 corners in parallel: 12 min / 36 min); ~30 s
 **This is the header bench's circuit; the row is held on the whole block too.** Until issue 18's mend the whole
 16×16 block's sleep state was not this bench's: VDDC settled at ~1.0 V because the sense amplifiers' open isolation
 devices and latch PMOS fed the clamped bitlines, and the floating replica bitline let SE fire in sleep. With the
-mend (the replica word line on in sleep, `docs/pattern.md`, "The block in sleep") the block's own retention state is
+mend (the replica word line on in sleep, `docs/pattern.md`, "Retention leakage of the block") the block's own retention state is
 this bench's — VDDC 0.50–0.56 V at 27 °C, the bitlines at VDDC — and the block's array-domain ratio
 (`ipmarg pattern --retention`) agrees with this bench's to ±0.01 (0.094–0.438 at 27 °C).
 
@@ -487,7 +487,20 @@ VDD/2; `se_delay_ps` (far-end WL 50 % → SE 50 %); `rwl_lead_ps`; `wl_off_ps` (
 through the control and decoder, up to ~1 ns at ss/−40 °C 0.9 V); `sa_read_ok` (output, cell state and the word
 line off at the end of the 4 ns run).
 
-BL_SWING_TABLE
+Results (`make periph-spec`, 2026-12-17; 5 corners × −40/27/125 °C, both read polarities; min–max over
+temperature and polarity; every read correct, `sa_read_ok` = 1 everywhere, both views):
+
+| corner | BL swing at SE 0.9 V, schematic / extracted (mV) | 1.2 V, schematic / extracted (mV) | SE delay schematic / extracted (ps) | WL off after SE, schematic (ps) |
+|---|---|---|---|---|
+| tt | 126–144 / 151–174 | 154–160 / 188–206 | 86–232 / 164–413 | 322–727 |
+| ss | 129–151 / 154–180 | 151–159 / 187–205 | 113–354 / 213–622 | 393–1003 |
+| ff | 127–141 / 150–172 | 162–169 / 191–213 | 68–156 / 129–281 | 260–530 |
+| sf | 134–164 / 150–180 | 157–171 / 184–207 | 95–271 / 175–462 | 327–753 |
+| fs | 111–117 / 150–164 | 149–154 / 193–207 | 79–197 / 156–370 | 317–712 |
+
+All 60 conditions of each view sit inside the 100–300 mV window: 111–171 mV schematic, 150–213 mV extracted (the
+extracted replica column's own RBL is heavier than the schematic's wire estimate, so SE comes later). The swing
+the spec row also holds is the whole extracted block's (`docs/pattern.md`).
 
 **Planted fault, replica cell count halved** (`active_cells` 5 → 2, `tests/test_04_periph_replica.py`): the swing
 rises far above 300 mV and the `bl_swing` row FAILS (`ipmarg.spec.evaluate`, short form). LVS also catches a count
