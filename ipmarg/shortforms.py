@@ -1,11 +1,11 @@
 """The short form of every command a specification row names (spec/sg13g2_6t.yaml `command`), at the conditions
 `ipmarg check --short` asks for, into one results folder; then the single list of rows not yet met.
 
-`python -m ipmarg.shortforms --out build/ci` (`make short-forms`; `.ci/run` runs it after `make test` and prints
-the list at its end). Each step writes a log <out>/logs/<step>.log. A step whose own verdict fails goes on (its rows
-show in the list with their reason); a step that crashes (a Python traceback, or an exit code other than 0, 1, 4)
-is named in <out>/crashed.txt and makes the exit code 3. Exit 0 otherwise: the list is a report, the release gate
-(no release is cut while it holds a row), not a CI failure.
+`python -m ipmarg.shortforms --out build/ci` (`make short-forms`; `.ci/run` runs it before `make test`, whose
+spec-row tests read its rows, and prints the list at its end). Each step writes a log <out>/logs/<step>.log. A step
+whose own verdict fails goes on (its rows show in the list with their reason); a step that crashes (a Python
+traceback, or an exit code other than 0, 1, 4) is named in <out>/crashed.txt and makes the exit code 3. Exit 0
+otherwise: the list (`ipmarg check --short --unmet`) is the gate, and `.ci/run` fails while it holds a row.
 
 The periphery benches run one cell at a time so that one cell's crash does not hide the others' rows; only those a
 spec row names (the others' short forms are in the test suite).

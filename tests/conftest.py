@@ -50,4 +50,5 @@ def short_forms(tmp_path_factory):
         df = results.load_all(out / (command or step))
         assert len(df), f"short form {step} wrote no rows under {out / (command or step)}"
         return df.to_dict("records")
+    rows.out = out      # the folder itself, for a step that writes files (its log: <out>/logs/<step>.log)
     return rows

@@ -36,12 +36,14 @@ def test_lvs_flat_clean(out):
     assert "Flattening unmatched subcell" not in report.split("Subcircuit summary")[-1]
 
 
-def test_pex_rc_extraction(out):
-    r = _run("pex", "--cell", "sram16x16", "--out", str(out))
-    assert r.returncode == 0, r.stdout + r.stderr
-    m = re.search(r"(\d+) devices, (\d+) R, (\d+) C", r.stdout)
-    assert m and int(m.group(1)) > 1900 and int(m.group(2)) > 100 and int(m.group(3)) > 1000, r.stdout
-    spice = (out / "signoff" / "sram16x16" / "pex" / "sram16x16.pex.spice").read_text()
+def test_pex_rc_extraction(short_forms):
+    """The block's Magic R+C extraction: the CI short form `pex_sram16x16` (`ipmarg.signoff pex --cell sram16x16`,
+    the same command; its netlist is the one the extracted block's pattern, wake and retention runs simulate)."""
+    short_forms("pex_sram16x16", expect_rows=False)
+    log = (short_forms.out / "logs" / "pex_sram16x16.log").read_text()
+    m = re.search(r"(\d+) devices, (\d+) R, (\d+) C", log)
+    assert m and int(m.group(1)) > 1900 and int(m.group(2)) > 100 and int(m.group(3)) > 1000, log[-2000:]
+    spice = (short_forms.out / "signoff" / "sram16x16" / "pex" / "sram16x16.pex.spice").read_text()
     assert ".subckt sram16x16" in spice
 
 

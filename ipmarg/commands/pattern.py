@@ -205,12 +205,14 @@ def run(args) -> int:
             spice.progress(f"{c.tag}: {what}: ERROR {exc}")
             return None
 
+    # the wake searches are submitted first: each is the longest chain of runs (two to four, in turn), so the
+    # pattern transients and retention runs fill the other workers beside them instead of delaying their start
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        f_wakes = ([pool.submit(guarded, "wake search", wake.measure, c, workers=1, keep_dir=keep) for c in conds]
+                   if args.wake else [])
         f_runs = [pool.submit(guarded, "pattern", bench.run, c, p, keep_dir=keep) for c in conds] if p is not None else []
         f_rets = ([pool.submit(guarded, "retention", retention.measure, c, keep_dir=keep) for c in conds]
                   if args.retention else [])
-        f_wakes = ([pool.submit(guarded, "wake search", wake.measure, c, workers=1, keep_dir=keep) for c in conds]
-                   if args.wake else [])
         runs = [r for r in (f.result() for f in f_runs) if r is not None]
         rets = [r for r in (f.result() for f in f_rets) if r is not None]
         wakes = [w for w in (f.result() for f in f_wakes) if w is not None]
