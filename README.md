@@ -7,7 +7,7 @@ must wake fast.
 ## The two commands
 
 ```sh
-make          # venv from pyproject.toml, characterize the cell, assists, Monte Carlo, periphery, post-layout; check the spec; write docs/datasheet.md
+make          # venv from pyproject.toml, characterize the cell, assists, Monte Carlo, periphery, the 16x16 block's pattern/wake/retention (schematic and extracted), post-layout; check the spec; write docs/datasheet.md; fail while a row is unmet
 make test     # the test suite CI runs (.ci/run calls it, after the spec rows' short forms)
 ```
 
@@ -20,7 +20,7 @@ venv's Python is the only one the project uses.
 | command | what it does |
 |---|---|
 | `ipmarg cell cells/bit6t.yaml --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 0.9,1.2,1.32` | hold and read butterflies (Seevinck rotated-axis SNM, both lobes, each half-cell its own curve), read N-curve (SVNM, SINM, WTV, WTI), WL-sweep write margin (both states), Iread, DRV, leakage at each supply and at the retention VDDc; one ngspice process per (corner, temperature), all in parallel; `build/cell/results.csv` + butterfly/N-curve PNGs. `--post-layout` simulates the extracted layout instead. |
-| `ipmarg check` (`make spec`) | one line per row of `spec/sg13g2_6t.yaml`: figure, brief's limit, limit in force, measured worst value and its condition, margin, verdict. Exit 0 all pass, 1 a row fails, 4 rows not yet measured (listed by name). `--short`: the CI form (tt/27, ss/125, ff/−40 and each row's own worst corner). `--post-layout`: the cell-level rows on the extracted cell. |
+| `ipmarg check` (`make spec`) | one line per row of `spec/sg13g2_6t.yaml`: figure, brief's limit, limit in force, measured worst value and its condition, margin, verdict. Exit 0 all pass, 1 a row fails, 4 rows not yet measured (listed by name). `--short`: the CI form (tt/27, ss/125, ff/−40 and each row's own worst corner). `--post-layout`: the cell-level rows on the extracted cell and the block rows (wake, retention, BL swing) on the extracted 16×16 block. `--unmet` (`make gate`, `make unmet`): the one list of rows not yet met in either view; exit non-zero while it holds a row (`make` and `.ci/run` then fail). |
 | `ipmarg size` (`make size`) | sweeps cell ratio (pull-down W), pull-up ratio (pull-up L) and pass-gate W; holds each candidate against read SNM, write margin with negative BL, Iread, hold SNM and area; table + plot in `build/size/`. |
 | `ipmarg peer` (`make peer`) | the same benches on the kit's SRAM bitcell sizes, read at run time from the kit's CDL (nothing copied); `docs/peer_comparison.md`. |
 | `ipmarg sweep --assist negbl,vddc_droop,wl_boost,vddc_raise --bias 0:0.3:0.05` | each assist as a bias sweep: margins with the assist applied, margin sensitivity (Mann Eq. 1, own least-squares fit), read/write delay, margin/delay paths. See `docs/assist_study.md`. |
@@ -74,6 +74,9 @@ Today that list is empty in both views (`make`, `.ci/run`); CI and `make` fail w
 * **The planted `no_clamp` fault (retention clamp removed) is not caught** by the block's rows: VDDC then falls to
   ~205 mV in sleep (tt/27 °C), still above the cell's DRV, so the data survive and the retention ratio only falls.
   The VDDc header bench holds the clamp level; no block row bounds VDDC from below.
+* **CI is slower than its budget on this machine**: `.ci/run` took 100.0 min on two pinned cores of the
+  development VM (52.5 min short forms, 47.0 min tests; Speed and run times below), over the 60-minute target and
+  the 90-minute hard limit. The block's extracted pattern, wake and retention runs are ~14 min of it. Not yet cut.
 * **No Liberty view**: it is characterized through the same block transient, which now runs on the 16×16 block,
   but the characterization has not been run or checked (`docs/views.md`); the LEF and the behavioural Verilog
   (placeholder timing) are committed and checked; `make macro-flow` needs the Liberty.
@@ -117,15 +120,17 @@ dates in the docs named):
 ngspice 45 links libgomp: every tool process gets `OMP_WAIT_POLICY=passive` and `OMP_NUM_THREADS=1`
 (`ipmarg/pdk.py`), without which parallel ngspice processes spin-wait and a 3 s deck takes minutes.
 
-Run times (2026-12-16/17, fresh clones): `.ci/run` pinned to two cores (`taskset -c 0,1 bash .ci/run`) took
-**84.6 min** for the last commit's run — short forms of the spec's commands 45.5 min (of which the 16×16 pattern
-with the wake search, `pattern_wake`, 17.1 min), `make test` 38.7 min for 383 tests, the shared case 25 s — but
-`make` ran on four other cores of the same machine meanwhile; the same steps took about 1.5× their uncontended
-time in an earlier run (the short forms without the pattern: 19.8 min against 12.7 min uncontended), so an
-uncontended 2-core run is about 55 min, an estimate not measured. Before the 16×16 pattern joined it, `.ci/run`
-took 35 min uncontended. `make` (the main job) took 74.6 min on four cores of a fresh clone, also beside other
-runs (31.5 min before; its new `pattern-spec` step, the 16×16 pattern and wake search over all 15 conditions, took
-29.2 min when rerun on its own four cores);
+Run times (2026-12-17, fresh clones of this commit's code, on this 8-vCPU development VM, whose speed varied by
+up to 1.3× between runs the same day: the write driver's short form took 253 s in one run and 329 s in the next,
+alone on its two cores): `.ci/run` pinned to two cores (`CI=true taskset -c 0,1 bash .ci/run`, nothing else running,
+venv already made) took **100.0 min** (PASS, every row met) — short forms 52.5 min (the 16×16 block: `pattern_wake` 10.3 min,
+`pattern_retention` 3.0 min, `pex_sram16x16` 1.3 min, `pattern_post` 9.4 min, `pattern_post_retention` 3.1 min; the
+write driver's short forms 13.1 min pre and post), `make test` 47.0 min for 387 tests (38.3 min for the previous commit's 387 tests the same morning, beside `make` on six other cores), the shared case 29 s.
+**That is over the 60-minute target, and on this machine over the 90-minute hard limit too**; the block's
+extracted runs issue 19 asked for added ~14 min, the retention runs and the planted sleep-state fault ~5 min. (The
+previous landing's CI, which took 84.6 min on this machine, took 2140 s in the project's CI.) `make` (the main job)
+took 74 min on six cores beside a CI run (its `pattern-spec` step: 20.0 min schematic over 15 conditions, 18.0 min
+extracted over the five corners at 27 °C);
 `make mc-long` took 11.7 min on 3 workers (`docs/monte_carlo.md`).
 
 ## Layout of the repository
