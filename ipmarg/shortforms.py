@@ -129,6 +129,11 @@ def run_steps(out: Path, only: list | None = None) -> list[str]:
     return crashed
 
 
+def step_status(out: Path, name: str) -> dict:
+    """Step `name`'s record in <out>/steps.json: rc, crashed, seconds, last line of its log."""
+    return _status(Path(out))[name]
+
+
 def ensure(out: Path, name: str) -> Path:
     """The results folder `out` holding step `name` run to its end (run now if it has not run there yet); a step
     that crashed raises. For the tests: they read the short forms' rows instead of running the same bench again."""

@@ -39,7 +39,10 @@ def test_lvs_flat_clean(out):
 def test_pex_rc_extraction(short_forms):
     """The block's Magic R+C extraction: the CI short form `pex_sram16x16` (`ipmarg.signoff pex --cell sram16x16`,
     the same command; its netlist is the one the extracted block's pattern, wake and retention runs simulate)."""
+    from ipmarg import shortforms
     short_forms("pex_sram16x16", expect_rows=False)
+    step = shortforms.step_status(short_forms.out, "pex_sram16x16")
+    assert step["rc"] == 0, step
     log = (short_forms.out / "logs" / "pex_sram16x16.log").read_text()
     m = re.search(r"(\d+) devices, (\d+) R, (\d+) C", log)
     assert m and int(m.group(1)) > 1900 and int(m.group(2)) > 100 and int(m.group(3)) > 1000, log[-2000:]
