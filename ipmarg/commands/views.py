@@ -129,6 +129,10 @@ def run(args) -> int:
         lc = checks.lef_check(lef_path, name, macro.width, macro.height, len(ports), folder / "checks" / "lef")
         spice.progress(f"views check: OpenROAD LEF {'OK' if lc.ok else 'FAIL ' + '; '.join(lc.fails)}")
         status |= 0 if lc.ok else 1
+        cov = lef.coverage(ly, top, lef_path.read_text())
+        spice.progress(f"views check: LEF PIN+OBS against the layout's metal (fill included) "
+                       f"{'OK' if cov.ok else 'FAIL ' + '; '.join(cov.fails)}")
+        status |= 0 if cov.ok else 1
         exp = checks.expected_arcs(rows, cols)
         for (c, t, v), (p, d) in libs.items():
             sc = checks.sta_check(p, name, rows, cols, c, char.NOMINAL_SLEW_NS, char.NOMINAL_LOAD_PF,

@@ -1,5 +1,6 @@
 # {{ m.name }}: abstract of the ipmarg SRAM block, read off its layout by `ipmarg views` (ipmarg/views/lef.py).
-# SIZE = prBoundary; pins = <metal>.pin shapes under their labels; OBS = drawn metal less a clearance around pins.
+# SIZE = prBoundary; pins = <metal>.pin shapes under their labels; OBS = every metal shape, fill included, less a clearance around pins
+# (gaps narrower than a wire of the layer closed).
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

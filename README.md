@@ -30,7 +30,7 @@ venv's Python is the only one the project uses.
 | `ipmarg datasheet` | `docs/datasheet.md` from the spec and the latest results (post-layout beside pre-layout). |
 | `ipmarg tile --rows 16 --cols 16 --assist negbl,vddc_droop,sleep` (`make tile`, `make tile32`) | the block laid out whole by our own klayout.db tiler and netlister: array, row decoder with the WL drivers, control with the boost timing, column periphery (bl_sleep, precharge, write driver with its boost cap, sense amplifier, data latches), VDDc droop switches, replica column, VDDc header, power straps, fill; schematic and RC netlists. `make tile` adds its sign-off: DRC (full deck, antenna, density on the filled block), flat LVS against the netlister's netlist, Magic R+C extraction. Rows and columns powers of two from 4 to 32; assists any subset of `negbl, vddc_droop, sleep` or `none`. See `docs/tile.md`. |
 | `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` (`make pattern-spec`: the 16×16 rows) | the transistor-level write/sleep/wake/read pattern on the whole block in ngspice, schematic or extracted (`--post-layout`); `--wake`: the wake-to-first-read search of the spec row from the block's retention steady state; `--retention`: the retention-leakage row, the array's feed asleep against active idle in the sleep state the block's circuits set, checked (`--seq none` runs only these). `make pattern-spec` runs all 15 conditions on the schematic 16×16 block and the five corners at 27 °C on the extracted one; CI runs the 16×16 block at tt/27, ss/125 and ff/−40 °C, its retention at tt/27 and ff/27 °C, and the extracted block at tt/27 °C (retention also ff/27 °C). `docs/pattern.md` |
-| `ipmarg views --array 16x16 --no-liberty --check --install views` | the block's LEF (from its layout; OpenROAD reads it) and behavioural Verilog (iverilog plays the pattern file, yosys `read_slang` parses it), committed in `views/sram16x16/`. Liberty is **not** produced yet: it is characterized through the pattern bench. See `docs/views.md`. |
+| `ipmarg views --array 16x16 --no-liberty --check --install views` | the block's LEF (from its filled layout: OBS over every metal shape, fill included, checked against the GDS layer by layer; OpenROAD reads it) and behavioural Verilog (iverilog plays the pattern file, yosys `read_slang` parses it), committed in `views/sram16x16/`. Liberty is **not** produced yet: it is characterized through the pattern bench. See `docs/views.md`. |
 | `make faults` | every signed-off cell's planted DRC fault (a spacing cut), edge fault (a shape grown toward its placed neighbour), mis-sized gate and short; each must be caught with its signature. |
 | `make next` | the next-release cells (`rd_assist`, `wl_driver_ud`, `bit8t`): sign-off, benches, sweeps, comparison. See `docs/next_release.md`, `docs/cell_comparison.md`. |
 

@@ -12,7 +12,7 @@ copies the small text files into `views/sram16x16/` (committed):
 
 | view | file | made from |
 |---|---|---|
-| LEF | `sram16x16.lef` | the block's layout (klayout.db): SIZE = prBoundary, pins = `<metal>.pin` shapes under their labels, OBS = drawn metal less a clearance around the pins (`ipmarg/views/lef.py`, `templates/lef_macro.lef.j2`) |
+| LEF | `sram16x16.lef` | the block's layout (klayout.db): SIZE = prBoundary, pins = `<metal>.pin` shapes under their labels, OBS = every metal shape of the filled block (circuit and fill, drawing and filler datatypes) less a clearance around the pins (`ipmarg/views/lef.py`, `templates/lef_macro.lef.j2`) |
 | Liberty | `sram16x16_<corner>.lib` | ngspice on the extracted block (`ipmarg/views/char.py`, `templates/liberty_block.lib.j2`) |
 | Verilog | `sram16x16.v` | `templates/verilog_model.v.j2`, timing from the typical Liberty |
 
@@ -21,7 +21,21 @@ copies the small text files into `views/sram16x16/` (committed):
 MACRO `sram16x16`, CLASS BLOCK, ORIGIN 0 0, SIZE from the prBoundary (5 nm grid). Signal pins `CLK CS WE SLEEP NBLEN
 A[3:0] D[15:0] Q[15:0]` with DIRECTION and USE (CLK: USE CLOCK), power pins VDD (USE POWER), VSS (USE GROUND) and
 VDDC (USE POWER: the array supply behind the sleep header, exposed for observation and decoupling — never connect
-it to a supply; the flow's power grid ties VDD and VSS only). OBS on every metal the block draws.
+it to a supply; the flow's power grid ties VDD and VSS only).
+
+OBS covers every metal shape of the block as `ipmarg tile` writes it, the fill cell `sram16x16_fill` included
+(Metal1–Metal5 dummies on the drawing datatype, TopMetal1/2 blocks on the filler datatype 22), less a ring of the
+layer's spacing around each pin (0.22 µm on Metal1–5). A gap between shapes narrower than a wire of the layer with
+its two spacings (width + 2 × spacing of `sg13g2_tech.lef`: 0.52 µm on Metal1, 0.62 µm on Metal2–5) is obstructed
+with its neighbours: no track a router could use is lost, and the thousands of fill islands become a few thousand
+hole-free shapes (a shape with a pin's ring inside it is cut into trapezoids so the ring stays open). Until issue
+26 the LEF was read off the block without its fill, and 2186–3079 µm² of fill on each of Metal1–5 lay under no OBS.
+
+Checked (`ipmarg views --check`, `tests/test_08_views_lef.py`): the written LEF, read back by a parser of its own,
+against the GDS's metal per layer: any piece of metal under no PIN or OBS shape beyond the pin clearance fails, and
+so does an OBS shape over a pin. Measured on the 16×16 block: 0 µm² beyond the clearance on every layer (1.8 µm² on
+Metal4 and 0.4 µm² on Metal5 inside the pins' rings). Planted in the test and caught: the LEF read off the block
+without its fill (fails on Metal1–5, TopMetal1/2), the Metal3 OBS dropped, an OBS laid over the CLK pin.
 
 ## Liberty
 
