@@ -292,9 +292,22 @@ def _run(ins: Instrumented, cond: pdk.Condition, keep_dir=None) -> tuple[StateRe
             if k == len(OPTIONS) - 1:
                 raise
             spice.progress(f"  retention {cond.tag}: {str(exc)[:120]}; again with {OPTIONS[k + 1]}")
+    return read_states(ins, data, cond.tag)
+
+
+def read_states(ins: Instrumented, data: dict, tag: str = "") -> tuple[StateResult, StateResult]:
+    """The two states from one retention run's vectors (pure: no ngspice; tests/test_07_pattern_readers.py plays
+    currents with known values through it). `data`: name -> array as the run writes them (time in s, the boundary
+    sources' currents i(v.xdut.vrf<k>t<pos>), i(vvdd), VDDC and the level probes). The sleep state is the first
+    point (the operating point at t = 0), active idle the last; each boundary device feeds the domain minus the
+    sum of its sources' currents (a source runs from the domain net, its + node, to the device), the feed is the sum
+    of the positive ones; the block's current is -i(vvdd). Raises SimulationError when the run stopped short or the
+    idle currents had not settled (the value at half the run against the end, SETTLE_TOL)."""
+    cols = ins.view.cols
+    pr = bench.probes(ins.plain)
     t = data["time"]
     if t[-1] < 0.999 * IDLE_UNTIL_NS * 1e-9:
-        raise SimulationError(f"retention {cond.tag}: ngspice stopped at {t[-1] * 1e9:.1f} ns")
+        raise SimulationError(f"retention {tag}: ngspice stopped at {t[-1] * 1e9:.1f} ns")
 
     def col(name):
         for k in (name, name.lower()):
@@ -321,7 +334,7 @@ def _run(ins: Instrumented, cond: pdk.Condition, keep_dir=None) -> tuple[StateRe
     mid = state(half, False)
     for what, a, b in (("fed into the array", idle.feed_a, mid.feed_a), ("of the block", idle.block_a, mid.block_a)):
         if not math.isclose(a, b, rel_tol=SETTLE_TOL, abs_tol=1e-13):
-            raise SimulationError(f"retention {cond.tag}: the active-idle current {what} has not settled "
+            raise SimulationError(f"retention {tag}: the active-idle current {what} has not settled "
                                   f"({1e9 * b:.3f} nA at {t[half] * 1e9:.0f} ns, {1e9 * a:.3f} nA at the end)")
     return sleep, idle
 

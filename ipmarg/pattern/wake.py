@@ -74,17 +74,15 @@ class WakeResult:
         return math.isfinite(self.wake_to_read_ns)
 
 
-def _evaluate(view, cond, wake_clk_ns: float, clock_ns: float, setup_ns: float, keep_dir) -> dict:
-    rows, cols = view.rows, view.cols
-    p = wake_pattern(rows, cols, max(0.0, wake_clk_ns - setup_ns), clock_ns, setup_ns)
-    w0, _ = words(cols)
-    q0 = "".join("1" if b == "0" else "0" for b in w0)
-    label = f"wake_{view.name}{view.view == 'post' and '_post' or ''}_{cond.tag}_{wake_clk_ns:.4f}"
-    r = bench.run(view, p, cond, keep_dir=keep_dir, label=label, start_asleep=True,
-                  state=retention_state(rows, cols), q_start=q0)
+def wake_figures(p: Pattern, r: bench.RunResult) -> dict:
+    """The wake figures of one run, read from its reader's rows (pure: no ngspice; tests/test_07_pattern_readers.py
+    plays waveforms with known edges through it): `ok` (every step read correctly and the first read after the
+    wake has an access time), `t_valid` = SLEEP falling (50 %) to the last Q bit valid (50 %) of that read -- the
+    figure wake_to_read_ns of the earliest correct edge -- and `access` = that read's CLK (50 %) to the last Q bit
+    (50 %). NaN where the read is wrong or late."""
     i = first_read_after_wake(p)
     t_sleep_fall = stimulus.windows(p)[i - 1].t0 + p.slew_ns / 2
-    res = dict(ok=r.passed, run=r, t_valid=math.nan)
+    res = dict(ok=r.passed, t_valid=math.nan)
     s = r.steps[i]
     if r.passed:
         # the read flips every bit: its access time is the last bit's crossing after the edge
@@ -94,6 +92,18 @@ def _evaluate(view, cond, wake_clk_ns: float, clock_ns: float, setup_ns: float, 
             res["t_valid"] = s.t_clk_ns + s.access_ns - t_sleep_fall
             res["access"] = s.access_ns
     return res
+
+
+def _evaluate(view, cond, wake_clk_ns: float, clock_ns: float, setup_ns: float, keep_dir) -> dict:
+    """One candidate edge: the ngspice run (bench.run, its reader bench.analyze) and its figures (wake_figures)."""
+    rows, cols = view.rows, view.cols
+    p = wake_pattern(rows, cols, max(0.0, wake_clk_ns - setup_ns), clock_ns, setup_ns)
+    w0, _ = words(cols)
+    q0 = "".join("1" if b == "0" else "0" for b in w0)
+    label = f"wake_{view.name}{view.view == 'post' and '_post' or ''}_{cond.tag}_{wake_clk_ns:.4f}"
+    r = bench.run(view, p, cond, keep_dir=keep_dir, label=label, start_asleep=True,
+                  state=retention_state(rows, cols), q_start=q0)
+    return dict(run=r, **wake_figures(p, r))
 
 
 def measure(view: bench.BlockView, cond: pdk.Condition, clock_ns: float = 10.0, setup_ns: float = 0.5,
