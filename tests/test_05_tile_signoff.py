@@ -61,3 +61,33 @@ def test_block_fault_caught(out, fault, signature):
     caught, verdict = signoff.fault_block("sram16x16", fault, Path(out))
     assert caught, verdict
     assert signature in verdict, verdict
+
+
+# Issue 28: a bit6t device just past / just inside the kit setup's W and L tolerance and two ports swapped in a
+# subcircuit line, each a patch of tests/cases/lvs_faults/ on a COPY of the block's LVS reference; netgen only
+# (about 1 s a case), against the extraction test_lvs_flat_clean made: the block is extracted once.
+@pytest.fixture(scope="module")
+def block_extraction(out):
+    from ipmarg.tile import signoff
+    d = out / "signoff" / "sram16x16" / "lvs"
+    if not (d / "sram16x16.lvs.spice").is_file():      # run without test_lvs_flat_clean: extract here, once
+        r = _run("lvs", "--cell", "sram16x16", "--out", str(out))
+        assert r.returncode == 0, r.stdout + r.stderr
+    assert not signoff.text_shorts(d / "sram16x16.ext")   # run_lvs's other verdict: the layout's, unchanged here
+    return d
+
+
+@pytest.mark.parametrize("patch, expect", [
+    ("block_bit6t_w_past.patch", "past"),            # "Circuits match uniquely." + 256 x w (delta=1.42%, cutoff=1%)
+    ("block_bit6t_w_inside.patch", "inside"),
+    ("block_bit6t_l_past.patch", "past"),
+    ("block_bit6t_l_inside.patch", "inside"),
+    ("block_write_driver_ports_swapped.patch", "pin matching"),   # "Top level cell failed pin matching."
+    ("block_sense_amp_ports_swapped.patch", "pin matching"),
+])
+def test_block_reference_planted(block_extraction, tmp_path, patch, expect):
+    import _lvs_cases as lc
+    d = block_extraction
+    res, planted = lc.run_case(patch, d / "sram16x16.schematic.spice", d / "sram16x16.lvs.spice", "sram16x16",
+                               tmp_path)
+    print(f"{patch}: {lc.check(res, planted, expect)}")

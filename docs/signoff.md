@@ -7,7 +7,7 @@ kit's own decks. Generated GDS, extraction files and reports go to `build/signof
 | command | what it runs | verdict |
 |---|---|---|
 | `make drc CELL=bit6t` | KLayout, the kit's full deck (`run_drc.py`: main tables, the extra deck **and** the antenna deck `--antenna`, `--no_density`) on one GDS holding the lone cell, its mirrored tile (`DRC_TILE`, 2×2 for the bitcell) and, for every cell the block places, the cell **among its real neighbours as the tiler places it** (below) | one line naming the part each marker lies in; exit 1 on any marker |
-| `make lvs CELL=bit6t` | Magic extraction with the kit magicrc (`signoff/extract.tcl`, `ext2spice lvs`), netgen with the kit setup (`signoff/lvs.tcl`) against `bit6t.subckt(default_params())` | one line; exit 1 unless the final result is "Circuits match uniquely.", no property error, both pin lists equal and the extracted ports are exactly the schematic's, and no black box other than kit devices |
+| `make lvs CELL=bit6t` | Magic extraction with the kit magicrc (`signoff/extract.tcl`, `ext2spice lvs`), netgen with the kit setup (`signoff/lvs.tcl`) against `bit6t.subckt(default_params())` | one line; exit 1 unless the final result is "Circuits match uniquely.", no property error (the report's `(delta=…, cutoff=…)` lines, not the final line alone), both pin lists equal with no `**Mismatch**` or failed pin matching in the report, the extracted ports exactly the schematic's, the schematic's `.subckt` line in the cell's declared port order (`PORTS` / `ports(params)`), and no black box other than kit devices |
 | `make pex CELL=bit6t` | Magic extraction with coupling + ground C and R (`extresist`), area row, then `ipmarg cell cells/bit6t.yaml --post-layout` and `ipmarg check --post-layout` | one line; exit 1 if extraction or any post-layout command fails |
 | `make signoff CELL=bit6t` | the three above | |
 | `python -m ipmarg.signoff fault NAME` | plants one bitcell fault and runs the check that must catch it | exit 0 only if caught |
@@ -91,7 +91,7 @@ What sets the size (µm, rule names of the kit deck):
 
 `make lvs CELL=bit6t` (0.3 s):
 
-    LVS bit6t: PASS  circuits match uniquely; pins VDDC VSS WL BL BLB matched; no property errors, no black box [0.3 s]
+    LVS bit6t: PASS  circuits match uniquely; pins VDDC VSS WL BL BLB matched in the interface order; no property errors, no black box [0.3 s]
 
 `make pex CELL=bit6t`: 6 devices, 29 R, 43 C extracted; the bench view shorts the 8 resistors under 1 Ω (see
 below) and runs the full 5 corners × 3 temperatures × 3 supplies matrix on it (21 s with 3 jobs). Worst case over
@@ -161,6 +161,48 @@ other (about 0.5 s each).
 | vddc_header | M1 0.20 → 0.16 µm → M1.b 1 | L 0.13 → 0.16 µm on one 2 µm finger → w 2 vs 4 µm (fingers no longer combine) | M1 bridge VDDC–VDD → pin matching, VDDC lost |
 | sense_amp | poly 0.325 → 0.16 µm → Gat.b 1 | L 0.25 → 0.28 µm (W 0.8) → l 11.3 % | M2 bridge SEI–VDD → pin matching, SEI lost |
 | replica_column | poly 0.39 → 0.16 µm → Gat.b 1 | L 0.13 → 0.16 µm (W 2) → w 10 vs 12 µm | M2 bridge RWL–RBL → pin matching, RBL lost |
+
+### At the tolerance's edge, and swapped ports (issue 28)
+
+The faults above sit far from netgen's cutoff. These sit at it: a device just past the kit setup's tolerance and
+one just inside it, and two ports swapped in a `.subckt` line. Each is a patch in `tests/cases/lvs_faults/` (first
+line: `DELIBERATE TEST BUG`) that `ipmarg.signoff.refpatch` applies to a **copy** of the LVS reference in a temp
+folder, with no fuzz: a patch whose lines are no longer in the reference, or stand there twice, raises and fails its
+test. netgen then compares the copy with an extraction made once (each cell once; the block's is the one
+`test_lvs_flat_clean` makes, so the six block cases add ~4 s of netgen, no Magic run).
+
+The tolerance is not written into the tests: `lvs.setup_tolerances()` reads it from the kit's
+`ihp-sg13g2_setup.tcl` (the `foreach dev $devices { property "-circuitN $dev" tolerance {w 0.01} {l 0.01} }`
+blocks: 1 % on W and L of sg13_lv_nmos/pmos), and a patch writes the planted size as `w=@past@` / `l=@inside@`:
+`lvs.size_near_tolerance` puts it at nominal × (1 + 1.5 tol) (past) or × (1 + 0.5 tol) (inside) on the 5 nm grid,
+or on 1 nm where 5 nm has no value that close (1 % of a 0.13–0.25 µm length is 1.3–2.5 nm). The tests assert the
+value is past (inside) the tolerance however the difference is normalised (netgen divides by the mean: 0.70 vs
+0.71 µm is 1.42 %), and that the setup handed to netgen is the kit's file found from `$PDK_ROOT` (a flow pointed at a
+copied setup with a loosened tolerance would pass a "past" case and fail the test).
+
+| case (patch) | planted | netgen reports | verdict |
+|---|---|---|---|
+| `bit6t_w_past` | XPDL (nmos) W 0.70 → 0.71 µm | "Circuits match uniquely." + `w circuit1: 7e-07 circuit2: 7.1e-07 (delta=1.42%, cutoff=1%)` | FAIL |
+| `bit6t_w_inside` | XPDL W 0.70 → 0.705 µm (0.71 %) | "Circuits match uniquely.", no property error | PASS |
+| `bit6t_l_past` | XPUR (pmos) L 0.18 → 0.183 µm | `l circuit1: 1.8e-07 circuit2: 1.83e-07 (delta=1.65%, cutoff=1%)` | FAIL |
+| `bit6t_l_inside` | XPUR L 0.18 → 0.181 µm (0.55 %) | match, no property error | PASS |
+| `sense_amp_w_past` / `_inside` | XLPL (pmos) W 0.30 → 0.305 / 0.301 µm | `w … 3.05e-07 (delta=1.65%, cutoff=1%)` / clean | FAIL / PASS |
+| `sense_amp_l_past` / `_inside` | XLNL (nmos) L 0.25 → 0.254 / 0.251 µm | `l … 2.54e-07 (delta=1.59%, cutoff=1%)` / clean | FAIL / PASS |
+| `bit6t_ports_swapped`, `sense_amp_ports_swapped` | WL↔VDDC in `.subckt bit6t`; OUT↔OUTB in `.subckt sense_amp` | "Circuits match uniquely." (a top cell's pins match by name) | FAIL: "port order: reference .subckt BL BLB VDDC WL VSS vs the cell's interface BL BLB WL VDDC VSS" |
+| `block_bit6t_w_past` / `_l_past` | the same XPDL W / XPUR L in the 16×16 block reference's `.subckt bit6t` | "Circuits match uniquely." + 256 property errors (delta=1.42 % / 1.65 %, cutoff=1%) | FAIL |
+| `block_bit6t_w_inside` / `_l_inside` | 0.705 µm / 0.181 µm there | clean | PASS |
+| `block_write_driver_ports_swapped` | WE↔BOOST in the block reference's `.subckt write_driver`, instance lines unchanged | "Top level cell failed pin matching." (32 `**Mismatch**` pin lines) | FAIL |
+| `block_sense_amp_ports_swapped` | OUT↔OUTB in its `.subckt sense_amp` | "Top level cell failed pin matching." | FAIL |
+
+Why the verdict checks a cell's port order: netgen matches the pins of the top cell by name, so a cell's `.subckt`
+line with two ports swapped passes netgen, while every instance written by position (the benches, the views, a
+netlister) would bind the wrong nets -- and the block's netlister reads the order from that very line, so the block's
+LVS would follow the swap in step and pass too. `make lvs CELL=<cell>` therefore also requires the reference's
+`.subckt` line in the order the cell module declares (`PORTS`, or `ports(params)` for the decoder and ctrl); inside
+the block reference a swap fails netgen itself. Tests: `tests/test_02_lvs_tolerance.py` (the setup parser on the kit
+file and on other setups, the planted sizes' side of the tolerance, the patches refusing to apply when stale,
+unmarked, ambiguous or in place, the ten cell cases, and `lvs_cell` itself with a patched reference),
+`tests/test_05_tile_signoff.py::test_block_reference_planted` (the six block cases).
 
 Tests: `tests/test_01_drc_bit6t.py` (area/pins, geometry hash golden in `tests/cases/bit6t_layout.sha256`, `make
 drc` of cell + tile), `tests/test_01_drc_cells.py` (the one batch DRC run: every cell and tile clean with the
