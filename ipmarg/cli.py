@@ -117,7 +117,7 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--pattern", default=None, help="run this pattern file instead of building one")
     p.add_argument("--post-layout", action="store_true", help="simulate the extracted block")
     p.add_argument("--netlist", default=None, help="block netlist file (.subckt sram<R>x<C>) instead of the tile's")
-    p.add_argument("--fault", default=None, help="stuck_cell|swap_decoder|boost_open|no_clamp|sleep_sense (planted fault)")
+    p.add_argument("--fault", default=None, help="stuck_cell|open_pulldown|swap_decoder|boost_open|no_clamp|sleep_sense (planted fault)")
     p.add_argument("--wake", action="store_true", help="also search the wake-to-correct-first-read time")
     p.add_argument("--retention", action="store_true",
                    help="also measure the block's retention leakage (16x16, 1.2 V; the spec row retention_leakage)")

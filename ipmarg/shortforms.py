@@ -67,6 +67,8 @@ def steps(out: str) -> list[tuple[str, list[str]]]:
                                        "--out", out]),
           ("pattern_retention", ip + blk + ["--seq", "none", "--retention", "--conditions", RETENTION_CONDITIONS,
                                             "--jobs", "2", "--out", out])]
+    # the block's planted faults, caught and listed misses (ipmarg/pattern/faultcases.py; tests/test_07_pattern_faults)
+    s += [("faults", ["ipmarg.pattern.faultcases", "--out", out, "--jobs", "2"])]
     s += [("pex_bit6t", ["ipmarg.signoff", "pex", "--cell", "bit6t", "--no-benches", "--out", out]),
           ("cell_post", ip + ["cell", "cells/bit6t.yaml", "--post-layout", *CONDITIONS, "--vdd", "0.9,1.2",
                               "--no-plots", "--out", out]),

@@ -6,7 +6,7 @@
 #                         the block's BL swing at SE before and after extraction
 #   make pattern-wake     the same with a 32-cycle pattern, schematic and extracted (long)
 #   make pattern-march    March C- on the extracted 8x8 block at the CI corners
-#   make pattern-faults   the planted faults the pattern must catch (stuck_cell, swap_decoder; sleep_sense on the
+#   make pattern-faults   the planted faults, caught and listed misses (ipmarg/pattern/faultcases.py; sleep_sense on the
 #                         16x16 block's retention state)
 #   make pattern-full     all of the above plus the 16x16 pattern over the full corner matrix, pre and post
 PATTERN_CORNERS ?= tt,ss,ff,sf,fs
@@ -34,18 +34,13 @@ pattern-march: $(STAMP)
 	$(IPMARG) pattern --array 8x8 --seq write,read --data march --post-layout --corners tt,ss,ff \
 	  --temp 27 --jobs $(PATTERN_JOBS) --out $(BUILD)
 
-# a fault is caught when the pattern's own check fails (exit 1); a run that errors out (exit 2 or 3, e.g. ngspice
-# did not converge) has caught nothing. boost_open and no_clamp are planted too (--fault) but the pattern does not
-# catch them (docs/pattern.md, "Faults"): they are not in this must-fail list.
+# the block's planted faults, long form (8x8 March C- write/sleep/wake/read at sf/-40 C; 16x16 retention at tt/27
+# and ff/27 C), from the one catalogue CI runs in short form (ipmarg/pattern/faultcases.py). A fault is caught when
+# the check's own verdict fails (exit 1); a run that errors out caught nothing. The cases no check catches today
+# (open_pulldown, boost_open, no_clamp) run too and are listed as misses with their measured outcome; the target
+# fails when a must-catch case is not caught or a case errors.
 pattern-faults: $(STAMP)
-	for f in stuck_cell swap_decoder; do \
-	  $(IPMARG) pattern --array 8x8 --seq write,sleep,wake,read --data march --fault $$f --out $(BUILD) \
-	       --corners sf --temp -40 --no-plots; rc=$$?; \
-	  if [ $$rc -eq 1 ]; then echo "fault $$f caught"; else echo "fault $$f NOT caught (exit $$rc)"; exit 1; fi; \
-	done
-	$(IPMARG) pattern --array 16x16 --seq none --retention --fault sleep_sense --conditions tt/27,ff/27 \
-	  --jobs 2 --out $(BUILD); rc=$$?; \
-	if [ $$rc -eq 1 ]; then echo "fault sleep_sense caught"; else echo "fault sleep_sense NOT caught (exit $$rc)"; exit 1; fi
+	$(PY) -m ipmarg.pattern.faultcases --long --out $(BUILD) --jobs $(PATTERN_JOBS)
 
 pattern-full: pattern pattern-wake pattern-march pattern-faults
 	$(IPMARG) pattern --array 16x16 --cycles 64 --seq write,sleep,wake,read,write,read --data checker \

@@ -2,10 +2,10 @@
 write,sleep,wake,read`): the whole block -- decoder, control, column periphery, array -- as the tiler netlists it, in
 ngspice, every write and read checked word by word and the word line of every access probed.
 
-Here: the 8x8 block at tt/27 C at 1.2 V and at 0.9 V (NBLEN = 1, the negative-bitline write mode), a planted
-stuck cell that the pattern must catch, and -- from the CI short forms (ipmarg/shortforms.py) -- the 16x16 block's
-write/sleep/wake/read pattern at the short conditions with the wake row and the BL swing of its reads, its
-retention leakage, a planted sleep-state fault the retention row must catch, and the extracted block."""
+Here: the 8x8 block at tt/27 C at 1.2 V and at 0.9 V (NBLEN = 1, the negative-bitline write mode), and -- from the
+CI short forms (ipmarg/shortforms.py) -- the 16x16 block's write/sleep/wake/read pattern at the short conditions with
+the wake row and the BL swing of its reads, its retention leakage, and the extracted block. The planted faults of
+the block (caught and listed misses) are in tests/test_07_pattern_faults.py."""
 from __future__ import annotations
 
 import math
@@ -61,20 +61,6 @@ def test_negative_bitline_only_in_the_0p9v_mode(run):
     """NBLEN = 1 below 1.0 V: the 0.9 V writes drive the written bitline below ground; the array keeps its data."""
     _, df = run
     assert _value(df, "pattern_negbl_mv", 0.9, "most negative") < -50.0
-
-
-def test_planted_stuck_cell_fails_the_pattern(tmp_path):
-    """A bitcell whose storage node is bridged to VSS (ipmarg/pattern/block.py, fault stuck_cell) cannot hold 1: the
-    pattern, writing and reading both polarities, must fail on that bit with exit 1 (not crash: exit 2/3)."""
-    from ipmarg.pattern.block import stuck_position
-    r = ipmarg("pattern", "--array", "8x8", "--cycles", "16", "--seq", "write,read,write,read", "--fault",
-               "stuck_cell", "--conditions", "tt/27/1.2", "--no-plots", "--out", tmp_path)
-    assert r.returncode == 1, r.stdout[-2000:] + r.stderr[-2000:]
-    row, col = stuck_position(8, 8)
-    log = r.stdout + r.stderr    # the step lines are progress (stderr)
-    assert f"read A={row}:" in log and f"bits [{col}]" in log, log[-2000:]
-    df = results.load_all(tmp_path / "pattern_stuck_cell")
-    assert df[df.figure == "pattern_pass"]["value"].iloc[0] == 0.0
 
 
 # ---------------------------------------------------------------- the 16x16 block (CI short forms pattern_*)
@@ -155,24 +141,6 @@ def test_block16_retention_leakage_is_held_by_the_row(retention16):
     v = specmod.evaluate(LEAK, df, "pre", short=True)
     assert (v.status == "FAIL") == bool((r["value"] > LEAK.hi).any()), (v.status, r["value"].tolist())
     assert v.status == "PASS", (v.status, v.value_text, v.worst_condition)
-
-
-def test_planted_sleep_state_fault_fails_the_retention_row(tmp_path):
-    """The block's sleep state before issue 18's mend, planted (the control's RWLB no longer held low in sleep:
-    the replica bitline floats at ~0.5 V, the SE/SEI drivers sit in crossover): at ff/27 C, the row's worst
-    corner, the array's own feed ratio stays under the limit (the isolation is nearly off), but the block draws
-    ~15 uA asleep against 0.2 uA in active idle -- not a retention state: the row's figure is infinite and the
-    measurement fails (exit 1), instead of passing on the array's figure alone."""
-    r = ipmarg("pattern", "--array", "16x16", "--seq", "none", "--retention", "--fault", "sleep_sense",
-               "--conditions", "ff/27", "--jobs", "1", "--out", tmp_path)
-    assert r.returncode == 1, r.stdout[-2000:] + r.stderr[-2000:]
-    df = results.load_all(tmp_path / "pattern_sleep_sense_retention")
-    ratio = df[df.figure == "array_retention_leakage_ratio"]["value"]
-    assert len(ratio) == 1 and ratio.iloc[0] > LEAK.hi, ratio
-    ok = df[df.figure == "retention_state_ok"]
-    assert ok["value"].iloc[0] == 0.0 and "asleep" in ok["detail"].iloc[0] and "RBL" in ok["detail"].iloc[0], ok
-    # a planted fault's rows never count for the spec
-    assert specmod.evaluate(LEAK, df, "pre", short=False).status == "NOT YET MEASURED"
 
 
 def test_block16_after_extraction(block16_post):

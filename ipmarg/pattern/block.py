@@ -7,6 +7,7 @@ its Magic R+C extraction (post-layout, the sign-off flow's `make pex CELL=sram<R
 The four pattern faults of issue 11 are planted in the netlister's own netlist object (instance names of
 ipmarg/tile/tiler.py: r<r>c<c> bitcells, wld<r> word-line drivers, wd<c> write drivers, header):
   stuck_cell    the bitcell of row STUCK[0], column STUCK[1] with its storage node Q bridged to VSS (stuck at 0)
+  open_pulldown the same bitcell with its Q-side pull-down (XPDL) removed: Q is held low only dynamically
   swap_decoder  the decoder outputs of rows a and a+1 (the word-line drivers' inputs) exchanged
   boost_open    every write driver's boost capacitor opened
   no_clamp      the retention clamp devices of the VDDc header removed
@@ -23,7 +24,7 @@ from pathlib import Path
 from ..errors import IpmargError
 from .bench import BlockView
 
-FAULTS = ("stuck_cell", "swap_decoder", "boost_open", "no_clamp", "sleep_sense")
+FAULTS = ("stuck_cell", "open_pulldown", "swap_decoder", "boost_open", "no_clamp", "sleep_sense")
 
 
 def stuck_position(rows: int, cols: int) -> tuple[int, int]:
@@ -142,6 +143,24 @@ def plant(nl, fault: str, rows: int, cols: int) -> None:
         # a fault a write/read pattern of nanosecond cycles can catch -- docs/pattern.md.)
         txt = _variant(nl.subckts[inst.cell], inst.cell, new,
                        lambda ln: re.sub(r"(?<=\s)Q(?=\s)", "VSS", ln) if re.match(r"^X", ln, re.I) else ln)
+        nl.add_cell(new, txt, nl.order[inst.cell])
+        inst.cell = new
+    elif fault == "open_pulldown":
+        r, c = stuck_position(rows, cols)
+        inst = insts.get(f"r{r}c{c}")
+        if inst is None:
+            raise IpmargError(f"fault open_pulldown: no bitcell instance r{r}c{c}")
+        new = inst.cell + "_pdl_open"
+        hit = []
+
+        def drop(ln):
+            if re.match(r"^XPDL\s", ln, re.I):
+                hit.append(ln)
+                return None
+            return ln
+        txt = _variant(nl.subckts[inst.cell], inst.cell, new, drop)
+        if not hit:
+            raise IpmargError(f"fault open_pulldown: no pull-down XPDL in {inst.cell}")
         nl.add_cell(new, txt, nl.order[inst.cell])
         inst.cell = new
     elif fault == "swap_decoder":

@@ -71,9 +71,12 @@ Today that list is empty in both views (`make`, `.ci/run`); CI and `make` fail w
   on the schematic block and the five corners at 27 °C on the extracted one: every pattern passes, wake 1.76–2.93
   ns (schematic) and 3.73–5.35 ns (extracted) against ≤ 20 ns. Not run: the extracted block at −40/125 °C and at
   0.9 V (a 0.9 V read of the extracted block needs a clock longer than the default 10 ns).
-* **The planted `no_clamp` fault (retention clamp removed) is not caught** by the block's rows: VDDC then falls to
-  ~205 mV in sleep (tt/27 °C), still above the cell's DRV, so the data survive and the retention ratio only falls.
-  The VDDc header bench holds the clamp level; no block row bounds VDDC from below.
+* **Three planted block faults are not caught**, and CI lists them as misses with what it measured
+  (`ipmarg/pattern/faultcases.py`, printed at the end of `.ci/run`; docs/pattern.md "Faults"): `no_clamp` (retention
+  clamp removed: VDDC falls to 205 mV in sleep at tt/27 °C, still above the cell's DRV, the data survive and the
+  retention ratio only falls; no block row bounds VDDC from below), `open_pulldown` (one cell's Q-side pull-down
+  removed: Q is held dynamically and reads right within a 10 ns cycle) and `boost_open` (every boost capacitor
+  opened: at sf/−40 °C 0.9 V the pattern still passes; the write driver's own rows and LVS catch it).
 * **CI is slower than its budget on this machine**: `.ci/run` took 100.0 min on two pinned cores of the
   development VM (52.5 min short forms, 47.0 min tests; Speed and run times below), over the 60-minute target and
   the 90-minute hard limit. The block's extracted pattern, wake and retention runs are ~14 min of it. Not yet cut.

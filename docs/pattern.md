@@ -171,21 +171,33 @@ non-source node of a solution that had failed as a whole, not a node of the circ
 
 ## Faults (`--fault`, pre-layout)
 
-Planted in the netlister's own netlist (`ipmarg/pattern/block.py`). Run on the 8x8 block with March C− at sf/−40 °C
-(`make pattern-faults`; 2026-12-16; `sleep_sense` on the 16×16 block's retention state, 2026-12-17), a fault counts as caught only when the pattern's own check fails (exit 1), never
-when the run errors out:
+Planted in the netlister's own netlist (`ipmarg/pattern/block.py`). One catalogue, `ipmarg/pattern/faultcases.py`,
+names every case, what is expected of it (`caught`, or `miss`: no check of the block catches it today) and its short
+(CI) and long (`make pattern-faults`) form. A fault counts as caught only when the check's own verdict fails (exit
+1), never when the run errors out. Every case runs in CI (short form `faults`, `tests/test_07_pattern_faults.py`)
+and `.ci/run` prints the list at its end: the caught ones, then the **listed misses with their measured outcome**. A
+miss does not fail CI; a must-catch case not caught, a run that errored, or a case with no outcome (the list stopped
+being reported) does. A miss is never dropped or swapped for a case that passes (issue 30).
 
-| fault | what is planted | result |
-|---|---|---|
-| `stuck_cell` | bitcell r(R/2−1) c(C/2) with its storage node Q bridged to VSS | **caught**: every read of word 3 that should return 1 on bit 4 returns 0 (1.2 V; also at tt/27 °C with `--seq write,read,write,read`, in CI) |
-| `swap_decoder` | the decoder outputs of rows R/2 and R/2+1 exchanged | **caught**: the word line of the other row rises |
-| `boost_open` | every write driver's boost capacitor opened | **not caught by the pattern**: at sf/−40 °C, 0.9 V (NBLEN = 1) all 82 steps pass — the cell writes at the full word line without the boost. The negative-BL level and write-margin rows and LVS catch it (README, planted faults). |
-| `no_clamp` | the VDDc header's retention clamp removed | **not caught**: without the clamp VDDC falls to ~205 mV in sleep (tt/27 °C, 16×16), still above the cell's DRV (`drv_mc`, mean + 3σ 116 mV at tt/27 °C), so every cell keeps its data and the retention ratio only falls; no row of the block bounds VDDC from below. The VDDc header bench (`ipmarg periph --cell vddc_header`) holds the clamp level |
-| `sleep_sense` | the control's gate that holds the replica word line on in sleep gets VSS on its SLEEP input (RBL floats in sleep) | **caught** by the retention row on the 16×16 block (`--seq none --retention`, tt/27 and ff/27 °C, exit 1, `make pattern-faults`; ff/27 °C in CI): the block draws 15.4 µA asleep against 0.21 µA in active idle (ff/27 °C), `retention_state_ok` = 0, the row's figure infinite |
+Short form (CI, measured 2026-12-17; 8x8 cases: the faulted word written with 1s and read, then 0s and read, 10 ns
+accesses, or rows R/2 and R/2+1 written and read; 16x16 cases: `--seq none --retention`):
 
-An opened pull-down (the earlier `stuck_cell`) is not a fault a nanosecond write/read pattern catches: Q is then held
-only dynamically and reads back right within a cycle. Before the runs reached their end, every fault counted as
-"caught" because ngspice aborted.
+| case | what is planted | expect | short form: measured outcome |
+|---|---|---|---|
+| `stuck_cell` | bitcell r(R/2−1) c(C/2) with its storage node Q bridged to VSS | caught | tt/27 °C 1.2 V: the read of 1s on word 3 returns 0 on bit 4 (1 step failed, exit 1) |
+| `swap_decoder` | the decoder outputs of rows R/2 and R/2+1 exchanged | caught | tt/27 °C 1.2 V: the word line of the other row rises (4 steps failed) |
+| `sleep_sense` | the control's gate that holds the replica word line on in sleep gets VSS on its SLEEP input (RBL floats in sleep) | caught | ff/27 °C: the block draws 15.4 µA asleep against 0.21 µA in active idle, `retention_state_ok` = 0, the row's figure infinite |
+| `open_pulldown` | the same bitcell as `stuck_cell` with its Q-side pull-down (XPDL) removed | **miss** | tt/27 °C 1.2 V: all 4 steps pass — Q is held low only dynamically and reads back right within a cycle; no row of the block holds a cell's static hold |
+| `boost_open` | every write driver's boost capacitor opened | **miss** | sf/−40 °C 0.9 V (NBLEN = 1): all 4 steps pass — the cell writes at the full word line without the boost. The write driver's negative-BL level and write-margin rows and LVS catch the opened capacitor in the cell's own bench, the block's pattern does not |
+| `no_clamp` | the VDDc header's retention clamp removed | **miss** | tt/27 °C: VDDC 205 mV in sleep (clamped: 504–563 mV), array ratio 0.107, `retention_state_ok` = 1: still above the cell's DRV (`drv_mc`, mean + 3σ 116 mV at tt/27 °C), every cell keeps its data and the ratio only falls; no row of the block bounds VDDC from below. The VDDc header bench holds the clamp level |
+
+Long form (`make pattern-faults`): the 8x8 cases with March C− write/sleep/wake/read at sf/−40 °C (`boost_open` at
+0.9 V), the 16x16 cases at tt/27 and ff/27 °C. Measured 2026-12-16/17 before the catalogue: `stuck_cell` and
+`swap_decoder` caught, `boost_open` all 82 steps pass (miss), `sleep_sense` caught at both.
+
+Until issue 30 the misses were not run in CI at all: the opened pull-down had been the first `stuck_cell` (its
+"caught" was an aborted simulation) and was replaced by the bridge, and `boost_open` and `no_clamp` had been taken
+off the must-fail list.
 
 ## What runs today, and what does not (2026-12-17)
 
@@ -238,11 +250,29 @@ ff/−40 °C (`pattern_wake`), the retention run at tt/27 and ff/27 °C (`patter
 extraction (`pex_sram16x16`), and on it the 2-cycle pattern, wake search and retention run at tt/27 °C
 (`pattern_post`) and the retention run at ff/27 °C (`pattern_post_retention`); the block's DRC and LVS run in
 `tests/test_05_tile_signoff.py`. `tests/test_07_pattern_block.py` holds their rows against the spec (and the 8x8
-rows, the planted stuck cell and `sleep_sense`). `ipmarg check --short --unmet` then lists every row not met in
+rows); `tests/test_07_pattern_faults.py` the planted faults. `ipmarg check --short --unmet` then lists every row not met in
 either view, and CI fails while it holds one.
 
+How each figure is held against a known answer (issue 27; `tests/test_07_pattern_readers.py`, no ngspice, ~4 s):
+the readers are pure functions that production calls — `bench.analyze` (each step's access time and BL swing at
+SE), `wake.wake_figures` (`wake_to_read_ns`), `retention.read_states` (feeds, block currents, sleep-state levels) —
+and waveforms or currents whose answers are known by construction go through them, and through the rows `ipmarg
+pattern` writes, to 1 ps, 1 µV or 1e-9 relative. Access: 16 Q bits crossing 50 % at distinct known times, the
+slowest a different bit in each case, an unchanged bit glitching later (not counted), the largest read kept
+(`test_access_time_is_clk_to_the_last_changed_q_bit`). BL swing: each column's known differential where SE rises
+through VDD/2, another differential everywhere else (`test_bl_swing_at_se_is_the_differential_where_se_rises`). Wake: the
+search runs end to end with only `spice.run_job` replaced, by a stand-in that plays the deck's own SLEEP and
+CLK sources and answers with Q edges at known delays; the figure must equal the last Q crossing minus SLEEP's 50 %
+fall read from the deck (`test_wake_to_read_is_sleep_fall_to_the_last_q_bit`; never correct gives infinity).
+Retention: `retention.measure` end to end on a small netlist, each boundary source given the current its device
+feeds in sleep (t = 0) and idle (the end), with devices that sink and a transient between (so a swapped ratio, a
+factor of 2, a sum of every current instead of the positive ones, or a wrong sample point fails); every sleep-state
+check makes the figure infinite, and an unsettled or truncated run is refused. Planted in the readers, the issue's
+swapped edge, a factor of 2 in a current or the swing, and min for max over the Q bits each fail these tests.
+
 Not run in CI: the corners beyond the short forms (`make pattern-spec`), the 32-cycle patterns (`make
-pattern-wake`), March C− and the planted faults on the 8x8 block at sf/−40 °C (`make pattern-faults`).
+pattern-wake`), March C− and the long forms of the planted faults (`make pattern-faults`; their short forms run in
+CI, above).
 
 What the 8x8 block shows that the leaf benches do not: the BL swing at SE is 509–583 mV at 1.2 V and 440–499 mV at
 0.9 V (the replica column is the 16-row one, so the 8-row bitline moves twice as fast before SE) and the negative BL
