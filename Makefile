@@ -61,8 +61,11 @@ peer: $(STAMP)
 bench-cell: $(STAMP)
 	$(PY) -m ipmarg.bench_speed cell
 
+# the whole suite in TEST_JOBS pytest processes at once (tests/shards.py; default 2); TEST_ARGS passes pytest
+# options or named files (then one process)
+TEST_JOBS ?= 2
 test: $(STAMP)
-	$(PY) -m pytest -q -ra tests
+	TEST_JOBS=$(TEST_JOBS) $(PY) tests/shards.py -q -ra $(TEST_ARGS)
 
 clean:
 	rm -rf $(BUILD)

@@ -60,9 +60,13 @@ def steps(out: str) -> list[tuple[str, list[str]]]:
          ("mc", ip + ["mc", "--runs", "40", "--seed", "11", "--no-plots", "--out", out])]
     s += [(f"periph_{c}", ip + ["periph", "--cell", c, "--short", "--out", out]) for c in periph]
     # the block: the 16x16 write/sleep/wake/read pattern at the short conditions with the wake row, and the block's
-    # retention leakage at the conditions the retention row asks for (tt/27, ff/27)
+    # retention leakage at the conditions the retention row asks for (tt/27, ff/27). The pattern's sleep is 100 ns:
+    # it checks the entry into and the exit from sleep with the data kept (VDDC falls only ~40 mV/us at tt/27, 4 mV
+    # in 100 ns and 20 mV in 500 ns: neither reaches the retention level); the deepest sleep -- the DC retention
+    # state, VDDC at the clamp -- is where every wake run starts, and its first read must be right
+    SLEEP_NS = "100"
     blk = ["pattern", "--array", "16x16"]
-    s += [("pattern_wake", ip + blk + ["--cycles", "4", "--seq", "write,sleep,wake,read", "--sleep-ns", "500",
+    s += [("pattern_wake", ip + blk + ["--cycles", "4", "--seq", "write,sleep,wake,read", "--sleep-ns", SLEEP_NS,
                                        "--wake", "--conditions", PATTERN_CONDITIONS, "--jobs", "2", "--no-plots",
                                        "--out", out]),
           ("pattern_retention", ip + blk + ["--seq", "none", "--retention", "--conditions", RETENTION_CONDITIONS,
@@ -82,7 +86,7 @@ def steps(out: str) -> list[tuple[str, list[str]]]:
     pex = f"{out}/signoff/sram16x16/pex/sram16x16.pex.spice"
     post = ip + blk + ["--post-layout", "--netlist", pex]
     s += [("pex_sram16x16", ["ipmarg.signoff", "pex", "--cell", "sram16x16", "--no-benches", "--out", out]),
-          ("pattern_post", post + ["--cycles", "2", "--seq", "write,sleep,wake,read", "--sleep-ns", "500", "--wake",
+          ("pattern_post", post + ["--cycles", "2", "--seq", "write,sleep,wake,read", "--sleep-ns", SLEEP_NS, "--wake",
                                    "--retention", "--conditions", "tt/27", "--jobs", "2", "--no-plots", "--out", out]),
           ("pattern_post_retention", post + ["--seq", "none", "--retention", "--conditions", "ff/27", "--jobs", "1",
                                              "--out", out])]
@@ -121,14 +125,32 @@ def run_steps(out: Path, only: list | None = None) -> list[str]:
         print(f"short-forms: {name:24s} exit {rc}{' CRASHED' if crash else ''} in {secs:5.0f} s"
               f"  ({' '.join(argv[1:])})", flush=True)
         last = [l for l in text.strip().splitlines() if l.strip()][-1:] or [""]
+        with _locked(out, "steps"):         # another process may record its own step meanwhile
+            st = _status(out)
+            st[name] = dict(rc=rc, crashed=crash, seconds=round(secs, 1), last=last[0][:200])
+            atomic.write_json(out / "steps.json", st)
+    with _locked(out, "steps"):
         st = _status(out)
-        st[name] = dict(rc=rc, crashed=crash, seconds=round(secs, 1), last=last[0][:200])
-        atomic.write_json(out / "steps.json", st)
-    st = _status(out)
-    crashed = [f"{n}: exit {v['rc']}: {v['last'][:160]} (log {logs / (n + '.log')})" for n, v in st.items()
-               if v.get("crashed")]
-    atomic.write_text(out / "crashed.txt", "".join(c + "\n" for c in crashed))
+        crashed = [f"{n}: exit {v['rc']}: {v['last'][:160]} (log {logs / (n + '.log')})" for n, v in st.items()
+                   if v.get("crashed")]
+        atomic.write_text(out / "crashed.txt", "".join(c + "\n" for c in crashed))
     return crashed
+
+
+class _locked:
+    """An exclusive lock on <out>/.<name>.lock for the block's duration (fcntl: released if the process dies)."""
+
+    def __init__(self, out: Path, name: str):
+        self.path = Path(out) / f".{name}.lock"
+
+    def __enter__(self):
+        import fcntl
+        self.fh = open(self.path, "w")
+        fcntl.flock(self.fh, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        self.fh.close()
 
 
 def step_status(out: Path, name: str) -> dict:
@@ -140,8 +162,12 @@ def ensure(out: Path, name: str) -> Path:
     """The results folder `out` holding step `name` run to its end (run now if it has not run there yet); a step
     that crashed raises. For the tests: they read the short forms' rows instead of running the same bench again."""
     out = Path(out)
-    if name not in _status(out):
-        run_steps(out, [name])
+    out.mkdir(parents=True, exist_ok=True)
+    # `make test` runs its shards at once on one shared folder: the second shard to ask for a step waits for the
+    # first one's run instead of running it again
+    with _locked(out, name):
+        if name not in _status(out):
+            run_steps(out, [name])
     v = _status(out)[name]
     if v.get("crashed"):
         raise RuntimeError(f"short form {name} crashed (exit {v['rc']}): {v['last']} (log {out / 'logs' / (name + '.log')})")

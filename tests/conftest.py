@@ -26,12 +26,12 @@ def ipmarg(*args, env=None, cwd=ROOT, check=False, timeout=3600):
 
 
 @pytest.fixture(scope="session")
-def cell_results(tmp_path_factory):
-    """The bitcell over the full corner matrix at 0.9 and 1.2 V (the supplies the spec rows use)."""
-    out = tmp_path_factory.mktemp("cell")
-    ipmarg("cell", "cells/bit6t.yaml", "--corners", FULL["corners"], "--temp", FULL["temps"], "--vdd", "0.9,1.2",
-           "--out", out, "--no-plots", check=True)
-    return out
+def cell_results(short_forms):
+    """The bitcell over the full corner matrix at 0.9 and 1.2 V (the supplies the spec rows use): the CI short form
+    `cell` (the same `ipmarg cell` command; one run in CI, not one for the list and another for the tests). The
+    folder holding <out>/cell/results.csv."""
+    short_forms("cell")
+    return short_forms.out
 
 
 @pytest.fixture(scope="session")

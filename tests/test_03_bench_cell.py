@@ -24,7 +24,7 @@ def test_cell_results_have_every_figure_at_every_condition(cell_results):
 
 
 def test_cell_meets_its_cell_level_rows_over_the_full_matrix(cell_results):
-    r = ipmarg("check", "--results", cell_results)
+    r = ipmarg("check", "--results", cell_results / "cell")
     assert r.returncode in (0, 4), r.stdout  # 4: rows of later benches not yet measured here
     for figure in ("Hold SNM at 1.2 V, TT", "Hold SNM at 1.2 V, worst corner", "Read SNM at 0.9 V, no assist",
                    "Iread at 0.9 V, SS"):

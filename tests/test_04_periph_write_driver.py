@@ -85,7 +85,12 @@ def test_post_layout_level_and_write_margin(post_rows):
     levels = df[df["figure"] == "negbl_level_mv"]
     assert len(levels) == pairs * 2 * 2 * 2     # conditions x cap corners x (BL, BLB) x (WL = VDD, limit WL)
     margins = df[(df["figure"] == "wl_write_margin_mv") & (df["assist"] == "negbl_boost")]
-    assert len(margins) == pairs * 2 * 2         # conditions x cap corners x sides, every one bisected
+    # bisected where `ipmarg check --short` asks for the margin row (tt/27, ss/125, ff/-40, sf/-40), level and
+    # flags only at the short form's other pairs
+    level_only = bench.short_level_only(SHORT_PAIRS, "post")
+    assert {(c, t) for c, t in zip(margins["corner"], margins["temp_c"])} == \
+        {(c, t) for c, ts in SHORT_PAIRS.items() for t in ts} - level_only
+    assert len(margins) == (pairs - len(level_only)) * 2 * 2     # bisected conditions x cap corners x sides
     assert set(zip(df["corner"], df["temp_c"])) >= set(MARGIN_PAIRS_LIST)
     ok, why = bench.verdict(post_rows)
     assert ok, why

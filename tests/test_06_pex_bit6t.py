@@ -2,28 +2,24 @@
 `ipmarg cell` holds after extraction, and the extracted view stays close to the schematic (same benches)."""
 from __future__ import annotations
 
-import subprocess
-import sys
-
 import pandas as pd
 import pytest
 
-from conftest import FULL, ROOT, ipmarg
+from conftest import ROOT
 from ipmarg import results, spec as specmod
 from ipmarg.cells import bit6t
+from ipmarg import shortforms
 from ipmarg.signoff import pex
 
 
 @pytest.fixture(scope="module")
-def post(tmp_path_factory):
-    """`make pex CELL=bit6t` without its benches, then the post-layout cell matrix at 0.9 and 1.2 V."""
-    out = tmp_path_factory.mktemp("pex")
-    proc = subprocess.run([sys.executable, "-m", "ipmarg.signoff", "pex", "--cell", "bit6t", "--no-benches",
-                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    ipmarg("cell", "cells/bit6t.yaml", "--post-layout", "--corners", FULL["corners"], "--temp", FULL["temps"],
-           "--vdd", "0.9,1.2", "--out", out, "--no-plots", check=True)
-    return out
+def post(short_forms):
+    """`make pex CELL=bit6t` without its benches, then the post-layout cell matrix at 0.9 and 1.2 V: the CI short
+    forms `pex_bit6t` and `cell_post` (the same commands, run once)."""
+    short_forms("pex_bit6t", expect_rows=False)
+    assert shortforms.step_status(short_forms.out, "pex_bit6t")["rc"] == 0
+    short_forms("cell_post")
+    return short_forms.out
 
 
 def test_extraction_has_parasitics_and_bench_ports(post):
@@ -47,7 +43,8 @@ def test_small_resistor_merge_never_joins_ports():
 
 def test_post_layout_cell_rows_meet_spec(post):
     sp = specmod.load(ROOT / "spec" / "sg13g2_6t.yaml")
-    df = results.load_all(post)
+    # the extracted cell benches and the cell layout's own rows (area), not the other short forms' rows
+    df = pd.concat([results.load_all(post / "cell_post"), results.load_all(post / "layout_bit6t")], ignore_index=True)
     measured = {}
     for row in sp.rows:
         if row.level != "cell":

@@ -1,5 +1,5 @@
-"""The brief's transistor-level pattern on the 8x8 block (`ipmarg pattern --array 8x8 --cycles 24 --seq
-write,sleep,wake,read`): the whole block -- decoder, control, column periphery, array -- as the tiler netlists it, in
+"""The brief's transistor-level pattern on the 8x8 block (`ipmarg pattern --array 8x8 --seq write,sleep,wake,read`,
+here 8 accesses and a 100 ns sleep): the whole block -- decoder, control, column periphery, array -- as the tiler netlists it, in
 ngspice, every write and read checked word by word and the word line of every access probed.
 
 Here: the 8x8 block at tt/27 C at 1.2 V and at 0.9 V (NBLEN = 1, the negative-bitline write mode), and -- from the
@@ -25,7 +25,11 @@ CONDITIONS = "tt/27/1.2,tt/27/0.9"
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     out = tmp_path_factory.mktemp("pattern8x8")
-    r = ipmarg("pattern", "--array", "8x8", "--cycles", "24", "--seq", "write,sleep,wake,read",
+    # 8 accesses (4 words written, a 100 ns sleep, the wake, the 4 words read), as long as the checks below need
+    # (the sleep's entry and exit with the data kept; VDDC falls ~40 mV/us, so no pattern sleep of a CI length
+    # reaches the retention level, which the 16x16 block's wake runs start from): the brief's 24 cycles with 2 us
+    # sleeps run in `make pattern` (344 s on two cores against 165 s for 8 accesses with a 500 ns sleep)
+    r = ipmarg("pattern", "--array", "8x8", "--cycles", "8", "--seq", "write,sleep,wake,read", "--sleep-ns", "100",
                "--conditions", CONDITIONS, "--jobs", "2", "--no-plots", "--out", out)
     return r, results.load_all(out)
 

@@ -72,6 +72,10 @@ def run(args) -> int:
         vdds = [pdk.check_vdd(v) for v in parse_list(vdd_arg or periph_benches.default_vdds(n), float, "supply list")]
         ctx = BenchContext(corners, temps, vdds, views, out, workers=args.jobs,
                            keep_dir=Path(args.keep) if args.keep else None, pairs=pairs)
+        if pairs is not None and n == "write_driver":
+            # the short form bisects the write margin only where `ipmarg check --short` asks for the row
+            from ..periph import write_driver as wdb
+            ctx.extra["level_only"] = wdb.short_level_only(pairs, views.view)
         t0 = time.monotonic()
         form = (f"short form {', '.join(f'{c}/{t:g}' for c, ts in pairs.items() for t in ts)}" if pairs else
                 f"{len(corners)} corners x {len(temps)} temperatures")

@@ -236,8 +236,7 @@ def from_tile(rows: int, cols: int, post_layout: bool = False, fault: str | None
         text, _ = short_tiny_resistors(path.read_text(), cfg.name)
         v = BlockView(cfg.name, rows, cols, text, "post", "")
     else:
-        blk = tiler.build(cfg)
-        nl = blk.netlist
+        nl = tiler.netlist(cfg)       # the netlist alone (cached per state of the sources), not the layout
         if fault:
             plant(nl, fault, rows, cols)
         model = None

@@ -235,6 +235,20 @@ def bench(ctx: BenchContext) -> list[dict]:
     return rows
 
 
+def short_level_only(pairs: dict, view: str, spec_path=None) -> set:
+    """The (corner, temperature) pairs of a short form at which no write-margin figure is asked: those the spec row
+    write_margin_negbl does not hold in `ipmarg check --short` (in this view). There the bench measures the level and
+    the flags (writes at WL = VDD and at the limit) and skips the bisection -- the short form measures what its
+    check needs, no more."""
+    from pathlib import Path
+
+    from .. import spec
+    sp = spec.load(spec_path or Path(__file__).resolve().parents[2] / "spec" / "sg13g2_6t.yaml")
+    row_ = next(r for r in sp.rows if r.id == "write_margin_negbl")
+    asked = {(c, float(t)) for c, t in row_.conditions(short=True, view=view)}
+    return {(c, float(t)) for c, ts in pairs.items() for t in ts if (c, float(t)) not in asked}
+
+
 def verdict(rows: list) -> tuple[bool, str]:
     """Every figure this bench judges: the negative-BL level inside the spec window (row negbl_level) for both
     writes, the transient write margin above the spec limit (row write_margin_negbl), and every flag (FLAGS) 1."""

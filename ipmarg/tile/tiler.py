@@ -364,3 +364,40 @@ def _plant(blk: Block, fault: str) -> None:
         xe = g.xni + lu.R.gat_endcap
         s.rect("GatPoly", x0 + xe - 0.01, y0 + g.ypg[0], x0 + xe + POLY_CUT_UM, y0 + g.ypg[1])
     s.insert(blk.ly, blk.top)
+
+
+def source_key() -> str:
+    """sha256 of every source the tiler's result depends on: the package's Python, templates and data, the cells'
+    YAML, the specification. Any edit gives a new key."""
+    import hashlib
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[2]
+    h = hashlib.sha256()
+    files = sorted(p for d in ("ipmarg", "cells", "spec") for p in (root / d).rglob("*")
+                   if p.is_file() and p.suffix in (".py", ".j2", ".yaml", ".yml", ".json", ".tcl", ".spice"))
+    for p in files:
+        h.update(str(p.relative_to(root)).encode())
+        h.update(p.read_bytes())
+    return h.hexdigest()[:20]
+
+
+def netlist(cfg: TileConfig):
+    """The block's schematic netlist object (the one build(cfg) makes, no fault, default parameters), built once
+    per state of the sources: kept pickled under $IPMARG_CACHE (default <tmp>/ipmarg-cache-<uid>) by the config's
+    name and source_key(). The pre-layout pattern runs only need the netlist; building the layout for it took
+    18 s (8x8) and 32 s (16x16) a run."""
+    import os
+    import pickle
+    import tempfile
+    from pathlib import Path
+    from .. import atomic
+    base = Path(os.environ.get("IPMARG_CACHE") or Path(tempfile.gettempdir()) / f"ipmarg-cache-{os.getuid()}")
+    f = base / "netlists" / f"{cfg.tag}-{source_key()}.pickle"
+    if f.is_file():
+        try:
+            return pickle.loads(f.read_bytes())
+        except Exception:           # a damaged entry: build again and replace it
+            pass
+    nl = build(cfg).netlist
+    atomic.write_via(f, lambda p: p.write_bytes(pickle.dumps(nl)))
+    return nl
