@@ -251,7 +251,6 @@ def from_tile(rows: int, cols: int, post_layout: bool = False, fault: str | None
 def layout(rows: int, cols: int):
     """(klayout.db.Layout, top cell) of the block from the tile code, filled: the layout `ipmarg tile` writes (its
     fill cell included, so that the LEF read off it obstructs the fill metal too)."""
-    from ..tile import config, fill, tiler
-    blk = tiler.build(config.make(rows, cols))
-    fill.fill(blk)
+    from ..tile import config, tiler
+    blk = tiler.filled(config.make(rows, cols))
     return blk.ly, blk.top

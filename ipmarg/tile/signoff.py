@@ -132,11 +132,9 @@ def text_shorts(ext: Path) -> list[tuple[str, str]]:
 
 
 def _block(name: str):
-    from . import config, fill, tiler
-    cfg = config.from_name(name)
-    blk = tiler.build(cfg)
-    fill.fill(blk)
-    return blk
+    """The filled block (tiler.filled: built once per state of the sources, for DRC, LVS and the extraction)."""
+    from . import config, tiler
+    return tiler.filled(config.from_name(name))
 
 
 def _save_time(out: Path, name: str, step: str, seconds: float, extra: dict | None = None) -> None:

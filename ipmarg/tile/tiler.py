@@ -381,18 +381,21 @@ def source_key() -> str:
     return h.hexdigest()[:20]
 
 
+def _cache_dir():
+    import os
+    import tempfile
+    from pathlib import Path
+    return Path(os.environ.get("IPMARG_CACHE") or Path(tempfile.gettempdir()) / f"ipmarg-cache-{os.getuid()}")
+
+
 def netlist(cfg: TileConfig):
     """The block's schematic netlist object (the one build(cfg) makes, no fault, default parameters), built once
     per state of the sources: kept pickled under $IPMARG_CACHE (default <tmp>/ipmarg-cache-<uid>) by the config's
     name and source_key(). The pre-layout pattern runs only need the netlist; building the layout for it took
     18 s (8x8) and 32 s (16x16) a run."""
-    import os
     import pickle
-    import tempfile
-    from pathlib import Path
     from .. import atomic
-    base = Path(os.environ.get("IPMARG_CACHE") or Path(tempfile.gettempdir()) / f"ipmarg-cache-{os.getuid()}")
-    f = base / "netlists" / f"{cfg.tag}-{source_key()}.pickle"
+    f = _cache_dir() / "netlists" / f"{cfg.tag}-{source_key()}.pickle"
     if f.is_file():
         try:
             return pickle.loads(f.read_bytes())
@@ -401,3 +404,38 @@ def netlist(cfg: TileConfig):
     nl = build(cfg).netlist
     atomic.write_via(f, lambda p: p.write_bytes(pickle.dumps(nl)))
     return nl
+
+
+@dataclass
+class Filled:
+    """The finished block as sign-off and the views read it: its layout with the fill cell, and its netlist."""
+    ly: kdb.Layout
+    top: kdb.Cell
+    fill_cell: object
+    netlist: object
+
+
+def filled(cfg: TileConfig) -> Filled:
+    """build(cfg) and its fill (what `ipmarg tile` writes), kept per state of the sources like netlist(): the GDS
+    and the pickled netlist under $IPMARG_CACHE. DRC, LVS and the extraction of a block each built it again
+    (32 s for 16x16)."""
+    import pickle
+    from .. import atomic, layout_util as lu
+    from . import fill as fillmod
+    d = _cache_dir() / "blocks" / f"{cfg.tag}-{source_key()}"
+    gds, nlf = d / f"{cfg.name}.gds", d / f"{cfg.name}.netlist.pickle"
+    if gds.is_file() and nlf.is_file():
+        try:
+            ly = kdb.Layout()
+            ly.read(str(gds))
+            top = ly.cell(cfg.name)
+            if top is not None:
+                return Filled(ly, top, ly.cell(f"{cfg.name}_fill"), pickle.loads(nlf.read_bytes()))
+        except Exception:           # a damaged entry: build again and replace it
+            pass
+    blk = build(cfg)
+    fillmod.fill(blk)
+    d.mkdir(parents=True, exist_ok=True)
+    atomic.write_via(gds, lambda p: lu.write_gds(blk.ly, blk.top, p))
+    atomic.write_via(nlf, lambda p: p.write_bytes(pickle.dumps(blk.netlist)))
+    return Filled(blk.ly, blk.top, blk.fill_cell, blk.netlist)

@@ -26,7 +26,7 @@ venv's Python is the only one the project uses.
 | `ipmarg sweep --assist negbl,vddc_droop,wl_boost,vddc_raise --bias 0:0.3:0.05` | each assist as a bias sweep: margins with the assist applied, margin sensitivity (Mann Eq. 1, own least-squares fit), read/write delay, margin/delay paths. See `docs/assist_study.md`. |
 | `ipmarg mc --runs 40 --seed 11` (`make mc-long`: 500) | mismatch Monte Carlo with the kit's mismatch libraries, Gaussian fit, η, Pf, yield (Mann Eq. 4–6), importance-sampled tail. See `docs/monte_carlo.md`. |
 | `ipmarg periph --cell all [--post-layout] [--short]` (`make periph`) | benches of the periphery leaf cells (WL driver, precharge, negative-BL write driver on cap_cmim, VDDc header with retention clamp, replica bitline with self-timed sense enable, sense amplifier), schematic or extracted. See `docs/periphery.md`. |
-| `make drc lvs pex CELL=<cell>` (`make signoff CELL=<cell>`) | sign-off with the kit's decks: KLayout DRC (full deck incl. extra and antenna rules: the cell, its mirrored tile and, for every cell the block places, the cell among its real neighbours as the tiler places it — `docs/signoff.md`), Magic extraction + netgen LVS (verdict read from netgen's report, pins and sizes), extraction with parasitics and the post-layout benches/check. Cells: every cell of `ipmarg.cells.REGISTRY` with a layout (bit6t, the periphery, the logic cells, the next-release cells) and the blocks `sram<R>x<C>`. The bitcell is 4.21 × 1.19 µm = 5.01 µm² with its well and substrate taps inside. See `docs/signoff.md`. |
+| `make drc lvs pex CELL=<cell>` (`make signoff CELL=<cell>`) | sign-off with the kit's decks: KLayout DRC (full deck incl. extra and antenna rules: the cell, its mirrored tile and, for every cell the block places, the cell among its real neighbours as the tiler places it — `docs/signoff.md`), Magic extraction + netgen LVS (verdict read from netgen's whole report: pins, every size against the kit setup's tolerance, and a cell reference's port order against the cell's interface; CI plants sizes just past and just inside the tolerance, read from the kit's `ihp-sg13g2_setup.tcl`, and ports swapped in a `.subckt` line, in cells and in the block — `docs/signoff.md`), extraction with parasitics and the post-layout benches/check. Cells: every cell of `ipmarg.cells.REGISTRY` with a layout (bit6t, the periphery, the logic cells, the next-release cells) and the blocks `sram<R>x<C>`. The bitcell is 4.21 × 1.19 µm = 5.01 µm² with its well and substrate taps inside. See `docs/signoff.md`. |
 | `ipmarg datasheet` | `docs/datasheet.md` from the spec and the latest results (post-layout beside pre-layout). |
 | `ipmarg tile --rows 16 --cols 16 --assist negbl,vddc_droop,sleep` (`make tile`, `make tile32`) | the block laid out whole by our own klayout.db tiler and netlister: array, row decoder with the WL drivers, control with the boost timing, column periphery (bl_sleep, precharge, write driver with its boost cap, sense amplifier, data latches), VDDc droop switches, replica column, VDDc header, power straps, fill; schematic and RC netlists. `make tile` adds its sign-off: DRC (full deck, antenna, density on the filled block), flat LVS against the netlister's netlist, Magic R+C extraction. Rows and columns powers of two from 4 to 32; assists any subset of `negbl, vddc_droop, sleep` or `none`. See `docs/tile.md`. |
 | `ipmarg pattern --array 8x8 --cycles 24 --seq write,sleep,wake,read` (`make pattern-spec`: the 16×16 rows) | the transistor-level write/sleep/wake/read pattern on the whole block in ngspice, schematic or extracted (`--post-layout`); `--wake`: the wake-to-first-read search of the spec row from the block's retention steady state; `--retention`: the retention-leakage row, the array's feed asleep against active idle in the sleep state the block's circuits set, checked (`--seq none` runs only these). `make pattern-spec` runs all 15 conditions on the schematic 16×16 block and the five corners at 27 °C on the extracted one; CI runs the 16×16 block at tt/27, ss/125 and ff/−40 °C, its retention at tt/27 and ff/27 °C, and the extracted block at tt/27 °C (retention also ff/27 °C). `docs/pattern.md` |
