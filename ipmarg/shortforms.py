@@ -32,6 +32,13 @@ RETENTION_CONDITIONS = "tt/27,ff/27"         # the retention row's short conditi
 ROW_COMPONENT_BENCHES = ("vddc_header",)
 
 
+# steps run at the same time as another one (step -> the step it runs beside), where the other leaves a core idle:
+# the extracted block's pattern step spends ~460 s on its wake search, one ngspice run after another, while its
+# second worker idles once the pattern and the retention run at tt/27 are done (measured in CI on two cores); the
+# retention run at ff/27 fills that core
+ALONGSIDE = {"pattern_post_retention": "pattern_post"}
+
+
 def spec_periph_cells(spec_path: Path | None = None) -> list[str]:
     """The periphery cells whose bench a specification row names (`command: ipmarg periph --cell X`), in the
     spec's order, and the component benches that write a row's figure too (ROW_COMPONENT_BENCHES). The other
@@ -112,23 +119,34 @@ def run_steps(out: Path, only: list | None = None) -> list[str]:
         unknown = [n for n in only if n not in names]
         if unknown:
             raise SystemExit(f"python -m ipmarg.shortforms: unknown step(s) {', '.join(unknown)}; see --list")
-    for name, argv in steps(str(out)):
-        if only and name not in only:
+    todo = [(n, a) for n, a in steps(str(out)) if not only or n in only]
+    argv_of = dict(todo)
+    done: set = set()
+    for name, argv in todo:
+        if name in done:
             continue
-        t0 = time.monotonic()
-        log = logs / f"{name}.log"
-        with open(log, "w") as fh:
-            rc = subprocess.call([sys.executable, "-m", *argv], cwd=REPO, stdout=fh, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        crash = rc not in (0, 1, 4) or "Traceback (most recent call last)" in text
-        secs = time.monotonic() - t0
-        print(f"short-forms: {name:24s} exit {rc}{' CRASHED' if crash else ''} in {secs:5.0f} s"
-              f"  ({' '.join(argv[1:])})", flush=True)
-        last = [l for l in text.strip().splitlines() if l.strip()][-1:] or [""]
-        with _locked(out, "steps"):         # another process may record its own step meanwhile
-            st = _status(out)
-            st[name] = dict(rc=rc, crashed=crash, seconds=round(secs, 1), last=last[0][:200])
-            atomic.write_json(out / "steps.json", st)
+        # a step that leaves a core idle runs with its partner (ALONGSIDE), both at once
+        group = [name] + [m for m, with_ in ALONGSIDE.items() if with_ == name and m in argv_of and m not in done]
+        running = []
+        for n in group:
+            log = logs / f"{n}.log"
+            fh = open(log, "w")
+            p = subprocess.Popen([sys.executable, "-m", *argv_of[n]], cwd=REPO, stdout=fh, stderr=subprocess.STDOUT)
+            running.append((n, p, fh, log, time.monotonic()))
+        for n, p, fh, log, t0 in running:
+            rc = p.wait()
+            fh.close()
+            done.add(n)
+            text = log.read_text(errors="replace")
+            crash = rc not in (0, 1, 4) or "Traceback (most recent call last)" in text
+            secs = time.monotonic() - t0
+            print(f"short-forms: {n:24s} exit {rc}{' CRASHED' if crash else ''} in {secs:5.0f} s"
+                  f"{' (alongside ' + name + ')' if n != name else ''}  ({' '.join(argv_of[n][1:])})", flush=True)
+            last = [l for l in text.strip().splitlines() if l.strip()][-1:] or [""]
+            with _locked(out, "steps"):         # another process may record its own step meanwhile
+                st = _status(out)
+                st[n] = dict(rc=rc, crashed=crash, seconds=round(secs, 1), last=last[0][:200])
+                atomic.write_json(out / "steps.json", st)
     with _locked(out, "steps"):
         st = _status(out)
         crashed = [f"{n}: exit {v['rc']}: {v['last'][:160]} (log {logs / (n + '.log')})" for n, v in st.items()

@@ -191,9 +191,13 @@ accesses, or rows R/2 and R/2+1 written and read; 16x16 cases: `--seq none --ret
 | `boost_open` | every write driver's boost capacitor opened | **miss** | sf/−40 °C 0.9 V (NBLEN = 1): all 4 steps pass — the cell writes at the full word line without the boost. The write driver's negative-BL level and write-margin rows and LVS catch the opened capacitor in the cell's own bench, the block's pattern does not |
 | `no_clamp` | the VDDc header's retention clamp removed | **miss** | tt/27 °C: VDDC 205 mV in sleep (clamped: 504–563 mV), array ratio 0.107, `retention_state_ok` = 1: still above the cell's DRV (`drv_mc`, mean + 3σ 116 mV at tt/27 °C), every cell keeps its data and the ratio only falls; no row of the block bounds VDDC from below. The VDDc header bench holds the clamp level |
 
-Long form (`make pattern-faults`): the 8x8 cases with March C− write/sleep/wake/read at sf/−40 °C (`boost_open` at
-0.9 V), the 16x16 cases at tt/27 and ff/27 °C. Measured 2026-12-16/17 before the catalogue: `stuck_cell` and
-`swap_decoder` caught, `boost_open` all 82 steps pass (miss), `sleep_sense` caught at both.
+Long form (`make pattern-faults`, `python -m ipmarg.pattern.faultcases --long`): the 8x8 cases with March C−
+write/sleep/wake/read (2 µs sleep) at sf/−40 °C (`boost_open` at 0.9 V), the 16x16 cases at tt/27 and ff/27 °C.
+Measured 2026-12-17 (20.2 min on 4 cores, `--jobs 4`): `stuck_cell` caught (2 steps failed), `swap_decoder` caught
+(20 steps failed), `sleep_sense` caught at both (ff/27 °C: 15.4 µA asleep against 0.21 µA idle); listed misses:
+`open_pulldown` (every step passes, the 2 µs sleep included), `boost_open` (every step passes), `no_clamp` (VDDC
+205 mV at tt/27 °C and **125 mV at ff/27 °C** in sleep, `retention_state_ok` = 1 — at ff/27 °C within ~10 mV of
+the cell's DRV mean + 3σ at tt/27 °C, 116 mV; nothing flags it).
 
 Until issue 30 the misses were not run in CI at all: the opened pull-down had been the first `stuck_cell` (its
 "caught" was an aborted simulation) and was replaced by the bridge, and `boost_open` and `no_clamp` had been taken
