@@ -133,8 +133,15 @@ def run_steps(out: Path, only: list | None = None) -> list[str]:
             fh = open(log, "w")
             p = subprocess.Popen([sys.executable, "-m", *argv_of[n]], cwd=REPO, stdout=fh, stderr=subprocess.STDOUT)
             running.append((n, p, fh, log, time.monotonic()))
-        for n, p, fh, log, t0 in running:
-            rc = p.wait()
+        pending = list(running)
+        while pending:                  # each step's own time: recorded as it ends, in the order they end
+            ended = [x for x in pending if x[1].poll() is not None]
+            if not ended:
+                time.sleep(0.5)
+                continue
+            n, p, fh, log, t0 = ended[0]
+            pending.remove(ended[0])
+            rc = p.returncode
             fh.close()
             done.add(n)
             text = log.read_text(errors="replace")

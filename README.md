@@ -8,12 +8,16 @@ must wake fast.
 
 ```sh
 make          # venv from pyproject.toml, characterize the cell, assists, Monte Carlo, periphery, the 16x16 block's pattern/wake/retention (schematic and extracted), post-layout; check the spec; write docs/datasheet.md; fail while a row is unmet
-make test     # the test suite CI runs (.ci/run calls it, after the spec rows' short forms)
+make test     # the test suite CI runs (.ci/run calls it, after the spec rows' short forms), in TEST_JOBS=2 pytest processes
 ```
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and ngspice, klayout, magic and netgen on
 PATH. `make` creates `.venv/` with `python3 -m venv` and installs the project (`pip install -e '.[test]'`); the
-venv's Python is the only one the project uses.
+venv's Python is the only one the project uses. `make test` splits the test files over `TEST_JOBS` (default 2)
+pytest processes by their measured times (`tests/shards.py`, `tests/durations.json`; `make test TEST_ARGS=tests/x.py`
+runs named files in one process); the shards share one folder of the spec rows' short forms (a step runs once).
+The block's netlist and its filled layout are built once per state of the sources and kept under `$IPMARG_CACHE`
+(default `ipmarg-cache-<uid>` in the system temporary folder; delete it freely): pattern runs, sign-off and the views read them from there.
 
 ## Commands
 
@@ -119,6 +123,7 @@ dates in the docs named):
 | `make bench-sweep`: 4 assists × 7 biases × 5 corners, 3 workers (`docs/assist_study.md` §8) | 36.0 s wall, 50.0 s CPU | 108.0 s wall, 239.2 s CPU (batch reference deck) | 2.95× wall, 4.8× CPU (pinned to 3 CPUs) |
 | `make bench-mc`: `ipmarg mc --runs 500 --jobs 3` (`docs/monte_carlo.md`, "Speed") | 51.4 s, 9.73 samples/s | 305.7 s, 1.64 samples/s (fine-grid reference benches, same draws) | 6.83× wall, 7.45× CPU |
 | importance-sampled tail at Pf 5e-13 | 2053 simulations | 100/Pf = 2e14 samples | |
+| block LVS, `python -m ipmarg.signoff lvs --cell sram16x16`, the filled block read from `$IPMARG_CACHE` (`farm-bench -n 3 --pin 4,5`, 2026-12-17) | 9.6 s wall | 35.3 s (cache empty: the tiler builds and fills the block first) | 0.30× wall |
 
 ngspice 45 links libgomp: every tool process gets `OMP_WAIT_POLICY=passive` and `OMP_NUM_THREADS=1`
 (`ipmarg/pdk.py`), without which parallel ngspice processes spin-wait and a 3 s deck takes minutes.

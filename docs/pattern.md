@@ -249,12 +249,17 @@ The extracted block at 27 °C:
   10 ns (`--clock 20` was used in development). The BL-swing row's 0.9 V conditions are held by the replica bench,
   both views.
 
-CI (`.ci/run`, `ipmarg/shortforms.py`): the schematic 16x16 pattern with the wake search at tt/27, ss/125 and
-ff/−40 °C (`pattern_wake`), the retention run at tt/27 and ff/27 °C (`pattern_retention`), the block's Magic
-extraction (`pex_sram16x16`), and on it the 2-cycle pattern, wake search and retention run at tt/27 °C
-(`pattern_post`) and the retention run at ff/27 °C (`pattern_post_retention`); the block's DRC and LVS run in
-`tests/test_05_tile_signoff.py`. `tests/test_07_pattern_block.py` holds their rows against the spec (and the 8x8
-rows); `tests/test_07_pattern_faults.py` the planted faults. `ipmarg check --short --unmet` then lists every row not met in
+CI (`.ci/run`, `ipmarg/shortforms.py`): the schematic 16x16 pattern (4 accesses: checker and inverse words written,
+a 100 ns sleep, the wake, both read) with the wake search at tt/27, ss/125 and ff/−40 °C (`pattern_wake`), the
+retention run at tt/27 and ff/27 °C (`pattern_retention`), the block's Magic extraction (`pex_sram16x16`), and on
+it the 2-access pattern, wake search and retention run at tt/27 °C (`pattern_post`) with the retention run at ff/27
+°C beside it (`pattern_post_retention`); the block's DRC and LVS run in `tests/test_05_tile_signoff.py`, the 8x8
+block's 8-access pattern at 1.2 and 0.9 V in `tests/test_07_pattern_block.py`. The CI pattern's sleep is 100 ns:
+VDDC falls only ~40 mV/µs at tt/27 °C (the header's leakage discharges the array), 20 mV in the 500 ns CI used
+before and 4 mV in 100 ns, so no CI-length sleep reaches the retention level; what the pattern's sleep checks is
+the entry and the exit with the data kept. The deepest sleep, VDDC at the clamp, is the DC state every wake run
+starts from (its first read must return every bit). `tests/test_07_pattern_block.py` holds their rows against the
+spec (and the 8x8 rows); `tests/test_07_pattern_faults.py` the planted faults. `ipmarg check --short --unmet` then lists every row not met in
 either view, and CI fails while it holds one.
 
 How each figure is held against a known answer (issue 27; `tests/test_07_pattern_readers.py`, no ngspice, ~4 s):
