@@ -1,15 +1,17 @@
-"""`make test`: the test files in TEST_JOBS pytest processes at once (default 2, one a core of the smallest CI
-machine), so that a core does not sit idle while the other runs a one-process bench. Not a test file.
+"""`make test`: the test files on TEST_JOBS workers at once (default 2, one a core of the smallest CI machine), so
+that a core does not sit idle while the other runs a one-process bench. Not a test file.
 
-    python tests/shards.py [pytest options]          every tests/test_*.py, split into TEST_JOBS shards
+    python tests/shards.py [pytest options]          every tests/test_*.py, on TEST_JOBS workers
     python tests/shards.py [options] tests/test_x.py  named files or node ids: one pytest process, as pytest does
 
-The files are split by their measured run time (tests/durations.json: seconds a file, from a CI run's JUnit report;
-a file not in it counts as the median), longest first onto the least loaded shard. Each shard's lines are printed as
-they come, prefixed [k]; its own log is kept. Every shard shares one results folder of the CI short forms
-(IPMARG_SHORT_RESULTS: the one `.ci/run` filled, or a fresh one for this run, in which a step runs once, under a
-lock, when the first test asks for it) and has its own --basetemp. JUNIT_DIR, if set, receives junit-<k>.xml.
-The last line sums the shards' pytest summaries; the exit code is the first failing shard's, else 0.
+A queue of pytest runs, longest first by measured run time (tests/durations.json: seconds a file, from a CI run's
+JUnit reports; a file not in it counts as the median): a file of over a minute is a run of its own, the lighter ones
+are packed into runs of about a minute. Each worker takes the next run when its last one ends (a fixed split of the
+files left one core idle for 4.6 of 25.7 minutes in CI). Lines are printed as they come, prefixed [worker]. Every
+run shares one results folder of the CI short forms (IPMARG_SHORT_RESULTS: the one `.ci/run` filled, or a fresh one
+for this call, in which a step runs once, under a lock, when the first test asks for it) and has its own --basetemp.
+JUNIT_DIR, if set, receives junit-<run>.xml. The last line sums the runs' pytest summaries; the exit code is the
+first failing run's, else 0 (5 only when no run collected a test).
 """
 from __future__ import annotations
 
@@ -29,18 +31,24 @@ ROOT = TESTS.parent
 DURATIONS = TESTS / "durations.json"
 
 
-def partition(files: list[Path], weights: dict, n: int) -> list[list[Path]]:
-    """Longest processing time first: each file onto the shard with the least total so far."""
+def batches(files: list[Path], weights: dict, light_s: float = 60.0) -> list[list[Path]]:
+    """The work queue, longest first: a file of more than `light_s` measured seconds alone, the lighter ones packed
+    into batches of about `light_s` (each batch is one pytest process: its start-up costs a few seconds)."""
     known = [weights[f.name] for f in files if f.name in weights]
     default = statistics.median(known) if known else 1.0
     w = {f: float(weights.get(f.name, default)) for f in files}
-    shards: list[list[Path]] = [[] for _ in range(n)]
-    load = [0.0] * n
-    for f in sorted(files, key=lambda f: (-w[f], f.name)):
-        k = load.index(min(load))
-        shards[k].append(f)
-        load[k] += w[f]
-    return [sorted(s) for s in shards if s]
+    heavy = [[f] for f in files if w[f] > light_s]
+    out, cur, load = [], [], 0.0
+    for f in sorted((f for f in files if w[f] <= light_s), key=lambda f: (-w[f], f.name)):
+        if cur and load + w[f] > light_s:
+            out.append(cur)
+            cur, load = [], 0.0
+        cur.append(f)
+        load += w[f]
+    if cur:
+        out.append(cur)
+    q = heavy + out
+    return sorted(q, key=lambda b: -sum(w[f] for f in b))
 
 
 COUNT = re.compile(r"(\d+) (passed|failed|errors?|skipped|xfailed|xpassed|deselected|warnings?)")
@@ -67,39 +75,46 @@ def main(argv: list[str]) -> int:
     files = sorted(TESTS.glob("test_*.py"))
     weights = {k: v for k, v in (json.loads(DURATIONS.read_text()) if DURATIONS.is_file() else {}).items()
                if not k.startswith("_")}
-    shards = partition(files, weights, n)
+    queue = batches(files, weights)
     env = dict(os.environ)
     work = Path(tempfile.mkdtemp(prefix="ipmarg-test-"))
     env.setdefault("IPMARG_SHORT_RESULTS", str(work / "short_forms"))
     Path(env["IPMARG_SHORT_RESULTS"]).mkdir(parents=True, exist_ok=True)
     junit = os.environ.get("JUNIT_DIR")
+    if junit:
+        Path(junit).mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
-    print(f"make test: {len(files)} files in {len(shards)} shard(s) (TEST_JOBS={n}); "
-          f"short forms in {env['IPMARG_SHORT_RESULTS']}", flush=True)
-    procs, logs, threads = [], [], []
+    print(f"make test: {len(files)} files in {len(queue)} pytest runs on {n} workers (TEST_JOBS={n}), longest "
+          f"first; short forms in {env['IPMARG_SHORT_RESULTS']}", flush=True)
     lock = threading.Lock()
-    for k, shard in enumerate(shards, 1):
-        est = sum(float(weights.get(f.name, 0)) for f in shard)
-        print(f"[{k}] {len(shard)} files, ~{est / 60:.0f} min measured: {' '.join(f.stem for f in shard)}", flush=True)
-        extra = [f"--basetemp={work / f'tmp{k}'}"]
-        if junit:
-            Path(junit).mkdir(parents=True, exist_ok=True)
-            extra += [f"--junitxml={Path(junit) / f'junit-{k}.xml'}", "-o", "junit_family=xunit2"]
-        p = subprocess.Popen(py + argv + extra + [str(f) for f in shard], cwd=ROOT, env=env, text=True,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
-        lines: list[str] = []
+    logs: list[list[str]] = []
+    codes: list[int] = []
 
-        def pump(p=p, k=k, lines=lines):
+    def worker(k: int):
+        while True:
+            with lock:
+                if not queue:
+                    return
+                batch = queue.pop(0)
+                i = len(logs)
+                lines: list[str] = []
+                logs.append(lines)
+                print(f"[{k}] run {i + 1}: {' '.join(f.stem for f in batch)}", flush=True)
+            extra = [f"--basetemp={work / f'tmp{i + 1}'}"]
+            if junit:
+                extra += [f"--junitxml={Path(junit) / f'junit-{i + 1}.xml'}", "-o", "junit_family=xunit2"]
+            p = subprocess.Popen(py + argv + extra + [str(f) for f in batch], cwd=ROOT, env=env, text=True,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
             for ln in p.stdout:
                 lines.append(ln.rstrip("\n"))
                 with lock:
                     print(f"[{k}] {ln}", end="", flush=True)
-        th = threading.Thread(target=pump, daemon=True)
+            rc = p.wait()
+            with lock:
+                codes.append(rc)
+    threads = [threading.Thread(target=worker, args=(k,)) for k in range(1, n + 1)]
+    for th in threads:
         th.start()
-        procs.append(p)
-        logs.append(lines)
-        threads.append(th)
-    codes = [p.wait() for p in procs]
     for th in threads:
         th.join()
     total: dict = {}
@@ -112,9 +127,10 @@ def main(argv: list[str]) -> int:
     rc = next((c for c in codes if c not in (0, 5)), 0) or (5 if all(c == 5 for c in codes) else 0)
     if any(not summary(lines) for lines in logs):
         rc = rc or 3
-        text += "; a shard printed no summary"
-    print(f"make test: shards exited {codes}", flush=True)
-    print(f"==== {text or 'no tests ran'} in {time.monotonic() - t0:.0f}s ({len(shards)} shards) ====", flush=True)
+        text += "; a pytest run printed no summary"
+    print(f"make test: the {len(codes)} pytest runs exited {sorted(set(codes))}", flush=True)
+    print(f"==== {text or 'no tests ran'} in {time.monotonic() - t0:.0f}s ({len(codes)} pytest runs on {n} "
+          f"workers) ====", flush=True)
     return rc
 
 
