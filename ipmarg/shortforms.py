@@ -186,15 +186,7 @@ def step_status(out: Path, name: str) -> dict:
 def ensure(out: Path, name: str) -> Path:
     """The results folder `out` holding step `name` run to its end (run now if it has not run there yet); a step
     that crashed raises. For the tests: they read the short forms' rows instead of running the same bench again."""
-    import os
     out = Path(out)
-    gate = os.environ.get("IPMARG_SHORT_GATE")
-    if gate and not Path(gate).exists():
-        # .ci/run runs the short forms beside the tests; a test that reads them starts after them (tests/shards.py
-        # finds such files by the fixtures they use): one that asks before has slipped past that, and running the
-        # step here would race the short forms' own run
-        raise RuntimeError(f"short form {name} asked for while the short forms still run ({gate} not written): "
-                           f"the test file must use the short_forms or cell_results fixture by name")
     out.mkdir(parents=True, exist_ok=True)
     # `make test` runs its shards at once on one shared folder: the second shard to ask for a step waits for the
     # first one's run instead of running it again

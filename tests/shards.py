@@ -51,10 +51,6 @@ def batches(files: list[Path], weights: dict, light_s: float = 60.0) -> list[lis
     return sorted(q, key=lambda b: -sum(w[f] for f in b))
 
 
-# a test file that reads the CI short forms (the conftest fixtures short_forms and cell_results)
-GATED = re.compile(r"\b(short_forms|cell_results)\b")
-
-
 COUNT = re.compile(r"(\d+) (passed|failed|errors?|skipped|xfailed|xpassed|deselected|warnings?)")
 
 
@@ -79,12 +75,7 @@ def main(argv: list[str]) -> int:
     files = sorted(TESTS.glob("test_*.py"))
     weights = {k: v for k, v in (json.loads(DURATIONS.read_text()) if DURATIONS.is_file() else {}).items()
                if not k.startswith("_")}
-    # IPMARG_SHORT_GATE=<file>: the short forms are still running (.ci/run starts them beside the tests) and write
-    # that file when done; a run of files that read them (GATED) starts only then, the others at once
-    gate = os.environ.get("IPMARG_SHORT_GATE")
-    gated = {f for f in files if GATED.search(f.read_text(errors="replace"))} if gate else set()
-    queue = sorted(batches([f for f in files if f not in gated], weights) + batches(sorted(gated), weights),
-                   key=lambda b: -sum(float(weights.get(f.name, 0)) for f in b))
+    queue = batches(files, weights)
     env = dict(os.environ)
     work = Path(tempfile.mkdtemp(prefix="ipmarg-test-"))
     env.setdefault("IPMARG_SHORT_RESULTS", str(work / "short_forms"))
@@ -98,32 +89,13 @@ def main(argv: list[str]) -> int:
     lock = threading.Lock()
     logs: list[list[str]] = []
     codes: list[int] = []
-    if gate:
-        print(f"make test: {len(gated)} files read the short forms and wait for {gate}: "
-              f"{' '.join(sorted(f.stem for f in gated))}", flush=True)
-
-    def take():
-        """The next run that may start now (None: none left; 'wait': only gated runs left, gate shut)."""
-        if not queue:
-            return None
-        open_ = not gate or Path(gate).exists()
-        for j, b in enumerate(queue):
-            if open_ or not (set(b) & gated):
-                return queue.pop(j)
-        return "wait"
 
     def worker(k: int):
         while True:
             with lock:
-                batch = take()
-                if batch is None:
+                if not queue:
                     return
-                if batch == "wait":
-                    batch = None
-            if batch is None:
-                time.sleep(2)
-                continue
-            with lock:
+                batch = queue.pop(0)
                 i = len(logs)
                 lines: list[str] = []
                 logs.append(lines)
