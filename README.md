@@ -81,9 +81,12 @@ Today that list is empty in both views (`make`, `.ci/run`); CI and `make` fail w
   retention ratio only falls; no block row bounds VDDC from below), `open_pulldown` (one cell's Q-side pull-down
   removed: Q is held dynamically and reads right within a 10 ns cycle) and `boost_open` (every boost capacitor
   opened: at sf/−40 °C 0.9 V the pattern still passes; the write driver's own rows and LVS catch it).
-* **CI is slower than its budget on this machine**: `.ci/run` took 100.0 min on two pinned cores of the
-  development VM (52.5 min short forms, 47.0 min tests; Speed and run times below), over the 60-minute target and
-  the 90-minute hard limit. The block's extracted pattern, wake and retention runs are ~14 min of it. Not yet cut.
+* **CI's 60-minute budget is met only narrowly on this machine, and its speed varies.** `.ci/run` on two pinned
+  cores of the 8-vCPU development VM took 84.3 min before issue 29 (short forms 46.6 min, tests 37.3 min in one
+  pytest process) and 59.2–66.5 min after it (every run PASS, 444 tests, every row met, see "Speed and run times";
+  the slower runs had another CI run on two other cores of the same VM). The same short form took up to 1.3–1.8×
+  longer from one run to the next on this VM, alone on its cores. A two-core machine with other work beside it
+  (issue 29: 175.7 min with six busy cores beside) will not meet 60 minutes.
 * **No Liberty view**: it is characterized through the same block transient, which now runs on the 16×16 block,
   but the characterization has not been run or checked (`docs/views.md`); the LEF and the behavioural Verilog
   (placeholder timing) are committed and checked; `make macro-flow` needs the Liberty.
@@ -128,17 +131,31 @@ dates in the docs named):
 ngspice 45 links libgomp: every tool process gets `OMP_WAIT_POLICY=passive` and `OMP_NUM_THREADS=1`
 (`ipmarg/pdk.py`), without which parallel ngspice processes spin-wait and a 3 s deck takes minutes.
 
-Run times (2026-12-17, fresh clones of this commit's code, on this 8-vCPU development VM, whose speed varied by
-up to 1.3× between runs the same day: the write driver's short form took 253 s in one run and 329 s in the next,
-alone on its two cores): `.ci/run` pinned to two cores (`CI=true taskset -c 0,1 bash .ci/run`, nothing else running,
-venv already made) took **100.0 min** (PASS, every row met) — short forms 52.5 min (the 16×16 block: `pattern_wake` 10.3 min,
-`pattern_retention` 3.0 min, `pex_sram16x16` 1.3 min, `pattern_post` 9.4 min, `pattern_post_retention` 3.1 min; the
-write driver's short forms 13.1 min pre and post), `make test` 47.0 min for 387 tests (38.3 min for the previous commit's 387 tests the same morning, beside `make` on six other cores), the shared case 29 s.
-**That is over the 60-minute target, and on this machine over the 90-minute hard limit too**; the block's
-extracted runs issue 19 asked for added ~14 min, the retention runs and the planted sleep-state fault ~5 min. (The
-previous landing's CI, which took 84.6 min on this machine, took 2140 s in the project's CI.) `make` (the main job)
-took 74 min on six cores beside a CI run (its `pattern-spec` step: 20.0 min schematic over 15 conditions, 18.0 min
-extracted over the five corners at 27 °C);
+Run times of `.ci/run` (2026-12-17, fresh clones, `CI=true taskset -c <two cores> bash .ci/run`, a fresh
+`$IPMARG_CACHE`, on this 8-vCPU development VM; every run PASS, every row met, the planted-fault list 3 caught and 3
+listed misses):
+
+| code | short forms | `make test` | total | beside it |
+|---|---|---|---|---|
+| the last landing (before issue 29): one pytest process, 387 tests | 46.6 min | 37.3 min | **84.3 min** | nothing for its first 45 min, then the next row's run |
+| issue 29's cuts, two fixed test shards, 444 tests | 39.4 min | 19.3 min | **59.2 min** | the row above's tests for its first 46 min |
+| + the block cache, the extracted retention run beside its pattern step | 33.9 min | 25.8 min | **60.2 min** | another CI run for its last 22 min |
+| + the test queue (this commit's code) | 44.2 min | 21.8 min | **66.5 min** | another CI run for all but ~20 min of it |
+
+What issue 29 changed, each measured in those runs or alone: a bench that ran twice now runs once (the cell's full
+matrix and the bit6t extraction with its post-layout benches were run by the short forms and again by the tests;
+the planted stuck cell and sleep-state fault ran in the tests and now run once in the fault catalogue's short
+form); the 8x8 block's test pattern runs 8 accesses and a 100 ns sleep instead of 24 cycles with 2 µs sleeps (344 s
+→ 165 s on two cores, the same checks); the 16x16 short forms sleep 100 ns, not 500 (VDDC falls ~40 mV/µs: no CI
+sleep reaches the retention level, which the wake runs start from); the write driver's short form bisects the write
+margin only where `ipmarg check --short` asks for it (tt/27, ss/125, ff/−40, sf/−40; 303 s → 218 s pre-layout); the
+block's netlist and filled layout are built once per state of the sources (`$IPMARG_CACHE`; the tiler took 32 s for
+the 16x16 block, 18 s for 8x8, in every pattern run and every sign-off step); `make test` runs a queue of pytest runs
+on two workers, longest first (one pytest process kept the two cores 71 % busy, two workers 97 %); the
+extracted block's ff/27 °C retention run goes beside its pattern step, whose wake search leaves a core idle. Running
+the short forms beside the tests (the rest of the idle time) was tried and measured no better under the VM's
+variation; it is not in. `make` (the main job) took 74 min on six cores beside a CI run before issue 29 (its
+`pattern-spec` step: 20.0 min schematic over 15 conditions, 18.0 min extracted over the five corners at 27 °C);
 `make mc-long` took 11.7 min on 3 workers (`docs/monte_carlo.md`).
 
 ## Layout of the repository
