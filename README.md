@@ -153,8 +153,9 @@ block's netlist and filled layout are built once per state of the sources (`$IPM
 the 16x16 block, 18 s for 8x8, in every pattern run and every sign-off step); `make test` runs a queue of pytest runs
 on two workers, longest first (one pytest process kept the two cores 71 % busy, two workers 97 %); the
 extracted block's ff/27 °C retention run goes beside its pattern step, whose wake search leaves a core idle. Running
-the short forms beside the tests (the rest of the idle time) was tried and measured no better under the VM's
-variation; it is not in. `make` (the main job) took 74 min on six cores beside a CI run before issue 29 (its
+the short forms beside the tests (the rest of the idle time) was tried once, beside another CI run, and stopped at
+38 min, when its short forms had got as far as the sequential run's got in 29 min (the tests that need no short
+form were done by then); it is not in. `make` (the main job) took 74 min on six cores beside a CI run before issue 29 (its
 `pattern-spec` step: 20.0 min schematic over 15 conditions, 18.0 min extracted over the five corners at 27 °C);
 `make mc-long` took 11.7 min on 3 workers (`docs/monte_carlo.md`).
 
