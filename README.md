@@ -84,8 +84,8 @@ Today that list is empty in both views (`make`, `.ci/run`); CI and `make` fail w
 * **CI's 60-minute budget is met only narrowly on this machine, and its speed varies.** `.ci/run` on two pinned
   cores of the 8-vCPU development VM took 84.3 min before issue 29 (short forms 46.6 min, tests 37.3 min in one
   pytest process) and 59.2–66.5 min after it (every run PASS, 444 tests, every row met, see "Speed and run times";
-  the slower runs had another CI run on two other cores of the same VM). The same short form took up to 1.3–1.8×
-  longer from one run to the next on this VM, alone on its cores. A two-core machine with other work beside it
+  the slower runs had another CI run on two other cores of the same VM). The same short form took up to 1.3× longer
+  from one run to the next on this VM, alone on its cores (`pattern_wake` 439 s and 573 s). A two-core machine with other work beside it
   (issue 29: 175.7 min with six busy cores beside) will not meet 60 minutes.
 * **No Liberty view**: it is characterized through the same block transient, which now runs on the 16×16 block,
   but the characterization has not been run or checked (`docs/views.md`); the LEF and the behavioural Verilog
