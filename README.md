@@ -83,8 +83,8 @@ Today that list is empty in both views (`make`, `.ci/run`); CI and `make` fail w
   opened: at sf/−40 °C 0.9 V the pattern still passes; the write driver's own rows and LVS catch it).
 * **CI's 60-minute budget is met only narrowly on this machine, and its speed varies.** `.ci/run` on two pinned
   cores of the 8-vCPU development VM took 84.3 min before issue 29 (short forms 46.6 min, tests 37.3 min in one
-  pytest process) and 59.2–66.5 min after it (every run PASS, 444 tests, every row met, see "Speed and run times";
-  the slower runs had another CI run on two other cores of the same VM). The same short form took up to 1.3× longer
+  pytest process) and 52.8 min after it alone on its cores (59.2–66.5 min with another CI run on two other cores of the
+  same VM; every run PASS, 444 tests, every row met, see "Speed and run times"). The same short form took up to 1.3× longer
   from one run to the next on this VM, alone on its cores (`pattern_wake` 439 s and 573 s). A two-core machine with other work beside it
   (issue 29: 175.7 min with six busy cores beside) will not meet 60 minutes.
 * **No Liberty view**: it is characterized through the same block transient, which now runs on the 16×16 block,
@@ -141,6 +141,7 @@ listed misses):
 | issue 29's cuts, two fixed test shards, 444 tests | 39.4 min | 19.3 min | **59.2 min** | the row above's tests for its first 46 min |
 | + the block cache, the extracted retention run beside its pattern step | 33.9 min | 25.8 min | **60.2 min** | another CI run for its last 22 min |
 | + the test queue (this commit's code) | 44.2 min | 21.8 min | **66.5 min** | another CI run for all but ~20 min of it |
+| the same code, alone | 33.6 min | 18.9 min | **52.8 min** | nothing |
 
 What issue 29 changed, each measured in those runs or alone: a bench that ran twice now runs once (the cell's full
 matrix and the bit6t extraction with its post-layout benches were run by the short forms and again by the tests;
